@@ -1,0 +1,88 @@
+# Nyaqore: 128-bit soft-error-robust SRAM macro on SKY130 (16 words x 8 bits).
+# `make pattern` is the main job; `make test` is the test command (the Tcl tests, then signoff on every
+# configuration). Everything built goes into build/.
+
+SHELL := /bin/bash
+SIGNOFF ?= signoff
+CONFIG  := signoff/nyaqore.toml
+VIEW    ?= schematic
+CORNER  ?= tt
+NODE    ?=
+BIT     ?=
+TEMP    ?=
+VDD     ?=
+
+SEQ_NETLIST := build/nyq_seq.spice
+DECKS := benches/pattern.sp benches/access.sp benches/supply.sp benches/standby.sp
+
+.PHONY: all seq benches pattern qcrit column upset-map model test test-tcl signoff seq-check kit-numbers clean
+
+all: seq benches
+
+# The sequencer mapped onto sky130_fd_sc_hd by Yosys, as a flat SPICE netlist for the decks (not committed).
+seq: $(SEQ_NETLIST)
+$(SEQ_NETLIST): rtl/nyq_seq.sv scripts/seq_netlist.sh scripts/seq_spice.py
+	scripts/seq_netlist.sh
+
+# The whole-macro decks are generated (and committed with their generator).
+benches: $(DECKS)
+$(DECKS): scripts/gen_benches.py
+	python3 scripts/gen_benches.py benches
+
+# make pattern VIEW=schematic [CORNER=tt|ss_hot|ff_hot|sf_cold|fs_cold|all]
+pattern: $(SEQ_NETLIST) $(DECKS)
+ifeq ($(VIEW),schematic)
+	$(SIGNOFF) sim $(CONFIG) pattern $(if $(filter all,$(CORNER)),,--corner $(CORNER))
+else ifeq ($(VIEW),extracted)
+	@echo "make pattern VIEW=extracted: the column is not drawn yet (nyq_col has no layout key in $(CONFIG));"
+	@echo "it stays on signoff/pending (row column_drawn) until the second issue draws it."
+	@exit 1
+else
+	@echo "make pattern: VIEW must be schematic or extracted, not '$(VIEW)'"; exit 2
+endif
+
+# make qcrit NODE=Q2b BIT=1 CORNER=ss TEMP=-40 [VDD=1.62]: one case beside the 6T at the same corner.
+qcrit:
+	tclsh benches/qcrit/qcrit_case.tcl -node '$(NODE)' -bit '$(BIT)' -corner '$(CORNER)' -temp '$(TEMP)' -vdd '$(VDD)'
+
+column:
+	@echo "make column: the column is not drawn yet (layout/column.tcl comes with the second issue);"
+	@echo "it stays on signoff/pending (row column_drawn)."
+	@exit 1
+
+upset-map:
+	@echo "make upset-map: the behavioural model does not exist yet (it comes with the third issue);"
+	@echo "it stays on signoff/pending (rows model and nyaqore:spec:model_access)."
+	@exit 1
+
+model:
+	@echo "make model: the behavioural model does not exist yet (third issue); see signoff/pending."
+	@exit 1
+
+# The sequencer and decoder check deck at one corner, outside signoff (models, temperature, supply prepended).
+SEQ_PROC ?= tt
+SEQ_TEMP ?= 27
+SEQ_VDD  ?= 1.8
+seq-check: $(SEQ_NETLIST)
+	mkdir -p build/seq_check
+	{ echo "* seq_check at $(SEQ_PROC) $(SEQ_TEMP) C $(SEQ_VDD) V"; \
+	  echo '.lib "$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice" $(SEQ_PROC)'; \
+	  echo ".temp $(SEQ_TEMP)"; echo ".param vdd=$(SEQ_VDD)"; tail -n +2 benches/seq_check.sp; } > build/seq_check/run.sp
+	ngspice -b build/seq_check/run.sp | tee build/seq_check/run.log | grep -E '^[a-z_0-9]+ *= '
+	grep -Eq '^fails *= *0(\.0*)?$$' build/seq_check/run.log
+
+# Kit numbers of docs/kit-numbers.md (read current, off current) at every corner.
+kit-numbers:
+	scripts/kit_numbers.sh
+
+test-tcl:
+	tclsh tests/all.tcl
+
+signoff: $(SEQ_NETLIST) $(DECKS)
+	$(SIGNOFF) run $(CONFIG)
+
+# The README's test command.
+test: test-tcl signoff
+
+clean:
+	rm -rf build spec

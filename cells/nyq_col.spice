@@ -1,0 +1,33 @@
+* nyq_col: one column of Nyaqore: 16 nyq_cell8t on vdda, the precharge with the kick and the equaliser, the
+* write driver and the sense amplifier with its output latch on vdd (architecture, section 2). This is the
+* block that will be drawn (the second issue); bl and blb are ports for the offset bench.
+* Cells: xc0..xc15 on row lines wl0..wl15.
+* Port order: bl blb wl0..wl15 pre kick we din sae dout vdd vdda vss.
+.include nyq_cell8t.spice
+.include nyq_pre.spice
+.include nyq_wdrv.spice
+.include nyq_sa.spice
+.subckt nyq_col bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre kick we din sae dout vdd vdda vss
+xc0 bl blb wl0 vdda vss nyq_cell8t
+xc1 bl blb wl1 vdda vss nyq_cell8t
+xc2 bl blb wl2 vdda vss nyq_cell8t
+xc3 bl blb wl3 vdda vss nyq_cell8t
+xc4 bl blb wl4 vdda vss nyq_cell8t
+xc5 bl blb wl5 vdda vss nyq_cell8t
+xc6 bl blb wl6 vdda vss nyq_cell8t
+xc7 bl blb wl7 vdda vss nyq_cell8t
+xc8 bl blb wl8 vdda vss nyq_cell8t
+xc9 bl blb wl9 vdda vss nyq_cell8t
+xc10 bl blb wl10 vdda vss nyq_cell8t
+xc11 bl blb wl11 vdda vss nyq_cell8t
+xc12 bl blb wl12 vdda vss nyq_cell8t
+xc13 bl blb wl13 vdda vss nyq_cell8t
+xc14 bl blb wl14 vdda vss nyq_cell8t
+xc15 bl blb wl15 vdda vss nyq_cell8t
+xpre bl blb pre kick vdd vss nyq_pre
+xwd bl blb we din pre kick vdd vss nyq_wdrv
+xsa bl blb sae dout vdd vss nyq_sa
+* estimated bitline wire (schematic only, dropped once drawn): about 50 um of met1 over 16 cells, 8 fF.
+Cwbl  bl  vss 8f
+Cwblb blb vss 8f
+.ends nyq_col

@@ -1,0 +1,50 @@
+# Kit numbers
+
+Numbers of the kit that set the kick, the off-path lengths and the compute budget (first issue, part 1; design
+review R1 and R9). Every table names the run that made it.
+
+## Read current into the bitline and the lifted 0 node (R1)
+
+Run: `scripts/kit_numbers.sh` (decks `benches/kit/iread.sp`), at commit 8b65f1a, on the first-cut cell of that
+commit (MN2/MN4 0.64/0.15, MP2/MP4 0.42/0.3, MP1/MP3 0.84/0.3, MN1/MN3 0.42/0.15). One cell storing 1, both
+bitlines held at the level named, the row line raised to VDD; read 0.25 ns after the row line is up: the current
+into blb and the lifted level of q2b. Held bitlines make this the start of a write as well, so it is read early.
+
+| corner | VDD | bitline 0 V | -0.1 V | -0.2 V | -0.3 V | q2b at 0 / -0.1 / -0.2 / -0.3 V |
+|---|---|---|---|---|---|---|
+| tt, 27 C | 1.80 | 13.9 uA | 20.9 uA | 28.9 uA | 37.8 uA | 0.82 / 0.75 / 0.67 / 0.59 V |
+| tt, 27 C | 1.62 | 6.07 uA | 11.4 uA | 18.0 uA | 25.7 uA | |
+| ss, 125 C (ss_hot) | 1.62 | 5.11 uA | 9.71 uA | 15.2 uA | 21.5 uA | |
+| ss, -40 C | 1.62 | 0.64 uA | 3.44 uA | 8.46 uA | 15.0 uA | |
+| ff, 125 C | 1.62 | 16.0 uA | 22.7 uA | 30.2 uA | 38.3 uA | |
+| sf, -40 C (sf_cold) | 1.62 | 11.5 uA | 16.7 uA | 22.1 uA | 28.3 uA | |
+| fs, -40 C (fs_cold) | 1.62 | 0.10 uA | 1.30 uA | 6.02 uA | 13.4 uA | |
+
+What they set:
+- Without a kick the read current at ss and fs, 1.62 V, -40 C is under 1 uA: the kick is needed, as R1 found.
+  At -0.2 V the weakest corner (fs_cold) gives 6 uA, at -0.3 V 13 uA.
+- The 0 node q2 dips while the bitline is held low (0.99 V at sf_cold, -0.2 V): a read is a weak write.
+- The kick that the access budget needs at ss, 1.62 V, -40 C (about 9 uA into some 70 fF for 65 mV in under
+  1 ns) is -0.2 V, which at 1.62 V keeps VDD plus the kick within the 2.0 V stress rule (1.82 V). At 1.98 V the
+  same capacitive kick grows with the supply and breaks the rule: see docs/failures.md and signoff/pending.
+- The cell was resized afterwards (MN2/MN4 1.2/0.15, MP2/MP4 0.42/0.5) for the write at fs_cold; its read
+  current is not in this table (docs/failures.md gives the column runs that chose the sizes).
+
+## Off current at ff_hot (R9)
+
+Run: `scripts/kit_numbers.sh` (deck `benches/kit/ioff.sp`), at commit 8b65f1a. ff, 1.98 V, 125 C, W = 1 um,
+full drain voltage, gate tied to source. nA per um of width.
+
+| L (um) | 0.15 | 0.18 | 0.2 | 0.25 | 0.3 | 0.35 | 0.4 | 0.5 |
+|---|---|---|---|---|---|---|---|---|
+| nfet_01v8 | 0.22 | 0.038 | 0.028 | 0.031 | 0.038 | 0.044 | 0.047 | 0.044 |
+| pfet_01v8 | 224 | 8.2 | 1.16 | 0.043 | 0.018 | 0.016 | 0.015 | 0.015 |
+
+What they set: every pfet of the cell has L of at least 0.3 um (a 0.15 um pfet leaks four orders of magnitude
+more); the nfets stay at 0.15 um, where their off current is already small. A held cell has two nfets and two
+pfets off; at these lengths the array's off current is far under the 2 uA limit (the standby bench gives the
+figure).
+
+## Wall time of one full-macro pattern run
+
+See the table in docs/compute.md.
