@@ -61,11 +61,13 @@ xd9 rbl vdd vss nyq_rep_dummy
 xd10 rbl vdd vss nyq_rep_dummy
 xd11 rbl vdd vss nyq_rep_dummy
 xd12 rbl vdd vss nyq_rep_dummy
-* precharge and kick as nyq_pre (same devices and capacitor); no equaliser: rbl has no partner line.
+* precharge and kick as nyq_pre, no equaliser (rbl has no partner line); the kick capacitor, (2.8+0.15)^2 x 2 fF/um2
+* = 17 fF, gives rbl, which is loaded like the heaviest bitline, the depth that the equalised bitlines get (about
+* -0.21 V at ss, 1.62 V; 10 fF gave -0.13 V).
 Xnp rbl pre vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xkp kb kick vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xkn kb kick vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xck kb rbl sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
+Xck kb rbl sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 * the bitline's other loads: the SA's input gate (its pfet 4/0.5) and the write driver's 2 um pfet drain
 Xsal vdd rbl vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xwdl rbl vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -17,8 +17,9 @@
 Xpsb saeb sae vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xnsb saeb sae vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * tail: on while sae = 1. Small on purpose: a 6 um tail ran the pair at about 1 V overdrive and let the
-* cross-coupled pfets' Vth set the offset (17 mV estimated); 2 um trades about 0.2 ns at ss for it.
-Xpt tail saeb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cross-coupled pfets' Vth set the offset (17 mV estimated); 2.5 um gives 6.6 mV estimated and 0.73 ns at ss
+* (2 um: 6.4 mV, 0.81 ns; 3 um: 6.7 mV, 0.67 ns).
+Xpt tail saeb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
 * input pair: W x L = 2.4 um^2 each; the kit's pfet_01v8 Vth mismatch is 5.856 mV um / sqrt(W L) a device,
 * 5.35 mV for the pair. W/L = 27 for low overdrive at the tail's current. While sae = 0 the tail is off and
 * the pair sits in weak inversion: each bitline sees about 4.9 fF (tt, charge for a 65 mV rise, sae = 0).

@@ -13,7 +13,8 @@ finds nothing voids the run (its variable is then undefined and the `let` that u
   words read: hammer_bits_correct of 128. These reads are also reads of columns holding all ones but one bit and
   all zeros but one bit (design review, second round, case 1). vdev_max_v: the largest voltage between the supply
   and a bitline (kick included) or between a cell's raised node and its bitline (R14, second round case 5).
-- access: cells set by .ic (checkerboard); read word 0, then word 1 (every bit of dout toggles). t_access_ns from
+- access: cells set by .ic (every word all ones but word 1, all zeros); read word 0, then word 1, so every bit of
+  dout toggles and word 1 is the slowest read: a 0 into a bitline loaded by 15 cells storing 1. t_access_ns from
   clk rise to the last dout crossing 50 % in the second read, and its parts: clk to wle, wle to the row line,
   row line to sae, sae to the last dout. Replica swing and the smallest bitline difference at sae.
 - supply: cells set by .ic; reads and writes alternating at 50 MHz, each write flipping all 8 bits of word 0
@@ -111,6 +112,29 @@ def bitlines():
     return ["xmac.bl%d" % c for c in range(NCOL)] + ["xmac.blb%d" % c for c in range(NCOL)]
 
 
+def vmax(v, x):
+    """let v = max(v, x) (ngspice's let has no conditional expression)."""
+    return "let %s = (%s + %s + abs(%s - %s))/2" % (v, v, x, v, x)
+
+
+def vmin(v, x):
+    return "let %s = (%s + %s - abs(%s - %s))/2" % (v, v, x, v, x)
+
+
+def vdev_lines(bls, cell):
+    """R14: the largest of (supply - lowest point of each bitline) and, with cell, of column 0 cell 0's q and q2
+    above the bitline at their read nfets' sources (a partial view of all the devices' terminal pairs)."""
+    L = ["let vdev = 0"]
+    for b in bls:
+        L.append(vmax("vdev", "(vddm - vecmin(v(%s)))" % b))
+    if cell:
+        L.append("let dq = vecmax(v(xmac.xcol0.xc0.q) - v(xmac.bl0))")
+        L.append("let dq2 = vecmax(v(xmac.xcol0.xc0.q2) - v(xmac.blb0))")
+        L.append(vmax("vdev", "dq"))
+        L.append(vmax("vdev", "dq2"))
+    return L
+
+
 def pattern():
     ops = []
     for inv in (0, 1):
@@ -142,14 +166,7 @@ def pattern():
             L.append("let %s = %s + (%s %s half)" % (grp, grp, m, "gt" if data[c] else "lt"))
             L.append("let %s_n = %s_n + 1" % (grp, grp))
     # R14: supply against the lowest bitline; column 0 cell 0's raised nodes against its bitlines
-    L.append("let vdev = 0")
-    for i, b in enumerate(bls):
-        L.append("meas tran blmin%d min v(%s)" % (i, b))
-        L.append("let vdev = vdev > (vddm - blmin%d) ? vdev : (vddm - blmin%d)" % (i, i))
-    L.append("meas tran dq max v(xmac.xcol0.xc0.q,xmac.bl0)")
-    L.append("meas tran dq2 max v(xmac.xcol0.xc0.q2,xmac.blb0)")
-    L.append("let vdev = vdev > dq ? vdev : dq")
-    L.append("let vdev = vdev > dq2 ? vdev : dq2")
+    L += vdev_lines(bls, True)
     L += ['echo "bits_correct = $&pat"', 'echo "bits_read = $&pat_n"',
           'echo "hammer_bits_correct = $&ham"', 'echo "hammer_bits_read = $&ham_n"',
           'echo "vdev_max_v = $&vdev"', ".endc", ".end"]
@@ -157,9 +174,10 @@ def pattern():
 
 
 def access():
-    words = [checker(r) for r in range(NROW)]
+    # the slowest read: a 0 read into a bitline that 15 cells storing 1 load with their qb nodes
+    words = [[0] * NCOL if r == 1 else [1] * NCOL for r in range(NROW)]
     ops = [("r", 0, words[0]), ("r", 1, words[1])]
-    L = header("* Nyaqore access bench: clk rise to dout, with its parts, in a read whose every bit toggles", ops)
+    L = header("* Nyaqore access bench: clk rise to dout, with its parts, in the slowest read, every bit toggling", ops)
     L += ic_cells(words)
     k = 1
     tclk = T0 + k * T
@@ -179,24 +197,25 @@ def access():
           "let t_last = t_sae"]
     for c in range(NCOL):
         L.append("meas tran t_d%d when v(dout%d)=half cross=1 from=%.3fn" % (c, c, tclk - 1))
-        L.append("let t_last = t_last > t_d%d ? t_last : t_d%d" % (c, c))
+        L.append(vmax("t_last", "t_d%d" % c))
     L.append("let dvmin = 10")
+    L.append("let kick = 10")
     for c in range(NCOL):
-        L.append("meas tran dv%d find v(xmac.blb%d,xmac.bl%d) when v(xmac.sae)=half rise=1 from=%.3fn"
-                 % (c, c, c, tclk - 1))
-        # word 1 of the checkerboard: bit c = (1 + c) mod 2; a stored 1 pulls blb above bl
-        sign = 1 if (1 + c) % 2 else -1
-        L.append("let dvmin = dvmin < (%d*dv%d) ? dvmin : (%d*dv%d)" % (sign, c, sign, c))
-    L.append("let vdev = 0")
-    for i, b in enumerate(bitlines()):
-        L.append("meas tran blmin%d min v(%s)" % (i, b))
-        L.append("let vdev = vdev > (vddm - blmin%d) ? vdev : (vddm - blmin%d)" % (i, i))
+        L.append("let dvv%d = v(xmac.blb%d) - v(xmac.bl%d)" % (c, c, c))
+        L.append("meas tran dv%d find dvv%d when v(xmac.sae)=half rise=1 from=%.3fn" % (c, c, tclk - 1))
+        L.append("meas tran kk%d find v(xmac.bl%d) when v(xmac.wl1)=half rise=1 from=%.3fn" % (c, c, tclk - 1))
+        L.append(vmin("kick", "kk%d" % c))
+        # word 1 holds 0 in every bit: bl rises above blb
+        sign = -1
+        L.append(vmin("dvmin", "(%d*dv%d)" % (sign, c)))
+    L += vdev_lines(bitlines(), False)
     L += ["let ta = (t_last - t_clk)*1e9", "let tseq = (t_wle - t_clk)*1e9", "let trow = (t_wl - t_wle)*1e9",
           "let tbl = (t_sae - t_wl)*1e9", "let tsa = (t_last - t_sae)*1e9",
           "let rsw = (rbl_sae - rbl_wl)*1e3", "let dvm = dvmin*1e3",
           'echo "t_access_ns = $&ta"', 'echo "t_clk_wle_ns = $&tseq"', 'echo "t_wle_wl_ns = $&trow"',
           'echo "t_wl_sae_ns = $&tbl"', 'echo "t_sae_dout_ns = $&tsa"',
-          'echo "replica_swing_mv = $&rsw"', 'echo "dv_sae_min_mv = $&dvm"', 'echo "vdev_max_v = $&vdev"',
+          "let kmv = kick*1e3", "let rkmv = rbl_wl*1e3",
+          'echo "replica_swing_mv = $&rsw"', 'echo "kick_bl_mv = $&kmv"', 'echo "kick_rbl_mv = $&rkmv"', 'echo "dv_sae_min_mv = $&dvm"', 'echo "vdev_max_v = $&vdev"',
           ".endc", ".end"]
     return L
 

@@ -1,0 +1,140 @@
+# hnm.tcl: signoff's command for the hold noise margin bench (architecture, section 7; design review R8).
+# One run is one mismatch sample at one corner. It takes nyq_cell8t from $SIGNOFF_NETLIST (the cells signoff
+# simulates, with their includes), writes a copy, nyq_cell8t_hnm, whose device gates driven by a storage node N
+# sit on a net N_g of their own with the pair's noise sources between (benches/hnm.sp.in says how), puts it
+# into the deck template benches/hnm.sp.in under $SIGNOFF_HEADER (models with the sample's seed, .temp,
+# .param vdd), runs ngspice in $SIGNOFF_DIR and passes on its figures. It exits non-zero when the cell is not
+# in the netlist, a device line cannot be read, ngspice fails, or the deck printed no hnm_mv.
+
+proc fail {msg} {
+    puts stderr "hnm: $msg"
+    exit 1
+}
+
+proc require {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set (signoff sets it for a command bench)"
+    }
+    return $::env($name)
+}
+
+# The cell's subcircuit text, continuation lines joined.
+proc cell_text {netlist name} {
+    set f [open $netlist r]
+    set lines [split [read $f] \n]
+    close $f
+    set joined {}
+    foreach l $lines {
+        if {[string match {+*} $l] && [llength $joined]} {
+            lset joined end "[lindex $joined end] [string range $l 1 end]"
+        } else {
+            lappend joined $l
+        }
+    }
+    set in 0
+    set body {}
+    foreach l $joined {
+        set w [string tolower [lindex [split [string trim $l]] 0]]
+        if {!$in && $w eq ".subckt" && [string tolower [lindex $l 1]] eq $name} {
+            set in 1
+            lappend body $l
+            continue
+        }
+        if {$in} {
+            lappend body $l
+            if {$w eq ".ends"} {
+                return $body
+            }
+        }
+    }
+    fail "subcircuit $name not found (or not closed) in $netlist"
+}
+
+proc split_gates {body} {
+    set storage {q qb q2 q2b}
+    set out {}
+    set moved 0
+    foreach l $body {
+        set t [string trim $l]
+        if {$t eq "" || [string index $t 0] eq "*"} {
+            lappend out $l
+            continue
+        }
+        set w [regexp -all -inline {\S+} $t]
+        set key [string tolower [lindex $w 0]]
+        if {$key eq ".ends"} {
+            lappend out ".ends nyq_cell8t_hnm"
+            continue
+        }
+        if {$key eq ".subckt"} {
+            lappend out "[lindex $w 0] nyq_cell8t_hnm [lrange $w 2 end]"
+            lappend out "* split-gate copy for the hold noise margin (benches/hnm.tcl); the sources are zero at Vn = 0"
+            lappend out "Vgq   q_g   q   0"
+            lappend out "Egqb  qb_g  qb  q q_g 1"
+            lappend out "Vgq2  q2_g  q2  0"
+            lappend out "Egq2b q2b_g q2b q2 q2_g 1"
+            continue
+        }
+        if {[string index $key 0] eq "x" && [regexp {sky130_fd_pr__[np]fet} $t]} {
+            if {[llength $w] < 6} {
+                fail "cannot read the device line '$t'"
+            }
+            set g [lindex $w 2]
+            if {[lsearch -exact $storage [string tolower $g]] < 0} {
+                fail "device [lindex $w 0] has its gate on '$g', not a storage node: the noise rule does not cover it"
+            }
+            lset w 2 "${g}_g"
+            lappend out [join $w " "]
+            incr moved
+            continue
+        }
+        lappend out $l
+    }
+    if {$moved != 8} {
+        fail "found $moved transistors in nyq_cell8t, expected 8"
+    }
+    return $out
+}
+
+set header [require SIGNOFF_HEADER]
+set netlist [require SIGNOFF_NETLIST]
+set dir [file normalize [require SIGNOFF_DIR]]
+foreach p [list $header $netlist] {
+    if {![file readable $p]} { fail "cannot read $p" }
+}
+set here [file dirname [file normalize [info script]]]
+set f [open [file join $here hnm.sp.in] r]
+set template [read $f]
+close $f
+set cell [join [split_gates [cell_text $netlist nyq_cell8t]] \n]
+set lines [split $template \n]
+set at [lsearch -exact $lines "@CELL@"]
+if {$at < 0 || [lsearch -exact [lrange $lines [expr {$at + 1}] end] "@CELL@"] >= 0} {
+    fail "benches/hnm.sp.in must have exactly one @CELL@ line"
+}
+lset lines $at $cell
+set deck "[lindex $lines 0]\n.include [file normalize $header]\n[join [lrange $lines 1 end] \n]"
+file mkdir $dir
+set path [file join $dir hnm.sp]
+set f [open $path w]
+puts -nonewline $f $deck
+close $f
+if {[catch {exec ngspice -b $path 2>@1} out]} {
+    puts $out
+    fail "ngspice failed on $path"
+}
+set log [file join $dir hnm.log]
+set f [open $log w]
+puts $f $out
+close $f
+set found 0
+foreach l [split $out \n] {
+    if {[regexp {^(hnm_\w+)\s*=\s*(\S+)$} $l -> n v]} {
+        if {![string is double -strict $v]} { fail "unparsed figure line '$l'" }
+        puts "$n = $v"
+        if {$n eq "hnm_mv"} { set found 1 }
+    } elseif {[regexp {^Error} $l]} {
+        puts "# $l"
+    }
+}
+if {!$found} { fail "the deck printed no hnm_mv; see $log" }
