@@ -6,12 +6,12 @@
 * The same falling edge of the NAND output that turns the drive pfet on couples the opposite bitline down
 * through a MIM capacitor: the falling side gets the extra depth that a write needs (design review, second
 * round, case 2), and only in the column being written.
-* The drive is enabled by we, by not(pre) (it never fights the precharge) and by kick delayed through four
-* inverters (it starts only after nyq_pre's equaliser, three inverters from kick, has let the bitlines go).
+* The drive is enabled by we, by not(pre) (it never fights the precharge) and by kick delayed through six
+* inverters (it starts only after nyq_pre's equaliser, five inverters from kick, has let the bitlines go).
 * Port order: bl blb we din pre kick vdd vss (pre and kick added to the plan's ports for that gating).
 * Schematic rule: ad = as = W x 0.29 um, pd = ps = 2 x (W + 0.29 um).
 .subckt nyq_wdrv bl blb we din pre kick vdd vss
-* local inverters of pre and din, and the four-inverter kick delay: minimum size, light loads.
+* local inverters of pre and din, and the six-inverter kick delay: minimum size, light loads.
 Xipp preb pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xipn preb pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xidp dinb din vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -22,8 +22,12 @@ Xk2p kd2 kd1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 Xk2n kd2 kd1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xk3p kd3 kd2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xk3n kd3 kd2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xk4p kd kd3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xk4n kd kd3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xk4p kd4 kd3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xk4n kd4 kd3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xk5p kd5 kd4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xk5n kd5 kd4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xk6p kd kd5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xk6n kd kd5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * gbl = nand(we, preb, kd, dinb): low drives bl high. Four series nfets twice the pfets' width.
 Xgblp0 gbl we vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xgblp1 gbl preb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
