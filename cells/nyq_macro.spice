@@ -4,11 +4,11 @@
 * This file includes nothing: a deck includes it, the generated sequencer netlist and the blocks (signoff supplies
 * the listed blocks nyq_col, nyq_dec, nyq_rep with what they include).
 * The row lines' wire (about 40 um of met2 across eight columns, 6 fF each) is estimated here; it goes when the
-* macro is drawn. Write-through: the replica fires sae in writes too, so each SA latches the data just written.
+* macro is drawn. sae fires in reads only (the replica row is held low in a write): dout holds the last read.
 .subckt nyq_macro clk rst cs we a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd vdda vss
 xseq clk rst cs we sae pre kick wle wen vdd vss nyq_seq
 xdec a0 a1 a2 a3 wle wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss nyq_dec
-xrep wle pre kick sae vdd vss nyq_rep
+xrep wle pre kick wen sae vdd vss nyq_rep
 xcol0 bl0 blb0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre kick wen din0 sae dout0 vdd vdda vss nyq_col
 xcol1 bl1 blb1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre kick wen din1 sae dout1 vdd vdda vss nyq_col
 xcol2 bl2 blb2 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre kick wen din2 sae dout2 vdd vdda vss nyq_col

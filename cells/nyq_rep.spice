@@ -1,16 +1,20 @@
 * nyq_rep: the replica column that fires sae (architecture sections 1 and 5, design review R4 and R10).
 * A replica row line rwl, driven from wle through the same NAND3 and row driver as nyq_dec (it tracks the row
-* line's delay), lifts 6 strapped replica cells that pull the replica bitline rbl up from its kicked level,
-* as a cell storing 1 pulls blb. rbl carries 16 - 6 strapped dummies, the bitline wire and an SA input gate,
-* so it is loaded like the heaviest bitline (every dummy ties its 0 node to rbl). 6 cells on one bitline's load
-* make rbl move several times as fast as a read bitline (rbl is heavier than a bitline in simulation: its kick is
-* -0.16 V against -0.19 V at ss, 1.62 V, -40 C): a comparator fires sae when rbl crosses about 0 V, which is when
-* the slowest read bitline (a 0 into 15 cells storing 1) has moved about 100 mV at ss, 1.62 V, -40 C.
+* line's delay), lifts 8 strapped replica cells (a row's worth of load) that pull the replica bitline rbl up
+* from its kicked level, as a cell storing 1 pulls blb. rbl also carries 8 strapped dummies that tie their 0
+* node to it (as cells storing the other value do on a bitline), the bitline wire, a copy of the SA and the
+* write driver's drive transistor, so 8 cells pull a bitline's load: rbl moves several times as fast as a read
+* bitline, and a comparator fires sae when rbl crosses about 0 V from its kick. The slowest read (a 0 into a
+* bitline that 15 cells storing 1 load) then has a bitline difference of about 100 mV at ss, 1.62 V, -40 C
+* (access bench, dv_sae_min_mv; 6 cells gave 97 mV and 0.27 ns more read access there).
 * Strapped cells cannot flip (R4): the replica cell's q is tied to vdd and qb to vss, so its read pair
 * (MP4, MN3, MN4) works as in a real cell storing 1 and nothing can change its state.
 * The comparator is enabled by kick delayed through two inverters (after the bitline has been kicked below
-* its 0 V threshold), and kick's fall after pre resets it and sae (clk fall ends a read whose sae never came).
-* Ports: wle pre kick sae vdd vss.
+* its 0 V threshold) and switched off once sae has fired; sae is latched until kick's fall after pre resets it
+* (clk fall ends a read whose sae never came).
+* Ports: wle pre kick wen sae vdd vss (wen added to the plan's ports: the replica row stays low in a write, so
+* sae never fires in a write and the SAs keep the last read's data; firing them in writes cost some 30 uA of the
+* supply row at tt).
 * Schematic rule: ad = as = W x 0.29 um, pd = ps = 2 x (W + 0.29 um); C_w = 0.3 fF on each storage node.
 
 * Replica cell: nyq_cell8t's devices and sizes, q strapped to vdd and qb to vss.
@@ -38,22 +42,28 @@ Xmn3 vdd q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 Cwq2 q2 vss 0.3f
 .ends nyq_rep_dummy
 
-.subckt nyq_rep wle pre kick sae vdd vss
-* replica row: NAND3 with two inputs tied high (the decoder's stack and sizes), then its row driver.
+.subckt nyq_rep wle pre kick wen sae vdd vss
+* replica row: NAND3(wle, not wen, vdd) with the decoder's stack and sizes, then its row driver.
 Xnw rwlb wle s1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-Xnb s1 vdd s2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xnb s1 wenb s2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xna s2 vdd vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xpw rwlb wle vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xpb rwlb wenb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* wenb = not wen (minimum inverter)
+Xwip wenb wen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xwin wenb wen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xpd rwl rwlb vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xnd rwl rwlb vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* the rest of a row line's load: 8 - 6 cells' sources and lifted nodes, and 40 um of wire (estimate).
-Cwrwl rwl vss 10f
+* the row line's wire across eight columns (estimate, as nyq_macro's row lines); its 8 cells are the replica's.
+Cwrwl rwl vss 6f
 xr0 rbl rwl vdd vss nyq_rep_cell
 xr1 rbl rwl vdd vss nyq_rep_cell
 xr2 rbl rwl vdd vss nyq_rep_cell
 xr3 rbl rwl vdd vss nyq_rep_cell
 xr4 rbl rwl vdd vss nyq_rep_cell
 xr5 rbl rwl vdd vss nyq_rep_cell
+xr6 rbl rwl vdd vss nyq_rep_cell
+xr7 rbl rwl vdd vss nyq_rep_cell
 xd0 rbl vdd vss nyq_rep_dummy
 xd1 rbl vdd vss nyq_rep_dummy
 xd2 rbl vdd vss nyq_rep_dummy
@@ -62,18 +72,16 @@ xd4 rbl vdd vss nyq_rep_dummy
 xd5 rbl vdd vss nyq_rep_dummy
 xd6 rbl vdd vss nyq_rep_dummy
 xd7 rbl vdd vss nyq_rep_dummy
-xd8 rbl vdd vss nyq_rep_dummy
-xd9 rbl vdd vss nyq_rep_dummy
 * precharge and kick as nyq_pre (same devices and 10 fF capacitor), no equaliser: rbl has no partner line.
 Xnp rbl pre vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xkp kb kick vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xkn kb kick vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xck kb rbl sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
 * the bitline's other loads: a copy of the column's SA (its sae held low: its input load is the real one, a
-* gate whose channel is off while sae = 0) and the write driver's 2 um pfet drain. A plain pfet gate with its
+* gate whose channel is off while sae = 0) and the write driver's 2 um drive transistor's source. A plain pfet gate with its
 * channel on put 17 fF here instead of about 5 fF and slowed the replica against the bitlines it stands for.
 xsal rbl vss vss sdum vdd vss nyq_sa
-Xwdl rbl vdd vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xwdl vdd vss rbl vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * estimated bitline wire, as nyq_col
 Cwrbl rbl vss 8f
 * comparator enable en_b = kb delayed by two inverters (low = enabled).
@@ -81,19 +89,33 @@ Xe1p e1 kb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 Xe1n e1 kb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xe2p enb e1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xe2n enb e1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* comparator: pfet pair (rbl against vss), nfet mirror load; tail 2/0.15, on only while kicked: with 1/0.5 the
-* output took 1.2 ns to cross after rbl crossed 0 V at ss, 1.62 V, -40 C.
+* comparator: pfet pair (rbl against vss), nfet mirror load; tail 2/0.15 (with 1/0.5 the output took 1.2 ns
+* to cross after rbl crossed 0 V at ss, 1.62 V, -40 C). The tail is on only from the kick until sae has
+* fired (tg = nand(e1, not fired)): left on through the read, it drew current until clk fall.
 * pair 1/0.3: its offset (some 10 mV) is small against the 0.2 V step; its gate loads rbl by about 2 fF.
-Xct tail enb vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xct tail tg vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xci1 n1 rbl tail vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xci2 n2 vss tail vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xcm1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xcm2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * n2 held low while disabled
 Xcr n2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* output: two inverters; the last drives 8 SAs' sae buffers (3 um of gate each), the sequencer and wire: ~50 fF.
-Xo1p s1b n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xo1n s1b n2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xo2p sae s1b vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xo2n sae s1b vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* fired latch (NOR SR), set by n2 itself so that sae is two gates after n2: fb = nor(n2, f), f = nor(enb, fb);
+* cleared while enb (kick delayed) is high. fb drives sae's 6 um driver: 1 um nfets, 1.5 um series pfets.
+Xf1p fb1 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xf2p fb f fb1 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xf1n fb n2 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xf2n fb f vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xg1p f1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xg2p f fb f1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xg1n f enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xg2n f fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* tail gate tg = nand(e1, fb): on while enabled and not yet fired
+Xt1p tg e1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xt2p tg fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xt1n tg e1 tm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xt2n tm fb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* sae = not fb: drives 8 SAs' sae buffers (3 um of gate each), the sequencer and wire, about 50 fF.
+Xo2p sae fb vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xo2n sae fb vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends nyq_rep

@@ -55,3 +55,37 @@ Cause: q is restored by MP1 alone (0.84/0.3), a long, weak pfet chosen for stand
 Fix: MP1/MP3 1.68/0.3 (from 0.84/0.3): the q-storing-1 case rose to 54.0 fC at tt (`make qcrit NODE=Q BIT=1`
 on a copy of the cells with the new width), above the other cases; the column decks still wrote and read at all
 five corners and ss, 1.62 V, -40 C. The whole bench at every corner is in signoff/pending until run.
+
+## 6. Supply current twice the limit: half-select crowbar
+
+Seen: the supply bench at tt gave 317 uA (limit 150); per block (a scratch copy of the macro with one supply a
+block): array (vdda) 124 uA, column periphery 140 uA, sequencer 41 uA, replica 34 uA, decoder 6 uA.
+Cause: in a write the driven bitline (at vdd) lifts qb through MN2 in every half-selected cell storing 1, which
+turns MN1 on against MP1: a crowbar of some 20 uA a cell for as long as the bitline is high (about 3 ns with a
+2.1 ns write row pulse). The SAs also fired in writes (the replica fired there too), and the replica's
+comparator drew its tail current until clk fall.
+Fix: the write row pulse shortened to about 0.85 ns at tt (N_WR = 2; column decks wrote with 1.0 ns at fs and ss,
+1.62 V, -40 C); the write driver lifts the rising side through an nfet follower to vdd - Vtn, so half-selected
+cells' qb only reaches about vdd - 2 Vtn (column decks wrote at all five corners with it); the replica row is held
+low in writes (nyq_rep takes wen), so sae fires in reads only; the comparator switches off once sae has fired.
+Result: 188 uA at tt (supply bench). Still over the limit: in signoff/pending.
+
+## 7. Replica slower than the bitlines it stands for
+
+Seen: with three replica cells, sae came 3.8 ns after the row line at ss, 1.62 V, -40 C, when the real bitlines
+already differed by 184 mV; read access 6.4 ns (limit 5).
+Cause: a plain pfet gate standing for the SA's input load had its channel on (17 fF instead of about 5 fF), the
+comparator's pair loaded rbl and was slow (1.2 ns from rbl crossing 0 V to its output), and rbl was kicked less
+deep than the bitlines.
+Fix: a copy of nyq_sa (sae held low) as the input load, eight replica cells, a smaller comparator pair with a
+2 um tail, a latch so the comparator can switch off. Read access 4.8 ns at ss, -40 C with six cells (access
+bench); 4.55 ns with eight cells (access bench), with about 100 mV between the slowest bitlines at sae.
+
+## 8. Equaliser let go before the kick had settled
+
+Seen: at ss, 1.62 V, -40 C an all-ones column started its read with bl and blb 67 mV apart (design review,
+second round, case 1, still there).
+Cause: the equaliser's gate was kick through three minimum inverters: at ss, -40 C it turned off while the kick
+step was still settling.
+Fix: five inverters (about 0.17 ns at tt, 0.3 ns at ss, -40 C, inside the sequencer's 0.5 to 0.8 ns from kick to
+the row line) and a 1.5 um equaliser: 7 mV left at ss, -40 C. The write driver now waits six inverters.
