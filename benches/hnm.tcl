@@ -119,14 +119,20 @@ set path [file join $dir hnm.sp]
 set f [open $path w]
 puts -nonewline $f $deck
 close $f
-if {[catch {exec ngspice -b $path 2>@1} out]} {
-    puts $out
-    fail "ngspice failed on $path"
-}
 set log [file join $dir hnm.log]
-set f [open $log w]
-puts $f $out
+# stderr to a file of its own: merged with stdout, ngspice's notes can land inside a figure line
+if {[catch {exec ngspice -b $path > $log 2> $log.err} msg]} {
+    fail "ngspice failed on $path ($msg); see $log and $log.err"
+}
+set f [open $log r]
+set out [read $f]
 close $f
+set f [open $log.err r]
+set err [read $f]
+close $f
+foreach l [split $err \n] {
+    if {[regexp -nocase {error|abort|too small|singular} $l]} { fail "ngspice: [string trim $l]; see $log.err" }
+}
 set found 0
 foreach l [split $out \n] {
     if {[regexp {^(hnm_\w+)\s*=\s*(\S+)$} $l -> n v]} {

@@ -285,13 +285,15 @@ proc qcrit::run_ngspice {deck dir} {
     set log [file rootname $deck].log
     set old [pwd]
     cd $dir
-    set failed [catch {exec ngspice -b [file tail $deck] > [file tail $log] 2>@1} msg]
+    # stderr goes to a file of its own: merged into the log, ngspice's notes landed inside result lines
+    set failed [catch {exec ngspice -b [file tail $deck] > [file tail $log] 2> [file tail $log].err} msg]
     cd $old
     set text [Slurp $log]
     if {$failed} {
-        error "ngspice failed on $deck ([string trim $msg]); see $log"
+        error "ngspice failed on $deck ([string trim $msg]; its stderr is in $log.err); see $log"
     }
-    foreach line [split $text \n] {
+    set errtext [qcrit::Slurp $log.err]
+    foreach line [split "$errtext\n$text" \n] {
         if {[regexp $bad_line $line]} {
             error "ngspice printed '[string trim $line]' on $deck; see $log"
         }

@@ -22,6 +22,11 @@ pfet_01v8, with a SystemVerilog sequencer mapped onto sky130_fd_sc_hd.
 Blocks, one file each under `cells/`: nyq_cell8t, nyq_pre, nyq_wdrv, nyq_sa, nyq_col, nyq_dec, nyq_rep,
 nyq_macro, and ref_6t (the fixed 6T reference). The sequencer is `rtl/nyq_seq.sv`.
 
+Two blocks have ports beyond the plan's (architecture, section 2): `nyq_wdrv bl blb we din pre kick vdd vss`
+(it drives only while pre is low and starts after the kick, so it never fights the precharge or the
+equaliser) and `nyq_rep wle pre kick wen sae vdd vss` (its replica row stays low in a write, so sae fires in reads
+only and dout holds the last read).
+
 ## Results
 
 RESULTS_TABLE

@@ -47,4 +47,14 @@ figure).
 
 ## Wall time of one full-macro pattern run
 
-See the table in docs/compute.md.
+Run: `signoff sim signoff/nyaqore.toml pattern --corner tt` on the design of commit 4672b9c (only comments changed
+there after the run started), one ngspice thread,
+started 06:00:19 and its log last written 06:12:14 (run folder timestamps): 11 min 55 s, while the machine's
+other core ran other benches for part of it. 104 cycles of 20 ns (2.09 us) on the whole macro (about 2,500
+transistors and the sequencer's kit cells). About 100 s of it is ngspice expanding the kit's model subcircuits.
+
+What it sets: the deck limits ngspice's largest step to 1 ns (`tran 20p ... 0 1n`). Without that limit ngspice
+kept its step under the 20 ps print step, and four cycles took 138 s of analysis against 18 s with it (same
+results, bits_correct 16 of 16, scratch runs of the same deck cut to four cycles); the whole bench would have
+taken close to an hour a corner. A full `signoff run` runs pattern at five corners beside the other benches; the
+README names the run and its time. The machine here has 2 cores, not the 8 of the plan's compute budget.
