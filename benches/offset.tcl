@@ -27,13 +27,7 @@ proc require {name} {
 }
 
 proc slurp {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    return $text
+    return [spice::slurp $path]
 }
 
 # The deck: one transient a trial, the bisection in ngspice's control language.
@@ -104,34 +98,9 @@ echo @offdone
 }]
 }
 
-# Lines of a log that make its results worthless.
-set bad_line {(?i)^\s*(error|fatal)\b|\merror:|simulation\(s\) aborted|interrupted due to error|timestep too small|no such (vector|command|variable)|is not a valid .* line|^\s*undefined parameter|unable to open|too (few|many) parameters|could not find|unknown subckt|\mfailed!|singular matrix|gmin stepping failed|source stepping failed|warning: can't find|unknown (model|device)}
-
+source [file join [file dirname [file normalize [info script]]] spice_run.tcl]
 proc run_ngspice {deck dir} {
-    global bad_line
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on PATH: the offset search cannot run"
-    }
-    set log [file rootname $deck].log
-    set old [pwd]
-    cd $dir
-    # stderr goes to a file of its own: merged into the log, ngspice's notes landed inside result lines
-    set failed [catch {exec ngspice -b [file tail $deck] > [file tail $log] 2> [file tail $log].err} msg]
-    cd $old
-    set text [slurp $log]
-    if {$failed} {
-        error "ngspice failed on $deck ([string trim $msg]; its stderr is in $log.err); see $log"
-    }
-    set errtext [slurp $log.err]
-    foreach line [split "$errtext\n$text" \n] {
-        if {[regexp $bad_line $line]} {
-            error "ngspice printed '[string trim $line]' on $deck; see $log"
-        }
-    }
-    if {![regexp -line {^@offdone} $text]} {
-        error "ngspice did not finish the search on $deck; see $log"
-    }
-    return $text
+    return [spice::run $deck $dir {^@offdone} "the offset search" "ngspice did not finish the search"]
 }
 
 proc number {what text} {

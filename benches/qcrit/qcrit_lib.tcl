@@ -272,46 +272,15 @@ proc qcrit::Note {progress text} {
 # ---------------------------------------------------------------------------------------------------------
 # ngspice runs and their output
 
-# Lines of a log that make its results worthless (signoff judges the same kinds of line).
-variable qcrit::bad_line {(?i)^\s*(error|fatal)\b|\merror:|simulation\(s\) aborted|interrupted due to error|timestep too small|no such (vector|command|variable)|is not a valid .* line|^\s*undefined parameter|unable to open|too (few|many) parameters|ic on non-existent node|could not find|unknown subckt|\mfailed!|singular matrix|gmin stepping failed|source stepping failed}
-
-# Runs ngspice -b on a deck in dir; returns the log text. Fails on a missing tool, a non-zero exit, any error
-# line, or a log with no "@qc" result line.
+# Runs ngspice -b on a deck in dir (benches/spice_run.tcl); returns the log text. Fails on a missing tool, a
+# non-zero exit, any error line in the log or its stderr, or a log with no "@qc" result line.
+source [file join [file dirname [file dirname [file normalize [info script]]]] spice_run.tcl]
 proc qcrit::run_ngspice {deck dir} {
-    variable bad_line
-    if {[auto_execok ngspice] eq ""} {
-        error "ngspice is not on PATH: the Qcrit search cannot run"
-    }
-    set log [file rootname $deck].log
-    set old [pwd]
-    cd $dir
-    # stderr goes to a file of its own: merged into the log, ngspice's notes landed inside result lines
-    set failed [catch {exec ngspice -b [file tail $deck] > [file tail $log] 2> [file tail $log].err} msg]
-    cd $old
-    set text [Slurp $log]
-    if {$failed} {
-        error "ngspice failed on $deck ([string trim $msg]; its stderr is in $log.err); see $log"
-    }
-    set errtext [qcrit::Slurp $log.err]
-    foreach line [split "$errtext\n$text" \n] {
-        if {[regexp $bad_line $line]} {
-            error "ngspice printed '[string trim $line]' on $deck; see $log"
-        }
-    }
-    if {![regexp -line {^@qc } $text]} {
-        error "ngspice printed no result line on $deck; see $log"
-    }
-    return $text
+    return [spice::run $deck $dir {^@qc } "the Qcrit search" "ngspice printed no result line"]
 }
 
 proc qcrit::Slurp {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    return $text
+    return [spice::slurp $path]
 }
 
 # Result lines are "@qc CASE KEY VALUE". Returns a dict {CASE KEY} -> VALUE as printed ("" where the measure

@@ -1,0 +1,47 @@
+# spice_run.tcl: runs ngspice in batch on one deck for the project's Tcl benches (qcrit, offset) and refuses
+# a run whose results are worthless: a missing ngspice, a non-zero exit, an error line in its output or its
+# stderr (kept in a file of its own: merged into the log, ngspice's notes landed inside result lines), or no
+# line that starts with the bench's marker. Returns the log's text.
+
+namespace eval spice {
+    # Lines of a log that make its results worthless (signoff judges the same kinds of line).
+    variable bad_line {(?i)^\s*(error|fatal)\b|\merror:|simulation\(s\) aborted|interrupted due to error|timestep too small|no such (vector|command|variable)|is not a valid .* line|^\s*undefined parameter|unable to open|too (few|many) parameters|ic on non-existent node|could not find|unknown subckt|\mfailed!|singular matrix|gmin stepping failed|source stepping failed|warning: can't find|unknown (model|device)}
+}
+
+proc spice::slurp {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# spice::run DECK DIR MARKER WHAT MISSING: runs `ngspice -b DECK` in DIR, writing DECK's root .log and .log.err.
+# MARKER is a regexp that some line must match; MISSING is the error text when none does; WHAT names the
+# search for the message when ngspice is not on PATH.
+proc spice::run {deck dir marker what missing} {
+    variable bad_line
+    if {[auto_execok ngspice] eq ""} {
+        error "ngspice is not on PATH: $what cannot run"
+    }
+    set log [file rootname $deck].log
+    set old [pwd]
+    cd $dir
+    set failed [catch {exec ngspice -b [file tail $deck] > [file tail $log] 2> [file tail $log].err} msg]
+    cd $old
+    set text [slurp $log]
+    if {$failed} {
+        error "ngspice failed on $deck ([string trim $msg]; its stderr is in $log.err); see $log"
+    }
+    foreach line [split "[slurp $log.err]\n$text" \n] {
+        if {[regexp $bad_line $line]} {
+            error "ngspice printed '[string trim $line]' on $deck; see $log"
+        }
+    }
+    if {![regexp -line $marker $text]} {
+        error "$missing on $deck; see $log"
+    }
+    return $text
+}

@@ -16,7 +16,7 @@ figure meets the limit is in the README's table and in signoff/pending.
 | R7 | Flip judged on one pair; contradicting size rules | qcrit bench: all eight node and value cases, flip on any of the four nodes 5 ns after the strike or after a following read; Tcl test with a known threshold (tests/qcrit.test) | run in `signoff run`; `make test-tcl` |
 | R8 | Hold margin by DC sweep from a fallback operating point | hnm bench: .nodeset state checked at Vn = 0 on all four nodes, series gate sources, flip judged on four nodes | run in `signoff run`, 30 samples a corner |
 | R9 | Minimum-length pfets leak 4.5 uA at ff_hot | Off current per um against L in docs/kit-numbers.md; cell pfets L >= 0.3 um; `standby` at ff_hot | run in `signoff run` |
-| R10 | A large SA input pair loads the bitline | nyq_sa pair 4/0.5 (about 6 mV sigma); replica bitline carries the SA's input gate; `offset` (40 samples) and `access` (bitline difference at sae) | run in `signoff run` |
+| R10 | A large SA input pair loads the bitline | nyq_sa pair 8/0.3 (5.4 mV from the pair alone; each bitline sees about 4.9 fF while sae = 0); the replica bitline carries a copy of the SA; `offset` (40 samples: 7.85 mV sigma, limit 8) and `access` (bitline difference at sae, dv_sae_min_mv) | run in `signoff run`; the offset margin is thin (second issue) |
 | R11 | Sequencer budget too small for a kit flop and buffer | Budget re-split to 1.1 ns; `access` prints clk to wle, wle to row line, row line to sae, sae to dout | clk to wle is about 1.5 ns at ss, 1.62 V, -40 C in benches/seq_check.sp: over its 1.1 ns share (signoff/pending) |
 | R12 | vdda called a retention supply | vdda only feeds the cells, so benches measure their current (`standby` measures I(vdda)) | done |
 | R13 | Strike current bumps the shared row line or bitline | qcrit deck holds rows with nyq_dec's real row driver (wle = 0) and bitlines with the column's own precharge | run in `signoff run` |
