@@ -54,7 +54,8 @@ storing 1 struck down (and its mirror q2b storing 0), 32.8 fC at tt against the 
 Cause: q is restored by MP1 alone (0.84/0.3), a long, weak pfet chosen for standby.
 Fix: MP1/MP3 1.68/0.3 (from 0.84/0.3): the q-storing-1 case rose to 54.0 fC at tt (`make qcrit NODE=Q BIT=1`
 on a copy of the cells with the new width), above the other cases; the column decks still wrote and read at all
-five corners and ss, 1.62 V, -40 C. The whole bench at every corner is in signoff/pending until run.
+five corners and ss, 1.62 V, -40 C. The qcrit bench then gave 1.775 (ff_hot) to 2.185 (tt) over the five
+corners (the README's run).
 
 ## 6. Supply current twice the limit: half-select crowbar
 

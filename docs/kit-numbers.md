@@ -27,8 +27,24 @@ What they set:
 - The kick that the access budget needs at ss, 1.62 V, -40 C (about 9 uA into some 70 fF for 65 mV in under
   1 ns) is -0.2 V, which at 1.62 V keeps VDD plus the kick within the 2.0 V stress rule (1.82 V). At 1.98 V the
   same capacitive kick grows with the supply and breaks the rule: see docs/failures.md and signoff/pending.
-- The cell was resized afterwards (MN2/MN4 1.2/0.15, MP2/MP4 0.42/0.5) for the write at fs_cold; its read
-  current is not in this table (docs/failures.md gives the column runs that chose the sizes).
+- The cell was resized afterwards for the write at fs_cold and for Qcrit (docs/failures.md); its numbers follow.
+
+The same run on the resized cell (MN2/MN4 1.2/0.15, MP2/MP4 0.42/0.5, MP1/MP3 1.68/0.3, MN1/MN3 0.42/0.15):
+`scripts/kit_numbers.sh` at commit {h}. Current into blb, and q2b / q2 (the lifted 0 node and the node
+that feeds the read current) with the bitlines at -0.2 V:
+
+| corner | VDD | bitline 0 V | -0.1 V | -0.2 V | -0.3 V | q2b / q2 at -0.2 V |
+|---|---|---|---|---|---|---|
+| tt, 27 C | 1.80 | 14.3 uA | 20.9 uA | 27.9 uA | 34.9 uA | 0.60 / 1.02 V |
+| tt, 27 C | 1.62 | 7.16 uA | 11.9 uA | 17.9 uA | 24.5 uA | 0.55 / 1.10 V |
+| ss, 125 C (ss_hot) | 1.62 | 6.63 uA | 11.0 uA | 16.1 uA | 21.9 uA | 0.54 / 1.12 V |
+| ss, -40 C | 1.62 | 1.65 uA | 5.16 uA | 9.79 uA | 16.0 uA | 0.57 / 1.36 V |
+| ff, 125 C | 1.62 | 14.5 uA | 20.1 uA | 26.2 uA | 32.2 uA | 0.54 / 0.84 V |
+| sf, -40 C (sf_cold) | 1.62 | 10.6 uA | 13.4 uA | 16.9 uA | 21.9 uA | 0.54 / 0.63 V |
+| fs, -40 C (fs_cold) | 1.62 | 0.30 uA | 2.70 uA | 7.97 uA | 15.1 uA | 0.57 / 1.47 V |
+
+With a held bitline, q2 at sf_cold falls to 0.63 V at -0.2 V (at that corner MN4 is strong against MP4, as the
+read currents show): a held bitline is the start of a write, which is why a read lets the bitlines float.
 
 ## Off current at ff_hot (R9)
 
