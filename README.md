@@ -31,7 +31,9 @@ only and dout holds the last read).
 
 Run: `.ci/run` on a clean clone of commit b0558e1 (2026-12-25; `signoff run signoff/nyaqore.toml`, signoff
 1.6c, its spec check 1199 s on 8 cores), verdict SIGNOFF OPEN; this is its `spec/table.md`. Later commits changed
-only the Tcl benches' ngspice runner and documents. Every figure is on the schematic: the column is not drawn yet.
+only the Tcl benches' ngspice runner and documents; `.ci/run` on a clean clone of commit 6452957 gave the same
+table (spec check 1213 s, SIGNOFF OPEN, 34 passed, 0 failed). Every figure is on the schematic: the column is not
+drawn yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
