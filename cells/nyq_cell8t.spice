@@ -24,9 +24,4 @@ Xmn3 q2b q2  wl  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * lifted to VDD - Vtn: 1.2 um, for the write at fs_cold (slow nfet, 1.62 V, -40 C) and the read current at ss.
 Xmn2 qb  q   bl  vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 Xmn4 q2  q2b blb vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-* estimated wire load of each storage node (schematic only)
-Cwq   q   vss 0.3f
-Cwqb  qb  vss 0.3f
-Cwq2  q2  vss 0.3f
-Cwq2b q2b vss 0.3f
 .ends nyq_cell8t

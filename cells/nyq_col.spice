@@ -27,7 +27,4 @@ xc15 bl blb wl15 vdda vss nyq_cell8t
 xpre bl blb pre kick vdd vss nyq_pre
 xwd bl blb we din pre kick vdd vss nyq_wdrv
 xsa bl blb sae dout vdd vss nyq_sa
-* estimated bitline wire (schematic only, dropped once drawn): about 50 um of met1 over 16 cells, 8 fF.
-Cwbl  bl  vss 8f
-Cwblb blb vss 8f
 .ends nyq_col
