@@ -164,6 +164,11 @@ proc cell8t {} {
     rect li -2.48 [expr {$h - 0.085}] 2.48 [expr {$h + 0.085}]
     rect mcon -2.3 [expr {$h - 0.085}] 2.3 [expr {$h + 0.085}]
     rect m1 -$hw [expr {$h - 0.17}] $hw [expr {$h + 0.17}]
+    # vertical straps that join the rails of all rows
+    rect m2 -0.53 0 -0.27 $h
+    via1 -0.4 0
+    rect m2 0.27 0 0.53 $h
+    via1 0.4 $h
     label_at bl m3 [expr {$gb - 0.22}] 3.0
     label_at blb m3 [expr {$gc + 0.22}] 3.0
     label_at wl m1 0 0.53
@@ -172,8 +177,39 @@ proc cell8t {} {
     finish
 }
 
+# The 16-cell array: odd rows mirrored so that neighbours share the vss and vdd rails and their taps; bl and
+# blb run the whole height on third metal. Row r's line wl<r> on its own first-metal line.
+proc array16 {} {
+    global cell
+    begin nyq_array
+    set h $cell(h)
+    for {set r 0} {$r < 16} {incr r} {
+        if {$r % 2 == 0} {
+            getcell nyq_cell8t child 0 0 parent 0 [expr {$r * $h}]
+            set ywl [expr {$r * $h + 0.53}]
+        } else {
+            getcell nyq_cell8t v child 0 0 parent 0 [expr {($r + 1) * $h}]
+            set ywl [expr {($r + 1) * $h - 0.53}]
+        }
+        rect m1 -0.2 [expr {$ywl - 0.13}] 0.2 [expr {$ywl + 0.13}]
+        label_at wl$r m1 0 $ywl
+    }
+    foreach {name x} {bl -2.22 blb 2.22} {
+        rect m3 [expr {$x - 0.19}] 0 [expr {$x + 0.19}] [expr {16 * $h}]
+        label_at $name m3 $x [expr {8 * $h}]
+    }
+    rect m1 2.3 -0.17 2.6 0.17
+    label_at vss m1 2.45 0
+    rect m1 2.3 [expr {$h - 0.17}] 2.6 [expr {$h + 0.17}]
+    label_at vdda m1 2.45 $h
+    finish
+}
+
 set drawing {}
 cell8t
+array16
 load nyq_cell8t
 gds write nyq_cell8t.gds
+load nyq_array
+gds write nyq_array.gds
 quit -noprompt
