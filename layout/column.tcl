@@ -16,7 +16,11 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-proc label_at {name layer x y} {
+# a port label on a piece of metal drawn in this cell
+proc label_at {name layer x y {hw 0.13} {hh 0.13}} {
+    if {$layer eq "m3"} {set hw 0.19; set hh 0.35}
+    if {$layer eq "m4"} {set hw 0.15; set hh 0.4}
+    rect $layer [expr {$x - $hw}] [expr {$y - $hh}] [expr {$x + $hw}] [expr {$y + $hh}]
     box values $x $y $x $y
     label $name c $layer
     port make
@@ -39,9 +43,13 @@ proc mcon {x y {dir v}} {
     }
 }
 
-proc via1 {x y} {
+proc via1 {x y {dir h}} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    if {$dir eq "h"} {
+        rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    } else {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    }
     rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
 }
 
@@ -49,6 +57,12 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
     rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+}
+
+proc via3 {x y} {
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m3 [expr {$x - 0.21}] [expr {$y - 0.3}] [expr {$x + 0.21}] [expr {$y + 0.3}]
+    rect m4 [expr {$x - 0.165}] [expr {$y - 0.4}] [expr {$x + 0.165}] [expr {$y + 0.4}]
 }
 
 # poly contact with li and first metal above it
@@ -205,9 +219,228 @@ proc array16 {} {
     finish
 }
 
+# A periphery strip: vss rail and substrate tap at y = 0, nfets with their tops at S(yn), k first-metal tracks
+# S(t,0..k-1), pfets with their bottoms at S(yp), vdd rail and well tap at y = S(h). Strips stack mirrored so
+# that neighbours share a rail; each strip is its own cell.
+proc strip {name wn k wp body} {
+    global S
+    begin $name
+    set S(yn) [expr {0.45 + $wn}]
+    for {set i 0} {$i < $k} {incr i} {set S(t,$i) [expr {$S(yn) + 0.28 + 0.4 * $i}]}
+    set S(k) $k
+    set S(yp) [expr {$S(t,[expr {$k - 1}]) + 0.34}]
+    set S(h) [expr {$S(yp) + $wp + 0.435}]
+    set h $S(h)
+    rect psd -2.6 -0.165 2.6 0.165
+    rect psc -2.4 -0.085 2.4 0.085
+    rect li -2.48 -0.085 2.48 0.085
+    rect mcon -2.3 -0.085 2.3 0.085
+    rect m1 -2.6 -0.17 2.6 0.17
+    rect nwell -2.8 [expr {$S(yp) - 0.18}] 2.8 [expr {$h + 0.35}]
+    rect nsd -2.6 [expr {$h - 0.165}] 2.6 [expr {$h + 0.165}]
+    rect nsc -2.4 [expr {$h - 0.085}] 2.4 [expr {$h + 0.085}]
+    rect li -2.48 [expr {$h - 0.085}] 2.48 [expr {$h + 0.085}]
+    rect mcon -2.3 [expr {$h - 0.085}] 2.3 [expr {$h + 0.085}]
+    rect m1 -2.6 [expr {$h - 0.17}] 2.6 [expr {$h + 0.17}]
+    # rail straps on fourth metal: vss at x = 0.05, vdd at x = 0.75
+    foreach {x y} [list 0.05 0 0.75 $h] {
+        via1 $x $y
+        via2 $x $y
+        via3 $x $y
+    }
+    uplevel 1 $body
+    finish
+    return $h
+}
+
+# devices of a strip, gate at x
+proc nfet {x w l} {
+    global S
+    dev nfet_01v8 $x [expr {$S(yn) - $w / 2.0}] w $w l $l guard 0 topc 0 botc 0
+}
+proc pfet {x w l} {
+    global S
+    dev pfet_01v8 $x [expr {$S(yp) + $w / 2.0}] w $w l $l guard 0 topc 0 botc 0
+}
+# contact pad heights next to the channel
+proc npad {w} {
+    global S
+    expr {$w < 0.6 ? $S(yn) - $w / 2.0 : $S(yn) - 0.145}
+}
+proc ppad {w} {
+    global S
+    expr {$w < 0.6 ? $S(yp) + $w / 2.0 : $S(yp) + 0.145}
+}
+# a diffusion contact at (x, y) to track i by a second-metal stub
+proc stub {x y i} {
+    global S
+    set yt $S(t,$i)
+    mcon $x $y
+    via1 $x $y
+    via1 $x $yt
+    rect m2 [expr {$x - 0.13}] [expr {min($y, $yt)}] [expr {$x + 0.13}] [expr {max($y, $yt)}]
+}
+# nfet drain at x (width w) joined to the pfet drain above it by second metal, through the channel
+proc nprail {x wn wp} {
+    set yn [npad $wn]
+    set yp [ppad $wp]
+    mcon $x $yn
+    via1 $x $yn
+    mcon $x $yp
+    via1 $x $yp
+    rect m2 [expr {$x - 0.13}] $yn [expr {$x + 0.13}] $yp
+}
+# gate poly from the nfet (n), the pfet (p) or both (np) to a poly contact on track i
+proc gate {x i which {lp 0.15}} {
+    global S
+    set yt $S(t,$i)
+    set y1 [expr {[string match *n* $which] ? $S(yn) + 0.05 : $yt}]
+    set y2 [expr {[string match *p* $which] ? $S(yp) - 0.05 : $yt}]
+    rect poly [expr {$x - 0.075}] $y1 [expr {$x + 0.075}] $y2
+    if {[string match *p* $which] && $lp > 0.15} {
+        rect poly [expr {$x - $lp / 2}] [expr {$S(yp) - 0.13}] [expr {$x + $lp / 2}] $S(yp)
+    }
+    if {$i == $S(k) - 1} {
+        rect poly [expr {$x - 0.165}] $yt [expr {$x + 0.165}] [expr {$S(yp) - 0.13}]
+    }
+    pcon $x $yt
+}
+# first-metal track i from x1 to x2
+proc track {i x1 x2} {
+    global S
+    rect m1 [expr {$x1 - 0.18}] [expr {$S(t,$i) - 0.13}] [expr {$x2 + 0.18}] [expr {$S(t,$i) + 0.13}]
+}
+# source contacts to the rails by li
+proc tovss {x w} {
+    global S
+    rect li [expr {$x - 0.085}] 0 [expr {$x + 0.085}] [expr {$S(yn) - $w + 0.1}]
+}
+proc tovdd {x w} {
+    global S
+    rect li [expr {$x - 0.085}] [expr {$S(yp) + $w - 0.1}] [expr {$x + 0.085}] $S(h)
+}
+# an inverter at slot x: gate on track i, sources to the rails on side s (-1 left, 1 right), drains joined
+proc inverter {x wn wp i {s -1}} {
+    nfet $x $wn 0.15
+    pfet $x $wp 0.15
+    gate $x $i np
+    tovss [expr {$x + 0.22 * $s}] $wn
+    tovdd [expr {$x + 0.22 * $s}] $wp
+    nprail [expr {$x - 0.22 * $s}] $wn $wp
+}
+
+# A MIM capacitor, top plate centred at (x, y), bottom-plate contact above (o = 270) or below (o = 90). Near a
+# MIM the bitlines run on second metal (third metal keeps 1.34 um from the MIM): a via2 under the bottom-plate
+# contact and a second-metal jog reach the bitline at xb.
+proc mim {x y w o xb} {
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $w]
+    load [lindex $::drawing end]
+    getcell $name $o child 0 0 parent $x $y
+    set ye [expr {$o == 270 ? $y + $w / 2 + 0.395 : $y - $w / 2 - 0.395}]
+    set xv [expr {$xb < $x ? $x - $w / 2 + 0.1 : $x + $w / 2 - 0.1}]
+    via2 $xv $ye
+    rect m2 [expr {min($xb, $xv) - 0.14}] [expr {$ye - 0.19}] [expr {max($xb, $xv) + 0.14}] [expr {$ye + 0.19}]
+}
+
+# a bitline on second metal from y1 to y2, with via2 to the third-metal bitline at both ends
+proc bitline2 {x y1 y2} {
+    via2 $x $y1
+    via2 $x $y2
+    rect m2 [expr {$x - 0.14}] $y1 [expr {$x + 0.14}] $y2
+}
+
+# nyq_pre: precharge nfets and equaliser beside the bitlines (strip pre_core), kick inverter there too, the
+# five-inverter equaliser delay (strip pre_chain), and the two kick capacitors above, one a bitline.
+proc pre {} {
+    global S P
+    set hc [strip nyq_pre_chain 0.42 3 0.42 {
+        # T0 kick, T1 and T2 alternate along the chain e1 .. e5
+        track 0 -2.6 2.6
+        inverter -2.0 0.42 0.42 0
+        via1 -1.78 $S(t,1)
+        track 1 -1.78 -1.0
+        inverter -1.0 0.42 0.42 1
+        via1 -0.78 $S(t,2)
+        track 2 -0.78 0
+        inverter 0 0.42 0.42 2
+        via1 0.22 $S(t,1)
+        track 1 0.22 1.0
+        inverter 1.0 0.42 0.42 1
+        via1 1.22 $S(t,2)
+        track 2 1.22 2.0
+        inverter 2.0 0.42 0.42 2 1
+        # eq leaves towards pre_core; kick arrives from it
+        rect m2 1.65 [ppad 0.42] 1.91 $S(h)
+        via1 -1.28 $S(t,0)
+        rect m2 -1.41 $S(t,0) -1.15 $S(h)
+    }]
+    set tkick $S(t,0)
+    set hp [strip nyq_pre_core 1.5 3 1.0 {
+        # T0 pre, T1 kick, T2 eq
+        set ym [expr {$S(yn) - 0.75}]
+        track 0 -2.6 2.6
+        track 1 -2.6 2.6
+        foreach {x xd xs} {-2.0 -2.22 -1.78 2.0 2.22 1.78} {
+            nfet $x 1.0 0.15
+            gate $x 0 n
+            tovss $xs 1.0
+            stack3 $xd $ym
+        }
+        inverter -1.0 1.0 1.0 1
+        via1 -1.28 $S(t,1)
+        rect m2 -1.41 $S(t,1) -1.15 $S(h)
+        via2 -0.78 $S(t,2)
+        via3 -0.78 $S(t,2)
+        rect m4 -1.8 [expr {$S(t,2) - 0.4}] -0.615 [expr {$S(t,2) + 0.4}]
+        rect m4 -1.8 -0.2 -1.5 $S(t,2)
+        foreach x {-2.22 2.22} {rect m3 [expr {$x - 0.19}] 0 [expr {$x + 0.19}] $S(h)}
+        nfet 0 1.5 0.15
+        gate 0 2 n
+        foreach {x xb} {-0.22 -2.22 0.22 2.22} {
+            mcon $x $ym
+            via1 $x $ym v
+            rect m2 [expr {min($x, $xb)}] [expr {$ym - 0.13}] [expr {max($x, $xb)}] [expr {$ym + 0.13}]
+        }
+        via1 1.78 $S(t,2)
+        track 2 0 1.78
+        rect m2 1.65 $S(t,2) 1.91 $S(h)
+    }]
+    set tpre $S(t,0)
+    begin nyq_pre
+    getcell nyq_pre_chain child 0 0 parent 0 0
+    getcell nyq_pre_core v child 0 0 parent 0 [expr {$hc + $hp}]
+    set y0 [expr {$hc + $hp}]
+    # kick capacitors: ck2 (blb) nearer the strips, ck1 (bl) above it; kb joins their top plates between them
+    mim 0 [expr {$y0 + 3.5}] 2.1 90 2.22
+    mim 0 [expr {$y0 + 7.2}] 2.1 270 -2.22
+    rect m4 -1.8 [expr {$y0 + 0.2}] -1.5 [expr {$y0 + 5.55}]
+    rect m4 -1.8 [expr {$y0 + 5.15}] 0.3 [expr {$y0 + 5.55}]
+    rect m4 -0.3 [expr {$y0 + 4.0}] 0.3 [expr {$y0 + 6.7}]
+    set P(pre) [expr {$y0 + 10.6}]
+    foreach {name x} {bl -2.22 blb 2.22} {
+        rect m3 [expr {$x - 0.19}] 0 [expr {$x + 0.19}] [expr {$y0 + 0.8}]
+        bitline2 $x [expr {$y0 + 0.8}] [expr {$y0 + 10.1}]
+        rect m3 [expr {$x - 0.19}] [expr {$y0 + 10.1}] [expr {$x + 0.19}] $P(pre)
+        label_at $name m3 $x 0.5
+    }
+    # vss from the array down to pre_core's rail
+    via1 -0.4 $y0
+    rect m2 -0.53 $y0 -0.27 $P(pre)
+    rect m4 -0.1 0 0.2 $y0
+    rect m4 0.6 0 0.9 $y0
+    label_at vss m4 0.05 1.0
+    label_at vdd m4 0.75 1.0
+    label_at pre m1 -2.4 [expr {$y0 - $tpre}]
+    label_at kick m1 -2.4 $tkick
+    finish
+}
+
 set drawing {}
 cell8t
 array16
+pre
+load nyq_pre
+gds write nyq_pre.gds
 load nyq_cell8t
 gds write nyq_cell8t.gds
 load nyq_array
