@@ -242,8 +242,8 @@ proc strip {name wn k wp body} {
     rect li -2.48 [expr {$h - 0.085}] 2.48 [expr {$h + 0.085}]
     rect mcon -2.3 [expr {$h - 0.085}] 2.3 [expr {$h + 0.085}]
     rect m1 -2.6 [expr {$h - 0.17}] 2.6 [expr {$h + 0.17}]
-    # rail straps on fourth metal: vss at x = 0.05, vdd at x = 0.75
-    foreach {x y} [list 0.05 0 0.75 $h] {
+    # rail straps on fourth metal: vss at x = 0.32, vdd at x = -0.32
+    foreach {x y} [list 0.32 0 -0.32 $h] {
         via1 $x $y
         via2 $x $y
         via3 $x $y
@@ -372,7 +372,9 @@ proc pre {} {
         # eq leaves towards pre_core; kick arrives from it
         rect m2 1.65 [ppad 0.42] 1.91 $S(h)
         via1 -1.28 $S(t,0)
-        rect m2 -1.41 $S(t,0) -1.15 $S(h)
+        rect m2 -1.41 0 -1.15 $S(h)
+        # pre passes to the write driver on both sides, under both bitlines alike
+        foreach x {-2.22 2.22} {rect m2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $S(h)}
     }]
     set tkick $S(t,0)
     set hp [strip nyq_pre_core 1.5 3 1.0 {
@@ -404,6 +406,10 @@ proc pre {} {
         via1 1.78 $S(t,2)
         track 2 0 1.78
         rect m2 1.65 $S(t,2) 1.91 $S(h)
+        foreach x {-2.22 2.22} {
+            via1 $x $S(t,0)
+            rect m2 [expr {$x - 0.13}] $S(t,0) [expr {$x + 0.13}] $S(h)
+        }
     }]
     set tpre $S(t,0)
     begin nyq_pre
@@ -426,12 +432,191 @@ proc pre {} {
     # vss from the array down to pre_core's rail
     via1 -0.4 $y0
     rect m2 -0.53 $y0 -0.27 $P(pre)
-    rect m4 -0.1 0 0.2 $y0
-    rect m4 0.6 0 0.9 $y0
-    label_at vss m4 0.05 1.0
-    label_at vdd m4 0.75 1.0
+    rect m4 0.17 0 0.47 $y0
+    rect m4 -0.47 0 -0.17 $hc
+    label_at vss m4 0.32 1.0
+    label_at vdd m4 -0.32 1.0
     label_at pre m1 -2.4 [expr {$y0 - $tpre}]
     label_at kick m1 -2.4 $tkick
+    finish
+}
+
+# a NAND4 in strip slots: series nfets (width wn) from the vss end to the output end, parallel pfets (0.42);
+# slots in order from the vss end, gates on the listed tracks; the pfet drains share a first-metal bar
+proc nand4 {slots tracks wn} {
+    global S
+    set d [expr {[lindex $slots 1] > [lindex $slots 0] ? 1 : -1}]
+    set ymid [expr {$S(yn) - $wn / 2}]
+    foreach x $slots i $tracks {
+        nfet $x $wn 0.15
+        pfet $x 0.42 0.15
+        gate $x $i np
+        tovdd [expr {$x - 0.22 * $d}] 0.42
+        mcon [expr {$x + 0.22 * $d}] [ppad 0.42] h
+    }
+    tovss [expr {[lindex $slots 0] - 0.22 * $d}] $wn
+    foreach a [lrange $slots 0 end-1] b [lrange $slots 1 end] {
+        rect li [expr {min($a, $b) + 0.135}] [expr {$ymid - 0.085}] [expr {max($a, $b) - 0.135}] [expr {$ymid + 0.085}]
+    }
+    set xs [lmap x $slots {expr {$x + 0.22 * $d}}]
+    set yb [ppad 0.42]
+    rect m1 [expr {min([lindex $xs 0], [lindex $xs end]) - 0.145}] [expr {$yb - 0.115}] \
+            [expr {max([lindex $xs 0], [lindex $xs end]) + 0.145}] [expr {$yb + 0.115}]
+    set xo [expr {[lindex $slots end] + 0.22 * $d}]
+    nprail $xo $wn 0.42
+    return $xo
+}
+
+# a second-metal line at x from y1 to y2
+proc vline {x y1 y2} {
+    rect m2 [expr {$x - 0.13}] [expr {min($y1, $y2)}] [expr {$x + 0.13}] [expr {max($y1, $y2)}]
+}
+
+# five inverters in a row from kick (track 0); the last output leaves at x = 1.78 towards the vdd side
+proc chain5 {name} {
+    global S
+    strip $name 0.42 3 0.42 {
+        track 0 -2.6 2.6
+        inverter -2.0 0.42 0.42 0
+        via1 -1.78 $S(t,1)
+        track 1 -1.78 -1.0
+        inverter -1.0 0.42 0.42 1
+        via1 -0.78 $S(t,2)
+        track 2 -0.78 0
+        inverter 0 0.42 0.42 2
+        via1 0.22 $S(t,1)
+        track 1 0.22 1.0
+        inverter 1.0 0.42 0.42 1
+        via1 1.22 $S(t,2)
+        track 2 1.22 2.0
+        inverter 2.0 0.42 0.42 2 1
+        vline 1.78 [ppad 0.42] $S(h)
+        # kick through the strip, pre past it under both bitlines alike
+        via1 -1.28 $S(t,0)
+        vline -1.28 0 $S(h)
+        foreach x {-2.22 2.22} {vline $x 0 $S(h)}
+    }
+}
+
+# nyq_wdrv: the six-inverter kick delay (strips delay, inverters), the two NAND4 (nandb for blb, nand for bl)
+# and the drive (inverter and nfet follower a bitline). The write-kick MIMs are in nyq_wdrv_caps.
+proc wdrv {} {
+    global S W
+    set h1 [chain5 nyq_wdrv_delay]
+    set t1kick $S(t,0)
+    set h2 [strip nyq_wdrv_inv 0.42 2 0.42 {
+        # T0 pre, T1 kd5; preb leaves at 0.78, kd at -0.78
+        track 0 -2.6 2.6
+        foreach x {-2.22 2.22} {
+            via1 $x $S(t,0)
+            vline $x $S(t,0) $S(h)
+        }
+        # ipre (pre to preb) and k6 (kd5 to kd)
+        inverter 1.0 0.42 0.42 0 1
+        vline 0.78 0 [npad 0.42]
+        inverter -1.0 0.42 0.42 1
+        vline -0.78 0 [npad 0.42]
+        via1 1.78 $S(t,1)
+        track 1 -1.0 1.78
+        vline 1.78 $S(t,1) $S(h)
+    }]
+    set t2pre $S(t,0)
+    set h3 [strip nyq_wdrv_nandb 0.84 3 0.42 {
+        # T0 kd and preb, T1 din, T2 we
+        track 1 -2.6 2.6
+        track 2 -2.6 2.6
+        set xo [nand4 {-2.0 -1.0 0 1.0} {1 0 0 2} 0.84]
+        vline $xo [ppad 0.42] $S(h)
+        inverter 2.0 0.42 0.42 1 1
+        vline 1.78 [ppad 0.42] $S(h)
+        foreach x {-0.78 0.78} {
+            via1 $x $S(t,0)
+            vline $x 0 $S(h)
+        }
+        track 0 -1.0 -0.78
+        track 0 0 0.78
+        via1 -1.78 $S(t,2)
+        vline -1.78 $S(t,2) $S(h)
+    }]
+    set t3din $S(t,1)
+    set t3we $S(t,2)
+    set h4 [strip nyq_wdrv_nand 0.84 3 0.42 {
+        # T0 kd and dinb, T1 preb, T2 we
+        track 2 -2.6 2.6
+        set xo [nand4 {2.0 1.0 0 -1.0} {0 0 1 2} 0.84]
+        vline $xo 0 [npad 0.84]
+        via1 -1.78 $S(t,2)
+        vline -1.78 $S(t,2) $S(h)
+        via1 -0.78 $S(t,0)
+        vline -0.78 $S(t,0) $S(h)
+        track 0 -0.78 1.0
+        via1 0.78 $S(t,1)
+        vline 0.78 $S(t,1) $S(h)
+        track 1 0 0.78
+        via1 1.78 $S(t,0)
+        vline 1.78 $S(t,0) $S(h)
+        track 0 1.78 2.0
+        vline 1.22 0 $S(h)
+    }]
+    set h5 [strip nyq_wdrv_drive 2.0 2 1.0 {
+        # T0 dbl and dblb, T1 gbl and gblb
+        set ym 1.0
+        foreach {xn xs xd xi s xg} {-2.0 -2.22 -1.78 -1.0 -1 -1.22 2.0 2.22 1.78 1.0 1 1.22} {
+            nfet $xn 2.0 0.15
+            gate $xn 0 n
+            stack3 $xs $ym
+            mcon $xd [npad 2.0]
+            via1 $xd [npad 2.0]
+            vline $xd [npad 2.0] $S(h)
+            via1 $xd $S(h)
+            inverter $xi 0.5 1.0 1 $s
+            set xo [expr {$xi - 0.22 * $s}]
+            via1 $xo $S(t,0)
+            track 0 [expr {min($xn, $xo)}] [expr {max($xn, $xo)}]
+            via1 $xg $S(t,1)
+            vline $xg 0 $S(t,1)
+            track 1 [expr {min($xi, $xg)}] [expr {max($xi, $xg)}]
+            # up to fourth metal towards the write-kick capacitors
+            via2 $xg 1.4
+            via3 $xg 1.4
+            set x4 [expr {$xg < 0 ? -1.65 : 1.65}]
+            rect m4 [expr {min($xg, $x4) - 0.15}] 1.0 [expr {max($xg, $x4) + 0.15}] 1.8
+            rect m4 [expr {$x4 - 0.15}] 1.0 [expr {$x4 + 0.15}] [expr {$S(h) + 0.2}]
+        }
+        foreach x {-2.22 2.22} {rect m3 [expr {$x - 0.19}] 0 [expr {$x + 0.19}] $S(h)}
+    }]
+    begin nyq_wdrv
+    # from the top (pre block above): delay flipped, inverters, nandb flipped, nand, drive flipped
+    set y [expr {$h1 + $h2 + $h3 + $h4 + $h5}]
+    set W(h) $y
+    getcell nyq_wdrv_delay v child 0 0 parent 0 $y
+    set W(kick) [expr {$y - $t1kick}]
+    set y [expr {$y - $h1 - $h2}]
+    getcell nyq_wdrv_inv child 0 0 parent 0 $y
+    set W(pre) [expr {$y + $t2pre}]
+    set y [expr {$y - $h3}]
+    getcell nyq_wdrv_nandb v child 0 0 parent 0 [expr {$y + $h3}]
+    set W(din) [expr {$y + $h3 - $t3din}]
+    set W(we) [expr {$y + $h3 - $t3we}]
+    set y [expr {$y - $h4}]
+    getcell nyq_wdrv_nand child 0 0 parent 0 $y
+    getcell nyq_wdrv_drive v child 0 0 parent 0 $y
+    set W(gnd) [expr {$y - $h5}]
+    foreach {name x} {bl -2.22 blb 2.22} {
+        rect m3 [expr {$x - 0.19}] $W(gnd) [expr {$x + 0.19}] $W(h)
+        label_at $name m3 $x [expr {$W(gnd) + 1.0}]
+    }
+    rect m4 0.17 $W(gnd) 0.47 $W(h)
+    rect m4 -0.47 $W(gnd) -0.17 $W(h)
+    label_at vss m4 0.32 [expr {$W(gnd) + 1.0}]
+    label_at vdd m4 -0.32 [expr {$W(gnd) + 1.0}]
+    label_at kick m1 -2.4 $W(kick)
+    label_at pre m1 -2.4 $W(pre)
+    label_at din m1 -2.4 $W(din)
+    label_at we m1 -2.4 $W(we)
+    foreach {name x} {gbl -1.65 gblb 1.65} {
+        label_at $name m4 $x [expr {$W(gnd) + 0.5}]
+    }
     finish
 }
 
@@ -441,6 +626,9 @@ array16
 pre
 load nyq_pre
 gds write nyq_pre.gds
+wdrv
+load nyq_wdrv
+gds write nyq_wdrv.gds
 load nyq_cell8t
 gds write nyq_cell8t.gds
 load nyq_array
