@@ -48,7 +48,7 @@ proc via1 {x y {dir h}} {
     if {$dir eq "h"} {
         rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
     } else {
-        rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
     }
     rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
 }
@@ -272,22 +272,22 @@ proc ppad {w} {
     expr {$w < 0.6 ? $S(yp) + $w / 2.0 : $S(yp) + 0.145}
 }
 # a diffusion contact at (x, y) to track i by a second-metal stub
-proc stub {x y i} {
+proc stub {x y i {dir h}} {
     global S
     set yt $S(t,$i)
     mcon $x $y
-    via1 $x $y
+    via1 $x $y $dir
     via1 $x $yt
     rect m2 [expr {$x - 0.13}] [expr {min($y, $yt)}] [expr {$x + 0.13}] [expr {max($y, $yt)}]
 }
 # nfet drain at x (width w) joined to the pfet drain above it by second metal, through the channel
-proc nprail {x wn wp} {
+proc nprail {x wn wp {dir h}} {
     set yn [npad $wn]
     set yp [ppad $wp]
     mcon $x $yn
-    via1 $x $yn
+    via1 $x $yn $dir
     mcon $x $yp
-    via1 $x $yp
+    via1 $x $yp $dir
     rect m2 [expr {$x - 0.13}] $yn [expr {$x + 0.13}] $yp
 }
 # gate poly from the nfet (n), the pfet (p) or both (np) to a poly contact on track i
@@ -443,27 +443,27 @@ proc pre {} {
 
 # a NAND4 in strip slots: series nfets (width wn) from the vss end to the output end, parallel pfets (0.42);
 # slots in order from the vss end, gates on the listed tracks; the pfet drains share a first-metal bar
-proc nand4 {slots tracks wn} {
+proc nand4 {slots tracks wn {wp 0.42}} {
     global S
     set d [expr {[lindex $slots 1] > [lindex $slots 0] ? 1 : -1}]
     set ymid [expr {$S(yn) - $wn / 2}]
     foreach x $slots i $tracks {
         nfet $x $wn 0.15
-        pfet $x 0.42 0.15
+        pfet $x $wp 0.15
         gate $x $i np
-        tovdd [expr {$x - 0.22 * $d}] 0.42
-        mcon [expr {$x + 0.22 * $d}] [ppad 0.42] h
+        tovdd [expr {$x - 0.22 * $d}] $wp
+        mcon [expr {$x + 0.22 * $d}] [ppad $wp] h
     }
     tovss [expr {[lindex $slots 0] - 0.22 * $d}] $wn
     foreach a [lrange $slots 0 end-1] b [lrange $slots 1 end] {
         rect li [expr {min($a, $b) + 0.135}] [expr {$ymid - 0.085}] [expr {max($a, $b) - 0.135}] [expr {$ymid + 0.085}]
     }
     set xs [lmap x $slots {expr {$x + 0.22 * $d}}]
-    set yb [ppad 0.42]
+    set yb [ppad $wp]
     rect m1 [expr {min([lindex $xs 0], [lindex $xs end]) - 0.145}] [expr {$yb - 0.115}] \
             [expr {max([lindex $xs 0], [lindex $xs end]) + 0.145}] [expr {$yb + 0.115}]
     set xo [expr {[lindex $slots end] + 0.22 * $d}]
-    nprail $xo $wn 0.42
+    nprail $xo $wn $wp
     return $xo
 }
 
@@ -620,6 +620,266 @@ proc wdrv {} {
     finish
 }
 
+# two fingers sharing their middle contact (a unit of a matched device): gates at xc -+ (l + 0.29) / 2
+proc punit {xc w l} {
+    global S
+    set p [expr {$l + 0.29}]
+    foreach x [list [expr {$xc - $p / 2}] [expr {$xc + $p / 2}]] {
+        dev pfet_01v8 $x [expr {$S(yp) + $w / 2.0}] w $w l $l guard 0 topc 0 botc 0
+    }
+}
+proc nunit {xc w l} {
+    global S
+    set p [expr {$l + 0.29}]
+    foreach x [list [expr {$xc - $p / 2}] [expr {$xc + $p / 2}]] {
+        dev nfet_01v8 $x [expr {$S(yn) - $w / 2.0}] w $w l $l guard 0 topc 0 botc 0
+    }
+}
+# both gates of a unit to one poly contact on track i, from the nfet unit (n), the pfet unit (p) or both
+proc ubar {xc l i which} {
+    global S
+    set p [expr {$l + 0.29}]
+    set yt $S(t,$i)
+    set y1 [expr {[string match *n* $which] ? $S(yn) + 0.05 : $yt}]
+    set y2 [expr {[string match *p* $which] ? $S(yp) - 0.05 : $yt}]
+    foreach g [list [expr {$xc - $p / 2}] [expr {$xc + $p / 2}]] {
+        rect poly [expr {$g - $l / 2}] $y1 [expr {$g + $l / 2}] $y2
+    }
+    rect poly [expr {$xc - $p / 2 - $l / 2}] [expr {$yt - 0.165}] [expr {$xc + $p / 2 + $l / 2}] [expr {$yt + 0.165}]
+    pcon $xc $yt
+}
+# dummy poly beside a matched row (pfet row p or nfet row n), height w
+proc dummy {x l w which} {
+    global S
+    if {$which eq "p"} {
+        rect poly [expr {$x - $l / 2}] [expr {$S(yp) - 0.13}] [expr {$x + $l / 2}] [expr {$S(yp) + $w + 0.13}]
+    } else {
+        rect poly [expr {$x - $l / 2}] [expr {$S(yn) - $w - 0.13}] [expr {$x + $l / 2}] [expr {$S(yn) + 0.13}]
+    }
+}
+# a contact pad at (x, y) to track i
+proc tap {x y i} {
+    stub $x $y $i
+}
+# a bitline tap: track i reaches the bitline at xb through a via stack at xv and a third-metal jog
+proc bltap {xb xv i} {
+    global S
+    set y $S(t,$i)
+    via1 $xv $y
+    via2 $xv $y
+    rect m3 [expr {min($xb, $xv)}] [expr {$y - 0.165}] [expr {max($xb, $xv)}] [expr {$y + 0.165}]
+}
+
+# nyq_sa: StrongARM latch with its input pair and cross-coupled pfets in common-centroid pairs of rows, the sae
+# buffer, tail and resets, the output buffers and the NAND latch. From the top: latch (two strips), buffers, cross
+# pair (two strips), resets, sae buffer and tail, input pair (two strips). xl and xr run at x = -+2.22 (under the
+# bitlines alike), ob and obb at -+1.78.
+proc sa {} {
+    global S A
+    # latch, ld half: dout = nand(sn, qr)
+    set A(h,l1) [strip nyq_sa_latch1 3.0 2 2.5 {
+        # T0 sn, T1 qr; dout leaves at -0.78 downwards
+        set xo [nand4 {-2.0 -1.0} {1 0} 3.0 2.5]
+        vline $xo 0 [npad 3.0]
+        via1 -1.22 $S(t,0)
+        vline -1.22 0 $S(t,0)
+        track 0 -1.22 -1.0
+        via1 0.78 $S(t,1)
+        vline 0.78 0 $S(t,1)
+        track 1 -2.0 0.78
+    }]
+    set A(dout) [npad 3.0]
+    # latch, lr half: qr = nand(rn, dout)
+    set A(h,l2) [strip nyq_sa_latch2 0.84 2 1.5 {
+        # T0 dout, T1 rn
+        set xo [nand4 {2.0 1.0} {0 1} 0.84 1.5]
+        vline $xo 0 [npad 0.84]
+        via1 -0.78 $S(t,0)
+        vline -0.78 0 $S(t,0)
+        track 0 -0.78 2.0
+        via1 1.22 $S(t,1)
+        vline 1.22 $S(t,1) $S(h)
+        track 1 1.0 1.22
+        vline -1.22 0 $S(h)
+    }]
+    # output buffers: sn = not ob, rn = not obb
+    set A(h,b) [strip nyq_sa_buffer 1.0 1 1.5 {
+        # T0 ob and obb
+        foreach {x s xin} {-1.0 1 -1.78 1.0 -1 1.78} {
+            inverter $x 1.0 1.5 0 $s
+            set xo [expr {$x - 0.22 * $s}]
+            vline $xo [ppad 1.5] $S(h)
+            via1 $xin $S(t,0)
+            vline $xin 0 $S(t,0)
+            track 0 [expr {min($x, $xin)}] [expr {max($x, $xin)}]
+        }
+    }]
+    # cross-coupled pairs, first row: p3 and n5 left (gates obb), p4 and n6 right (gates ob)
+    set A(h,c1) [strip nyq_sa_cross1 0.5 3 2.0 {
+        # T0 ob, T1 obb, T2 xl and xr
+        foreach {xc ti xs} {-0.9 1 -2.22 0.9 0 2.22} {
+            nunit $xc 0.5 0.15
+            punit $xc 2.0 0.15
+            ubar $xc 0.15 $ti np
+            tovss $xc 0.5
+            set td [expr {1 - $ti}]
+            foreach x [list [expr {$xc - 0.44}] [expr {$xc + 0.44}]] {
+                nprail $x 0.5 2.0 v
+                via1 $x $S(t,$td)
+            }
+            stub $xc [ppad 2.0] 2 v
+            track 2 [expr {min($xc, $xs)}] [expr {max($xc, $xs)}]
+            via1 $xs $S(t,2)
+            vline $xs 0 $S(h)
+        }
+        foreach x {-1.635 1.635} {dummy $x 0.15 2.0 p; dummy $x 0.15 0.5 n}
+        via1 -1.78 $S(t,0)
+        track 0 -1.78 0.9
+        vline -1.78 0 $S(h)
+        via1 1.78 $S(t,1)
+        track 1 -0.9 1.78
+        vline 1.78 0 $S(h)
+    }]
+    # second row: p4 and n6 left (gates ob), p3 and n5 right (gates obb)
+    set A(h,c2) [strip nyq_sa_cross2 0.5 4 2.0 {
+        # T0 obb, T1 ob, T2 xl, T3 xr
+        foreach {xc ti xs txs} {-0.9 1 2.22 3 0.9 0 -2.22 2} {
+            nunit $xc 0.5 0.15
+            punit $xc 2.0 0.15
+            ubar $xc 0.15 $ti np
+            tovss $xc 0.5
+            set td [expr {1 - $ti}]
+            foreach x [list [expr {$xc - 0.44}] [expr {$xc + 0.44}]] {
+                nprail $x 0.5 2.0 v
+                via1 $x $S(t,$td)
+            }
+            stub $xc [ppad 2.0] $txs v
+            track $txs [expr {min($xc, $xs)}] [expr {max($xc, $xs)}]
+            via1 $xs $S(t,$txs)
+            vline $xs 0 $S(h)
+        }
+        foreach x {-1.635 1.635} {dummy $x 0.15 2.0 p; dummy $x 0.15 0.5 n}
+        via1 -1.78 $S(t,1)
+        track 1 -1.78 1.34
+        vline -1.78 0 $S(h)
+        via1 1.78 $S(t,0)
+        track 0 -1.34 1.78
+        vline 1.78 0 $S(h)
+    }]
+    # resets: r1 (ob) and r2 (obb) outside, r3 (xl) and r4 (xr) inside, all gated by saeb
+    set A(h,r) [strip nyq_sa_reset 0.42 2 0.42 {
+        # T0 saeb, T1 xl and xr
+        track 0 -2.0 2.0
+        foreach {x xd xs} {-2.0 -1.78 -2.22 2.0 1.78 2.22} {
+            nfet $x 0.42 0.15
+            gate $x 0 n
+            tovss $xs 0.42
+            mcon $xd [npad 0.42]
+            via1 $xd [npad 0.42]
+            vline $xd 0 [npad 0.42]
+        }
+        foreach {x xd xs xl} {-1.0 -1.22 -0.78 -2.22 1.0 1.22 0.78 2.22} {
+            nfet $x 0.42 0.15
+            gate $x 0 n
+            tovss $xs 0.42
+            stub $xd [npad 0.42] 1
+            track 1 [expr {min($xd, $xl)}] [expr {max($xd, $xl)}]
+            via1 $xl $S(t,1)
+            vline $xl 0 $S(h)
+        }
+        via1 0.22 $S(t,0)
+        vline 0.22 $S(t,0) $S(h)
+    }]
+    # sae buffer (saeb = not sae) and the tail pfet
+    set A(h,t) [strip nyq_sa_tail 1.0 3 2.5 {
+        # T0 sae, T1 saeb, T2 tail
+        track 0 -2.6 2.6
+        nfet 0 1.0 0.15
+        pfet 0 2.0 0.15
+        gate 0 0 np
+        tovss -0.22 1.0
+        tovdd -0.22 2.0
+        nprail 0.22 1.0 2.0
+        vline 0.22 [ppad 2.0] $S(h)
+        via1 0.22 $S(t,1)
+        pfet 1.0 2.5 0.15
+        gate 1.0 1 p
+        track 1 0.22 1.0
+        tovdd 1.22 2.5
+        stub 0.78 [ppad 2.5] 2
+        track 2 -1.0 0.78
+        via1 -1.0 $S(t,2)
+        vline -1.0 0 $S(t,2)
+        foreach x {-2.22 2.22} {vline $x 0 $S(h)}
+    }]
+    set tsae $S(t,0)
+    # input pair, first row: p1 left (gates bl), p2 right (gates blb); tail in the middle of each unit
+    set A(h,i1) [strip nyq_sa_input1 0.0 3 2.0 {
+        # T0 bl and blb, T1 tail, T2 xl and xr
+        foreach {xc xb xv} {-1.0 -2.22 -1.8 1.0 2.22 1.8} {
+            punit $xc 2.0 0.3
+            ubar $xc 0.3 0 p
+            track 0 [expr {min($xc, $xv)}] [expr {max($xc, $xv)}]
+            bltap $xb $xv 0
+            stub $xc [ppad 2.0] 1
+            set xs [expr {$xc < 0 ? -2.22 : 2.22}]
+            foreach x [list [expr {$xc - 0.59}] [expr {$xc + 0.59}]] {stub $x [ppad 2.0] 2}
+            track 2 [expr {min($xc - 0.59, $xs)}] [expr {max($xc + 0.59, $xs)}]
+            via1 $xs $S(t,2)
+            vline $xs 0 $S(h)
+        }
+        foreach x {-1.97 1.97} {dummy $x 0.3 2.0 p}
+        track 1 -1.0 1.0
+        vline -1.0 0 $S(h)
+        foreach x {-2.22 2.22} {rect m3 [expr {$x - 0.19}] 0 [expr {$x + 0.19}] $S(h)}
+    }]
+    # second row: p2 left (gates blb), p1 right (gates bl)
+    set A(h,i2) [strip nyq_sa_input2 0.0 5 2.0 {
+        # T0 blb, T1 bl, T2 tail, T3 xr, T4 xl
+        foreach {xc ti xt xb xv xs txs} {-1.0 0 1.0 2.22 1.8 2.22 3 1.0 1 -1.0 -2.22 -1.8 -2.22 4} {
+            punit $xc 2.0 0.3
+            ubar $xc 0.3 $ti p
+            track $ti [expr {min($xc, $xv)}] [expr {max($xc, $xv)}]
+            bltap $xb $xv $ti
+            stub $xc [ppad 2.0] 2
+            foreach x [list [expr {$xc - 0.59}] [expr {$xc + 0.59}]] {stub $x [ppad 2.0] $txs}
+            track $txs [expr {min($xc - 0.59, $xs)}] [expr {max($xc + 0.59, $xs)}]
+            via1 $xs $S(t,$txs)
+            vline $xs $S(t,$txs) $S(h)
+        }
+        foreach x {-1.97 1.97} {dummy $x 0.3 2.0 p}
+        track 2 -1.0 1.0
+        vline -1.0 $S(t,2) $S(h)
+        foreach x {-2.22 2.22} {rect m3 [expr {$x - 0.19}] 0 [expr {$x + 0.19}] $S(h)}
+    }]
+    begin nyq_sa
+    # strips from the top: latch1 N, latch2 F, buffer N, cross1 F, cross2 N, reset F, tail N, input1 F, input2 N
+    set y 0
+    foreach {cell key orient} {nyq_sa_input2 i2 n nyq_sa_input1 i1 f nyq_sa_tail t n nyq_sa_reset r f
+                               nyq_sa_cross2 c2 n nyq_sa_cross1 c1 f nyq_sa_buffer b n nyq_sa_latch2 l2 f
+                               nyq_sa_latch1 l1 n} {
+        if {$orient eq "n"} {
+            getcell $cell child 0 0 parent 0 $y
+            set A(y,$key) $y
+        } else {
+            getcell $cell v child 0 0 parent 0 [expr {$y + $A(h,$key)}]
+        }
+        set y [expr {$y + $A(h,$key)}]
+    }
+    set A(h) $y
+    foreach {name x} {bl -2.22 blb 2.22} {
+        rect m3 [expr {$x - 0.19}] 0 [expr {$x + 0.19}] $A(h)
+        label_at $name m3 $x 1.0
+    }
+    rect m4 0.17 0 0.47 $A(h)
+    rect m4 -0.47 0 -0.17 $A(h)
+    label_at vss m4 0.32 1.0
+    label_at vdd m4 -0.32 1.0
+    label_at sae m1 -2.4 [expr {$A(y,t) + $tsae}]
+    label_at dout m2 -0.78 [expr {$A(y,l1) + $A(dout) - 0.3}]
+    finish
+}
+
 set drawing {}
 cell8t
 array16
@@ -629,6 +889,9 @@ gds write nyq_pre.gds
 wdrv
 load nyq_wdrv
 gds write nyq_wdrv.gds
+sa
+load nyq_sa
+gds write nyq_sa.gds
 load nyq_cell8t
 gds write nyq_cell8t.gds
 load nyq_array
