@@ -438,6 +438,8 @@ proc pre {} {
     label_at vdd m4 -0.32 1.0
     label_at pre m1 -2.4 [expr {$y0 - $tpre}]
     label_at kick m1 -2.4 $tkick
+    set P(y,pre) [expr {$y0 - $tpre}]
+    set P(y,kick) $tkick
     finish
 }
 
@@ -875,8 +877,70 @@ proc sa {} {
     rect m4 -0.47 0 -0.17 $A(h)
     label_at vss m4 0.32 1.0
     label_at vdd m4 -0.32 1.0
-    label_at sae m1 -2.4 [expr {$A(y,t) + $tsae}]
-    label_at dout m2 -0.78 [expr {$A(y,l1) + $A(dout) - 0.3}]
+    set A(y,sae) [expr {$A(y,t) + $tsae}]
+    set A(y,dout) [expr {$A(y,l1) + $A(dout) - 0.3}]
+    label_at sae m1 -2.4 $A(y,sae)
+    label_at dout m2 -0.78 $A(y,dout)
+    finish
+}
+
+# nyq_wdrv_caps: the write-kick MIMs below the sense amplifier, wk2 (gblb to bl) above wk1 (gbl to blb); y = 0 is
+# the sense amplifier's bottom edge. gbl and gblb come down on fourth metal at x = -+1.65.
+proc wdrv_caps {} {
+    global C
+    begin nyq_wdrv_caps
+    mim 0 -3.2 1.6 270 -2.22
+    mim 0 -6.4 1.6 90 2.22
+    rect m4 1.5 -3.4 1.8 0
+    rect m4 0 -3.4 1.8 -3.0
+    rect m4 -1.8 -6.6 -1.5 0
+    rect m4 -1.8 -6.6 0 -6.2
+    # bl and blb on second metal to the same depth
+    foreach x {-2.22 2.22} {
+        rect m3 [expr {$x - 0.19}] -0.2 [expr {$x + 0.19}] 0
+        via2 $x -0.2
+        rect m2 [expr {$x - 0.14}] -7.8 [expr {$x + 0.14}] -0.2
+    }
+    set C(h) 9.0
+    finish
+}
+
+# nyq_col: caps, sense amplifier, write driver, precharge and kick, array, from the bottom; every port labelled
+proc column {} {
+    global C A W P cell
+    begin nyq_col
+    set y $C(h)
+    getcell nyq_wdrv_caps child 0 0 parent 0 $y
+    set ysa $y
+    getcell nyq_sa child 0 0 parent 0 $y
+    set y [expr {$y + $A(h)}]
+    set yw $y
+    getcell nyq_wdrv child 0 0 parent 0 $y
+    set y [expr {$y + $W(h)}]
+    set yp $y
+    getcell nyq_pre child 0 0 parent 0 $y
+    set y [expr {$y + $P(pre)}]
+    set ya $y
+    getcell nyq_array child 0 0 parent 0 $y
+    set top [expr {$ya + 16 * $cell(h)}]
+    # write-kick plates through the sense amplifier
+    foreach x {-1.65 1.65} {rect m4 [expr {$x - 0.15}] $ysa [expr {$x + 0.15}] [expr {$yw + 0.3}]}
+    # ports
+    foreach {name x} {bl -2.22 blb 2.22} {label_at $name m3 $x [expr {$ya + 8 * $cell(h)}]}
+    for {set r 0} {$r < 16} {incr r} {
+        set ywl [expr {$r % 2 == 0 ? $ya + $r * $cell(h) + 0.53 : $ya + ($r + 1) * $cell(h) - 0.53}]
+        label_at wl$r m1 0 $ywl
+    }
+    label_at vdda m1 2.45 [expr {$ya + $cell(h)}]
+    label_at vss m4 0.32 [expr {$ysa + 1.0}]
+    label_at vdd m4 -0.32 [expr {$ysa + 1.0}]
+    label_at pre m1 -2.4 [expr {$yp + $P(y,pre)}]
+    label_at kick m1 -2.4 [expr {$yp + $P(y,kick)}]
+    label_at we m1 -2.4 [expr {$yw + $W(we)}]
+    label_at din m1 -2.4 [expr {$yw + $W(din)}]
+    label_at sae m1 -2.4 [expr {$ysa + $A(y,sae)}]
+    label_at dout m2 -0.78 [expr {$ysa + $A(y,dout)}]
+    set C(top) $top
     finish
 }
 
@@ -892,6 +956,10 @@ gds write nyq_wdrv.gds
 sa
 load nyq_sa
 gds write nyq_sa.gds
+wdrv_caps
+column
+load nyq_col
+gds write nyq_col.gds
 load nyq_cell8t
 gds write nyq_cell8t.gds
 load nyq_array
