@@ -15,7 +15,7 @@ VDD     ?=
 SEQ_NETLIST := build/nyq_seq.spice
 DECKS := benches/pattern.sp benches/access.sp benches/supply.sp benches/standby.sp
 
-.PHONY: all seq benches pattern qcrit column upset-map model test test-tcl signoff seq-check kit-numbers clean
+.PHONY: all seq benches pattern qcrit column layout upset-map model test test-tcl signoff seq-check kit-numbers clean
 
 all: seq benches
 
@@ -45,10 +45,24 @@ endif
 qcrit:
 	tclsh benches/qcrit/qcrit_case.tcl -node '$(NODE)' -bit '$(BIT)' -corner '$(CORNER)' -temp '$(TEMP)' -vdd '$(VDD)'
 
-column:
-	@echo "make column: the column is not drawn yet (layout/column.tcl comes with the second issue);"
-	@echo "it stays on signoff/pending (row column_drawn)."
-	@exit 1
+# The drawn column: Magic draws it from the kit's device generators into build/layout (GDS and .mag, never
+# committed), then signoff runs drc, lvs, extraction and the column bench on it.
+MAGIC   ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_GDS := build/layout/nyq_col.gds
+
+$(LAYOUT_GDS): layout/column.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl < /dev/null > build/layout/magic.log 2>&1
+	@if grep -E '^Error|invalid command|no such variable' build/layout/magic.log; then \
+	  echo "make column: Magic reported errors (build/layout/magic.log)"; rm -f $@; exit 1; fi
+	@test -s $@ || { echo "make column: Magic wrote no $@ (build/layout/magic.log)"; exit 1; }
+
+layout: $(LAYOUT_GDS)
+
+column: $(LAYOUT_GDS)
+	$(SIGNOFF) run signoff/column.toml
 
 upset-map:
 	@echo "make upset-map: the behavioural model does not exist yet (it comes with the third issue);"
