@@ -74,9 +74,9 @@ proc pcon {x y} {
 }
 
 # mcon, via1 and via2 stacked: a diffusion contact up to third metal
-proc stack3 {x y} {
+proc stack3 {x y {dir h}} {
     mcon $x $y
-    via1 $x $y
+    via1 $x $y $dir
     via2 $x $y
 }
 
@@ -944,6 +944,58 @@ proc column {} {
     finish
 }
 
+# ref_6t at the same rules and with the same device calls, for the area beside the 8T (it is not part of the
+# column): access nfets outside, inverters inside with shared gate columns, wl as a first-metal track.
+set ref(w) 4.4
+set ref(h) 3.6
+proc ref6t {} {
+    global S ref
+    begin ref_6t
+    set hw [expr {$ref(w) / 2}]
+    set h $ref(h)
+    array set S [list yn 1.29 k 3 t,0 1.57 t,1 1.97 t,2 2.37 yp 2.71 h $h]
+    set gb -1.6
+    set ga -0.6
+    set gd 0.6
+    set gc 1.6
+    foreach {g xb xn} [list $gb -1.82 -1.38 $gc 1.82 1.38] {
+        nfet $g 0.42 0.15
+        gate $g 0 n
+        stack3 $xb [npad 0.42] v
+        rect m3 [expr {$xb - 0.19}] 0 [expr {$xb + 0.19}] $h
+        stub $xn [npad 0.42] [expr {$g < 0 ? 1 : 2}] v
+    }
+    foreach {g xd xs i} [list $ga -0.82 -0.38 2 $gd 0.82 0.38 1] {
+        nfet $g 0.84 0.15
+        pfet $g 0.42 0.15
+        gate $g $i np
+        tovss $xs 0.84
+        tovdd $xs 0.42
+        nprail $xd 0.84 0.42
+        via1 $xd $S(t,[expr {3 - $i}])
+    }
+    track 0 -$hw $hw
+    track 1 -1.38 $gd
+    track 2 $ga 1.38
+    rect psd -$hw -0.165 $hw 0.165
+    rect psc [expr {0.2 - $hw}] -0.085 [expr {$hw - 0.2}] 0.085
+    rect li [expr {0.12 - $hw}] -0.085 [expr {$hw - 0.12}] 0.085
+    rect mcon [expr {0.3 - $hw}] -0.085 [expr {$hw - 0.3}] 0.085
+    rect m1 -$hw -0.17 $hw 0.17
+    rect nwell [expr {-0.2 - $hw}] [expr {$S(yp) - 0.18}] [expr {$hw + 0.2}] [expr {$h + 0.35}]
+    rect nsd -$hw [expr {$h - 0.165}] $hw [expr {$h + 0.165}]
+    rect nsc [expr {0.2 - $hw}] [expr {$h - 0.085}] [expr {$hw - 0.2}] [expr {$h + 0.085}]
+    rect li [expr {0.12 - $hw}] [expr {$h - 0.085}] [expr {$hw - 0.12}] [expr {$h + 0.085}]
+    rect mcon [expr {0.3 - $hw}] [expr {$h - 0.085}] [expr {$hw - 0.3}] [expr {$h + 0.085}]
+    rect m1 -$hw [expr {$h - 0.17}] $hw [expr {$h + 0.17}]
+    label_at bl m3 -1.82 2.0
+    label_at blb m3 1.82 2.0
+    label_at wl m1 0 $S(t,0)
+    label_at vdd m1 [expr {$hw - 0.15}] $h
+    label_at vss m1 [expr {$hw - 0.15}] 0
+    finish
+}
+
 set drawing {}
 cell8t
 array16
@@ -960,6 +1012,9 @@ wdrv_caps
 column
 load nyq_col
 gds write nyq_col.gds
+ref6t
+load ref_6t
+gds write ref_6t.gds
 load nyq_cell8t
 gds write nyq_cell8t.gds
 load nyq_array
