@@ -45,8 +45,7 @@ endif
 qcrit:
 	tclsh benches/qcrit/qcrit_case.tcl -node '$(NODE)' -bit '$(BIT)' -corner '$(CORNER)' -temp '$(TEMP)' -vdd '$(VDD)'
 
-# The drawn column: Magic draws it from the kit's device generators into build/layout (GDS and .mag, never
-# committed), then signoff runs drc, lvs, extraction and the column bench on it.
+# The drawn column into build/layout, then its sign-off (signoff/column.toml).
 MAGIC   ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_GDS := build/layout/nyq_col.gds

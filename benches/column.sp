@@ -1,13 +1,9 @@
-* Nyaqore column bench: rows 0 and 15 written and read, both values, through the column's own periphery
-* signoff supplies the models, temperature, .param vdd and nyq_col (extracted under signoff/column.toml).
-* Cycle k starts at 2 + 8k ns: pre falls, kick and we 0.2 ns later, the row line 0.5 ns later; a write's row
-* pulse lasts 2 ns, a read's ends 0.1 ns after sae (1.5 ns after the row line); pre rises 4.5 ns into the cycle.
-* Cycles: write row 0 = 1, write row 15 = 0, read both, write row 0 = 0, write row 15 = 1, read both.
+* Nyaqore column bench: rows 0 and 15 written and read, both values
 .option num_threads=1
 Vdd vdd 0 {vdd}
 Vdda vdda 0 {vdd}
 
-* control drivers: two kit inverters each
+* control drivers
 .subckt drv in out vdd vss
 Xp1 m in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xn1 m in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -41,7 +37,7 @@ xcol bl blb wl0 idle idle idle idle idle idle idle idle idle idle idle idle idle
 * output load (architecture, section 6)
 Cdout dout 0 10f
 
-* cells set: row r holds r mod 2 (stored 1: q = q2 = vdd, qb = q2b = 0)
+* row r holds r mod 2
 .ic v(xcol.xc0.q)=0 v(xcol.xc0.qb)={vdd} v(xcol.xc0.q2)=0 v(xcol.xc0.q2b)={vdd}
 .ic v(xcol.xc1.q)={vdd} v(xcol.xc1.qb)=0 v(xcol.xc1.q2)={vdd} v(xcol.xc1.q2b)=0
 .ic v(xcol.xc2.q)=0 v(xcol.xc2.qb)={vdd} v(xcol.xc2.q2)=0 v(xcol.xc2.q2b)={vdd}
@@ -64,7 +60,7 @@ set num_threads=1
 save dout bl blb vdd
 tran 10p 66n 0 0.2n
 meas tran vsup find v(vdd) at=1n
-* dout 1 ns after sae falls: reads of row 0 (1), row 15 (0), row 0 (0), row 15 (1)
+* reads: row 0 1, row 15 0, row 0 0, row 15 1
 meas tran r0a find v(dout) at=22n
 meas tran r15a find v(dout) at=30n
 meas tran r0b find v(dout) at=54n

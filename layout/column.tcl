@@ -1,6 +1,4 @@
-# nyq_col drawn in Magic with the kit's device generators (sky130 Tcl procedures of sky130A.magicrc).
-# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/column.tcl
-# Writes build/layout/*.mag and build/layout/nyq_col.gds. All sizes in um.
+# nyq_col in Magic from the kit's device generators (make layout); sizes in um
 
 set out [expr {[info exists ::env(LAYOUT_OUT)] ? $::env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out
@@ -9,14 +7,14 @@ drc off
 units microns
 snap internal
 
-# drawing helpers
+# helpers
 
 proc rect {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
     paint $layer
 }
 
-# a port label on a piece of metal drawn in this cell
+# port label on its own metal
 proc label_at {name layer x y {hw 0.13} {hh 0.13}} {
     if {$layer eq "m3"} {set hw 0.19; set hh 0.35}
     if {$layer eq "m4"} {set hw 0.15; set hh 0.4}
@@ -26,7 +24,7 @@ proc label_at {name layer x y {hw 0.13} {hh 0.13}} {
     port make
 }
 
-# one device from the kit's generator, origin at the centre of its channel
+# kit device, channel centre at (x, y)
 proc dev {kind x y args} {
     set name [magic::gencell_makecell sky130::sky130_fd_pr__$kind {*}$args]
     set parent [lindex $::drawing end]
@@ -65,7 +63,7 @@ proc via3 {x y} {
     rect m4 [expr {$x - 0.165}] [expr {$y - 0.4}] [expr {$x + 0.165}] [expr {$y + 0.4}]
 }
 
-# poly contact with li and first metal above it
+# poly contact up to metal1
 proc pcon {x y} {
     rect poly [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
     rect pc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
@@ -73,7 +71,7 @@ proc pcon {x y} {
     mcon $x $y h
 }
 
-# mcon, via1 and via2 stacked: a diffusion contact up to third metal
+# contact up to metal3
 proc stack3 {x y {dir h}} {
     mcon $x $y
     via1 $x $y $dir
@@ -93,11 +91,8 @@ proc finish {} {
     set ::drawing [lrange $::drawing 0 end-1]
 }
 
-# The 8T-SER cell (architecture, section 3). Rails on the cell's edges, shared with the mirrored neighbour:
-# vss and its substrate tap at y = 0, vdd and its well tap at y = H. bl and blb on third metal, the row line
-# on first metal above the vss rail. Storage nodes on four first-metal tracks between the nfet and pfet rows,
-# reached by second-metal stubs from the drains and by poly contacts on the gate columns.
-# Gate columns (x): Gb = q (MN2, MP3), Ga = qb (MN1, MP4), Gd = q2 (MN3, MP2), Gc = q2b (MN4, MP1).
+# 8T-SER cell (architecture, section 3)
+# gate columns: gb q (MN2 MP3), ga qb (MN1 MP4), gd q2 (MN3 MP2), gc q2b (MN4 MP1)
 set cell(w) 5.2
 set cell(h) 6.0
 proc cell8t {} {
@@ -110,7 +105,7 @@ proc cell8t {} {
     set gd 0.7
     set gc 2.0
     set nop {guard 0 topc 0 botc 0}
-    # nfet row, tops at 1.95; pfet row, bottoms at 3.77
+    # nfet row, pfet row
     dev nfet_01v8 $gb 1.35 w 1.2 l 0.15 {*}$nop
     dev nfet_01v8 $ga 1.74 w 0.42 l 0.15 {*}$nop
     dev nfet_01v8 $gd 1.74 w 0.42 l 0.15 {*}$nop
@@ -124,14 +119,14 @@ proc cell8t {} {
         rect poly [expr {$g - 0.075}] 2.0 [expr {$g + 0.075}] 3.7
         rect poly [expr {$g - $lp / 2}] 3.64 [expr {$g + $lp / 2}] 3.77
     }
-    # no notch between the q2 contact and MP2's gate
+    # q2 contact to MP2 gate
     rect poly [expr {$gd - 0.165}] 3.43 [expr {$gd + 0.165}] 3.77
-    # storage node tracks: q2, qb, q, q2b from the top
+    # storage node tracks
     set t(q2) 3.43
     set t(qb) 3.03
     set t(q) 2.63
     set t(q2b) 2.23
-    # track: node, drain stubs (x, pad y), gate column
+    # node, drain stubs, gate column
     foreach {node stubs gate} [list \
         q2  [list [expr {$ga - 0.395}] 3.98 [expr {$gc - 0.22}] 1.805] $gd \
         qb  [list [expr {$gb + 0.22}] 1.805 [expr {$gd + 0.395}] 3.98] $ga \
@@ -150,23 +145,23 @@ proc cell8t {} {
         set xs [lsort -real $xs]
         rect m1 [expr {[lindex $xs 0] - 0.18}] [expr {$y - 0.13}] [expr {[lindex $xs end] + 0.18}] [expr {$y + 0.13}]
     }
-    # row line wl: MN1 and MN3 sources
+    # row line
     rect m1 -$hw 0.40 $hw 0.66
     foreach x [list [expr {$ga + 0.22}] [expr {$gd - 0.22}]] {
         rect li [expr {$x - 0.085}] 0.40 [expr {$x + 0.085}] 1.6
         mcon $x 0.53
     }
-    # bitlines: MN2 and MN4 sources up to third metal
+    # bitlines
     foreach x [list [expr {$gb - 0.22}] [expr {$gc + 0.22}]] {
         stack3 $x 1.0
         rect m3 [expr {$x - 0.19}] 0 [expr {$x + 0.19}] $h
     }
-    # pfet sources to the well-tap strip
+    # pfet sources
     foreach {x y} [list [expr {$gb + 0.295}] 5.35 [expr {$ga + 0.395}] 4.05 \
                          [expr {$gd - 0.395}] 4.05 [expr {$gc - 0.295}] 5.35] {
         rect li [expr {$x - 0.085}] $y [expr {$x + 0.085}] $h
     }
-    # substrate tap and vss rail (y = 0), well tap and vdd rail (y = h)
+    # rails and taps
     rect psd -$hw -0.165 $hw 0.165
     rect psc -2.4 -0.085 2.4 0.085
     rect li -2.48 -0.085 2.48 0.085
@@ -178,7 +173,7 @@ proc cell8t {} {
     rect li -2.48 [expr {$h - 0.085}] 2.48 [expr {$h + 0.085}]
     rect mcon -2.3 [expr {$h - 0.085}] 2.3 [expr {$h + 0.085}]
     rect m1 -$hw [expr {$h - 0.17}] $hw [expr {$h + 0.17}]
-    # vertical straps that join the rails of all rows
+    # rail straps
     rect m2 -0.53 0 -0.27 $h
     via1 -0.4 0
     rect m2 0.27 0 0.53 $h
@@ -191,8 +186,7 @@ proc cell8t {} {
     finish
 }
 
-# The 16-cell array: odd rows mirrored so that neighbours share the vss and vdd rails and their taps; bl and
-# blb run the whole height on third metal. Row r's line wl<r> on its own first-metal line.
+# 16-cell array, odd rows mirrored
 proc array16 {} {
     global cell
     begin nyq_array
@@ -219,9 +213,7 @@ proc array16 {} {
     finish
 }
 
-# A periphery strip: vss rail and substrate tap at y = 0, nfets with their tops at S(yn), k first-metal tracks
-# S(t,0..k-1), pfets with their bottoms at S(yp), vdd rail and well tap at y = S(h). Strips stack mirrored so
-# that neighbours share a rail; each strip is its own cell.
+# periphery strip: vss rail, nfets, k tracks, pfets, vdd rail
 proc strip {name wn k wp body} {
     global S
     begin $name
@@ -242,7 +234,7 @@ proc strip {name wn k wp body} {
     rect li -2.48 [expr {$h - 0.085}] 2.48 [expr {$h + 0.085}]
     rect mcon -2.3 [expr {$h - 0.085}] 2.3 [expr {$h + 0.085}]
     rect m1 -2.6 [expr {$h - 0.17}] 2.6 [expr {$h + 0.17}]
-    # rail straps on fourth metal: vss at x = 0.32, vdd at x = -0.32
+    # strap landings
     foreach {x y} [list 0.32 0 -0.32 $h] {
         via1 $x $y
         via2 $x $y
@@ -253,7 +245,7 @@ proc strip {name wn k wp body} {
     return $h
 }
 
-# devices of a strip, gate at x
+# strip devices
 proc nfet {x w l} {
     global S
     dev nfet_01v8 $x [expr {$S(yn) - $w / 2.0}] w $w l $l guard 0 topc 0 botc 0
@@ -262,7 +254,7 @@ proc pfet {x w l} {
     global S
     dev pfet_01v8 $x [expr {$S(yp) + $w / 2.0}] w $w l $l guard 0 topc 0 botc 0
 }
-# contact pad heights next to the channel
+# pad heights
 proc npad {w} {
     global S
     expr {$w < 0.6 ? $S(yn) - $w / 2.0 : $S(yn) - 0.145}
@@ -271,7 +263,7 @@ proc ppad {w} {
     global S
     expr {$w < 0.6 ? $S(yp) + $w / 2.0 : $S(yp) + 0.145}
 }
-# a diffusion contact at (x, y) to track i by a second-metal stub
+# contact to track
 proc stub {x y i {dir h}} {
     global S
     set yt $S(t,$i)
@@ -280,7 +272,7 @@ proc stub {x y i {dir h}} {
     via1 $x $yt
     rect m2 [expr {$x - 0.13}] [expr {min($y, $yt)}] [expr {$x + 0.13}] [expr {max($y, $yt)}]
 }
-# nfet drain at x (width w) joined to the pfet drain above it by second metal, through the channel
+# nfet drain to pfet drain
 proc nprail {x wn wp {dir h}} {
     set yn [npad $wn]
     set yp [ppad $wp]
@@ -290,7 +282,7 @@ proc nprail {x wn wp {dir h}} {
     via1 $x $yp $dir
     rect m2 [expr {$x - 0.13}] $yn [expr {$x + 0.13}] $yp
 }
-# gate poly from the nfet (n), the pfet (p) or both (np) to a poly contact on track i
+# gate to track
 proc gate {x i which {lp 0.15}} {
     global S
     set yt $S(t,$i)
@@ -305,12 +297,12 @@ proc gate {x i which {lp 0.15}} {
     }
     pcon $x $yt
 }
-# first-metal track i from x1 to x2
+# track segment
 proc track {i x1 x2} {
     global S
     rect m1 [expr {$x1 - 0.18}] [expr {$S(t,$i) - 0.13}] [expr {$x2 + 0.18}] [expr {$S(t,$i) + 0.13}]
 }
-# source contacts to the rails by li
+# sources to rails
 proc tovss {x w} {
     global S
     rect li [expr {$x - 0.085}] 0 [expr {$x + 0.085}] [expr {$S(yn) - $w + 0.1}]
@@ -319,7 +311,7 @@ proc tovdd {x w} {
     global S
     rect li [expr {$x - 0.085}] [expr {$S(yp) + $w - 0.1}] [expr {$x + 0.085}] $S(h)
 }
-# an inverter at slot x: gate on track i, sources to the rails on side s (-1 left, 1 right), drains joined
+# inverter, sources on side s
 proc inverter {x wn wp i {s -1}} {
     nfet $x $wn 0.15
     pfet $x $wp 0.15
@@ -329,9 +321,8 @@ proc inverter {x wn wp i {s -1}} {
     nprail [expr {$x - 0.22 * $s}] $wn $wp
 }
 
-# A MIM capacitor, top plate centred at (x, y), bottom-plate contact above (o = 270) or below (o = 90). Near a
-# MIM the bitlines run on second metal (third metal keeps 1.34 um from the MIM): a via2 under the bottom-plate
-# contact and a second-metal jog reach the bitline at xb.
+# MIM, bottom plate to bitline xb
+# Beside a MIM the bitlines run on metal2: unrelated metal3 keeps 1.34 um from it (capm.11).
 proc mim {x y w o xb} {
     set name [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $w]
     load [lindex $::drawing end]
@@ -342,19 +333,18 @@ proc mim {x y w o xb} {
     rect m2 [expr {min($xb, $xv) - 0.14}] [expr {$ye - 0.19}] [expr {max($xb, $xv) + 0.14}] [expr {$ye + 0.19}]
 }
 
-# a bitline on second metal from y1 to y2, with via2 to the third-metal bitline at both ends
+# bitline on metal2
 proc bitline2 {x y1 y2} {
     via2 $x $y1
     via2 $x $y2
     rect m2 [expr {$x - 0.14}] $y1 [expr {$x + 0.14}] $y2
 }
 
-# nyq_pre: precharge nfets and equaliser beside the bitlines (strip pre_core), kick inverter there too, the
-# five-inverter equaliser delay (strip pre_chain), and the two kick capacitors above, one a bitline.
+# nyq_pre
 proc pre {} {
     global S P
     set hc [strip nyq_pre_chain 0.42 3 0.42 {
-        # T0 kick, T1 and T2 alternate along the chain e1 .. e5
+        # T0 kick, T1 T2 chain
         track 0 -2.6 2.6
         inverter -2.0 0.42 0.42 0
         via1 -1.78 $S(t,1)
@@ -369,11 +359,11 @@ proc pre {} {
         via1 1.22 $S(t,2)
         track 2 1.22 2.0
         inverter 2.0 0.42 0.42 2 1
-        # eq leaves towards pre_core; kick arrives from it
+        # eq out, kick in
         rect m2 1.65 [ppad 0.42] 1.91 $S(h)
         via1 -1.28 $S(t,0)
         rect m2 -1.41 0 -1.15 $S(h)
-        # pre passes to the write driver on both sides, under both bitlines alike
+        # pre under both bitlines
         foreach x {-2.22 2.22} {rect m2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $S(h)}
     }]
     set tkick $S(t,0)
@@ -416,7 +406,7 @@ proc pre {} {
     getcell nyq_pre_chain child 0 0 parent 0 0
     getcell nyq_pre_core v child 0 0 parent 0 [expr {$hc + $hp}]
     set y0 [expr {$hc + $hp}]
-    # kick capacitors: ck2 (blb) nearer the strips, ck1 (bl) above it; kb joins their top plates between them
+    # kick capacitors, kb between
     mim 0 [expr {$y0 + 3.5}] 2.1 90 2.22
     mim 0 [expr {$y0 + 7.2}] 2.1 270 -2.22
     rect m4 -1.8 [expr {$y0 + 0.2}] -1.5 [expr {$y0 + 5.55}]
@@ -429,7 +419,7 @@ proc pre {} {
         rect m3 [expr {$x - 0.19}] [expr {$y0 + 10.1}] [expr {$x + 0.19}] $P(pre)
         label_at $name m3 $x 0.5
     }
-    # vss from the array down to pre_core's rail
+    # array vss
     via1 -0.4 $y0
     rect m2 -0.53 $y0 -0.27 $P(pre)
     rect m4 0.17 0 0.47 $y0
@@ -443,8 +433,7 @@ proc pre {} {
     finish
 }
 
-# a NAND4 in strip slots: series nfets (width wn) from the vss end to the output end, parallel pfets (0.42);
-# slots in order from the vss end, gates on the listed tracks; the pfet drains share a first-metal bar
+# NAND, slots from the vss end
 proc nand4 {slots tracks wn {wp 0.42}} {
     global S
     set d [expr {[lindex $slots 1] > [lindex $slots 0] ? 1 : -1}]
@@ -469,12 +458,12 @@ proc nand4 {slots tracks wn {wp 0.42}} {
     return $xo
 }
 
-# a second-metal line at x from y1 to y2
+# metal2 line
 proc vline {x y1 y2} {
     rect m2 [expr {$x - 0.13}] [expr {min($y1, $y2)}] [expr {$x + 0.13}] [expr {max($y1, $y2)}]
 }
 
-# five inverters in a row from kick (track 0); the last output leaves at x = 1.78 towards the vdd side
+# five-inverter chain from kick
 proc chain5 {name} {
     global S
     strip $name 0.42 3 0.42 {
@@ -493,27 +482,26 @@ proc chain5 {name} {
         track 2 1.22 2.0
         inverter 2.0 0.42 0.42 2 1
         vline 1.78 [ppad 0.42] $S(h)
-        # kick through the strip, pre past it under both bitlines alike
+        # kick and pre through
         via1 -1.28 $S(t,0)
         vline -1.28 0 $S(h)
         foreach x {-2.22 2.22} {vline $x 0 $S(h)}
     }
 }
 
-# nyq_wdrv: the six-inverter kick delay (strips delay, inverters), the two NAND4 (nandb for blb, nand for bl)
-# and the drive (inverter and nfet follower a bitline). The write-kick MIMs are in nyq_wdrv_caps.
+# nyq_wdrv without its MIMs
 proc wdrv {} {
     global S W
     set h1 [chain5 nyq_wdrv_delay]
     set t1kick $S(t,0)
     set h2 [strip nyq_wdrv_inv 0.42 2 0.42 {
-        # T0 pre, T1 kd5; preb leaves at 0.78, kd at -0.78
+        # T0 pre, T1 kd5
         track 0 -2.6 2.6
         foreach x {-2.22 2.22} {
             via1 $x $S(t,0)
             vline $x $S(t,0) $S(h)
         }
-        # ipre (pre to preb) and k6 (kd5 to kd)
+        # ipre and k6
         inverter 1.0 0.42 0.42 0 1
         vline 0.78 0 [npad 0.42]
         inverter -1.0 0.42 0.42 1
@@ -578,7 +566,7 @@ proc wdrv {} {
             via1 $xg $S(t,1)
             vline $xg 0 $S(t,1)
             track 1 [expr {min($xi, $xg)}] [expr {max($xi, $xg)}]
-            # up to fourth metal towards the write-kick capacitors
+            # to the write-kick MIMs
             via2 $xg 1.4
             via3 $xg 1.4
             set x4 [expr {$xg < 0 ? -1.65 : 1.65}]
@@ -588,7 +576,7 @@ proc wdrv {} {
         foreach x {-2.22 2.22} {rect m3 [expr {$x - 0.19}] 0 [expr {$x + 0.19}] $S(h)}
     }]
     begin nyq_wdrv
-    # from the top (pre block above): delay flipped, inverters, nandb flipped, nand, drive flipped
+    # strips from the top
     set y [expr {$h1 + $h2 + $h3 + $h4 + $h5}]
     set W(h) $y
     getcell nyq_wdrv_delay v child 0 0 parent 0 $y
@@ -622,7 +610,7 @@ proc wdrv {} {
     finish
 }
 
-# two fingers sharing their middle contact (a unit of a matched device): gates at xc -+ (l + 0.29) / 2
+# matched unit, two fingers
 proc punit {xc w l} {
     global S
     set p [expr {$l + 0.29}]
@@ -637,7 +625,7 @@ proc nunit {xc w l} {
         dev nfet_01v8 $x [expr {$S(yn) - $w / 2.0}] w $w l $l guard 0 topc 0 botc 0
     }
 }
-# both gates of a unit to one poly contact on track i, from the nfet unit (n), the pfet unit (p) or both
+# unit gates to track
 proc ubar {xc l i which} {
     global S
     set p [expr {$l + 0.29}]
@@ -650,7 +638,7 @@ proc ubar {xc l i which} {
     rect poly [expr {$xc - $p / 2 - $l / 2}] [expr {$yt - 0.165}] [expr {$xc + $p / 2 + $l / 2}] [expr {$yt + 0.165}]
     pcon $xc $yt
 }
-# dummy poly beside a matched row (pfet row p or nfet row n), height w
+# dummy poly
 proc dummy {x l w which} {
     global S
     if {$which eq "p"} {
@@ -659,11 +647,11 @@ proc dummy {x l w which} {
         rect poly [expr {$x - $l / 2}] [expr {$S(yn) - $w - 0.13}] [expr {$x + $l / 2}] [expr {$S(yn) + 0.13}]
     }
 }
-# a contact pad at (x, y) to track i
+# contact to track
 proc tap {x y i} {
     stub $x $y $i
 }
-# a bitline tap: track i reaches the bitline at xb through a via stack at xv and a third-metal jog
+# bitline tap
 proc bltap {xb xv i} {
     global S
     set y $S(t,$i)
@@ -672,15 +660,12 @@ proc bltap {xb xv i} {
     rect m3 [expr {min($xb, $xv)}] [expr {$y - 0.165}] [expr {max($xb, $xv)}] [expr {$y + 0.165}]
 }
 
-# nyq_sa: StrongARM latch with its input pair and cross-coupled pfets in common-centroid pairs of rows, the sae
-# buffer, tail and resets, the output buffers and the NAND latch. From the top: latch (two strips), buffers, cross
-# pair (two strips), resets, sae buffer and tail, input pair (two strips). xl and xr run at x = -+2.22 (under the
-# bitlines alike), ob and obb at -+1.78.
+# nyq_sa
 proc sa {} {
     global S A
-    # latch, ld half: dout = nand(sn, qr)
+    # latch, dout half
     set A(h,l1) [strip nyq_sa_latch1 3.0 2 2.5 {
-        # T0 sn, T1 qr; dout leaves at -0.78 downwards
+        # T0 sn, T1 qr
         set xo [nand4 {-2.0 -1.0} {1 0} 3.0 2.5]
         vline $xo 0 [npad 3.0]
         via1 -1.22 $S(t,0)
@@ -691,7 +676,7 @@ proc sa {} {
         track 1 -2.0 0.78
     }]
     set A(dout) [npad 3.0]
-    # latch, lr half: qr = nand(rn, dout)
+    # latch, qr half
     set A(h,l2) [strip nyq_sa_latch2 0.84 2 1.5 {
         # T0 dout, T1 rn
         set xo [nand4 {2.0 1.0} {0 1} 0.84 1.5]
@@ -704,7 +689,7 @@ proc sa {} {
         track 1 1.0 1.22
         vline -1.22 0 $S(h)
     }]
-    # output buffers: sn = not ob, rn = not obb
+    # output buffers
     set A(h,b) [strip nyq_sa_buffer 1.0 1 1.5 {
         # T0 ob and obb
         foreach {x s xin} {-1.0 1 -1.78 1.0 -1 1.78} {
@@ -716,7 +701,7 @@ proc sa {} {
             track 0 [expr {min($x, $xin)}] [expr {max($x, $xin)}]
         }
     }]
-    # cross-coupled pairs, first row: p3 and n5 left (gates obb), p4 and n6 right (gates ob)
+    # cross-coupled, row A B
     set A(h,c1) [strip nyq_sa_cross1 0.5 3 2.0 {
         # T0 ob, T1 obb, T2 xl and xr
         foreach {xc ti xs} {-0.9 1 -2.22 0.9 0 2.22} {
@@ -742,7 +727,7 @@ proc sa {} {
         track 1 -0.9 1.78
         vline 1.78 0 $S(h)
     }]
-    # second row: p4 and n6 left (gates ob), p3 and n5 right (gates obb)
+    # cross-coupled, row B A
     set A(h,c2) [strip nyq_sa_cross2 0.5 4 2.0 {
         # T0 obb, T1 ob, T2 xl, T3 xr
         foreach {xc ti xs txs} {-0.9 1 2.22 3 0.9 0 -2.22 2} {
@@ -768,7 +753,7 @@ proc sa {} {
         track 0 -1.34 1.78
         vline 1.78 0 $S(h)
     }]
-    # resets: r1 (ob) and r2 (obb) outside, r3 (xl) and r4 (xr) inside, all gated by saeb
+    # resets
     set A(h,r) [strip nyq_sa_reset 0.42 2 0.42 {
         # T0 saeb, T1 xl and xr
         track 0 -2.0 2.0
@@ -792,7 +777,7 @@ proc sa {} {
         via1 0.22 $S(t,0)
         vline 0.22 $S(t,0) $S(h)
     }]
-    # sae buffer (saeb = not sae) and the tail pfet
+    # sae buffer, tail
     set A(h,t) [strip nyq_sa_tail 1.0 3 2.5 {
         # T0 sae, T1 saeb, T2 tail
         track 0 -2.6 2.6
@@ -815,7 +800,7 @@ proc sa {} {
         foreach x {-2.22 2.22} {vline $x 0 $S(h)}
     }]
     set tsae $S(t,0)
-    # input pair, first row: p1 left (gates bl), p2 right (gates blb); tail in the middle of each unit
+    # input pair, row A B
     set A(h,i1) [strip nyq_sa_input1 0.0 3 2.0 {
         # T0 bl and blb, T1 tail, T2 xl and xr
         foreach {xc xb xv} {-1.0 -2.22 -1.8 1.0 2.22 1.8} {
@@ -835,7 +820,7 @@ proc sa {} {
         vline -1.0 0 $S(h)
         foreach x {-2.22 2.22} {rect m3 [expr {$x - 0.19}] 0 [expr {$x + 0.19}] $S(h)}
     }]
-    # second row: p2 left (gates blb), p1 right (gates bl)
+    # input pair, row B A
     set A(h,i2) [strip nyq_sa_input2 0.0 5 2.0 {
         # T0 blb, T1 bl, T2 tail, T3 xr, T4 xl
         foreach {xc ti xt xb xv xs txs} {-1.0 0 1.0 2.22 1.8 2.22 3 1.0 1 -1.0 -2.22 -1.8 -2.22 4} {
@@ -855,7 +840,7 @@ proc sa {} {
         foreach x {-2.22 2.22} {rect m3 [expr {$x - 0.19}] 0 [expr {$x + 0.19}] $S(h)}
     }]
     begin nyq_sa
-    # strips from the top: latch1 N, latch2 F, buffer N, cross1 F, cross2 N, reset F, tail N, input1 F, input2 N
+    # strips from the bottom
     set y 0
     foreach {cell key orient} {nyq_sa_input2 i2 n nyq_sa_input1 i1 f nyq_sa_tail t n nyq_sa_reset r f
                                nyq_sa_cross2 c2 n nyq_sa_cross1 c1 f nyq_sa_buffer b n nyq_sa_latch2 l2 f
@@ -884,8 +869,7 @@ proc sa {} {
     finish
 }
 
-# nyq_wdrv_caps: the write-kick MIMs below the sense amplifier, wk2 (gblb to bl) above wk1 (gbl to blb); y = 0 is
-# the sense amplifier's bottom edge. gbl and gblb come down on fourth metal at x = -+1.65.
+# write-kick MIMs below nyq_sa
 proc wdrv_caps {} {
     global C
     begin nyq_wdrv_caps
@@ -895,7 +879,7 @@ proc wdrv_caps {} {
     rect m4 0 -3.4 1.8 -3.0
     rect m4 -1.8 -6.6 -1.5 0
     rect m4 -1.8 -6.6 0 -6.2
-    # bl and blb on second metal to the same depth
+    # bitlines, equal length
     foreach x {-2.22 2.22} {
         rect m3 [expr {$x - 0.19}] -0.2 [expr {$x + 0.19}] 0
         via2 $x -0.2
@@ -905,7 +889,7 @@ proc wdrv_caps {} {
     finish
 }
 
-# nyq_col: caps, sense amplifier, write driver, precharge and kick, array, from the bottom; every port labelled
+# nyq_col, from the bottom
 proc column {} {
     global C A W P cell
     begin nyq_col
@@ -923,7 +907,7 @@ proc column {} {
     set ya $y
     getcell nyq_array child 0 0 parent 0 $y
     set top [expr {$ya + 16 * $cell(h)}]
-    # write-kick plates through the sense amplifier
+    # gbl and gblb
     foreach x {-1.65 1.65} {rect m4 [expr {$x - 0.15}] $ysa [expr {$x + 0.15}] [expr {$yw + 0.3}]}
     # ports
     foreach {name x} {bl -2.22 blb 2.22} {label_at $name m3 $x [expr {$ya + 8 * $cell(h)}]}
@@ -944,8 +928,7 @@ proc column {} {
     finish
 }
 
-# ref_6t at the same rules and with the same device calls, for the area beside the 8T (it is not part of the
-# column): access nfets outside, inverters inside with shared gate columns, wl as a first-metal track.
+# ref_6t, for the area only
 set ref(w) 4.4
 set ref(h) 3.6
 proc ref6t {} {

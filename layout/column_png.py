@@ -1,5 +1,4 @@
-# The column's layout as one PNG: nyq_col cut into four equal heights, set side by side (bottom part left).
-# Run: klayout -zz -r layout/column_png.py -rd gds=build/layout/nyq_col.gds -rd png=docs/column_layout.png
+# nyq_col as one PNG, cut into four heights side by side
 import os
 import pya
 

@@ -25,6 +25,16 @@ driver, the precharge strips and the kick capacitors, then the 16 cells.
 Every block drawn alone also matched its own schematic (nyq_cell8t, a 16-cell array, nyq_pre, nyq_sa, and nyq_wdrv
 without its two MIMs, which sit below the sense amplifier in the column).
 
+## Column bench
+
+benches/column.sp drives pre, kick, we, din, sae and the row lines through two kit inverters each (real edges from
+a real driver), loads dout with 10 fF (architecture, section 6) and sets every cell by .ic (row r holds r mod 2).
+Cycle k starts at 2 + 8k ns: pre falls, kick and we follow 0.2 ns later, the row line 0.5 ns later; a write's row
+pulse lasts 2 ns, a read's ends 0.1 ns after sae, which rises 1.5 ns after the row line; pre rises 4.5 ns into
+the cycle. Cycles: write row 0 = 1, write row 15 = 0, read both, write row 0 = 0, write row 15 = 1, read both;
+each write flips its cell. bits_correct counts the reads whose dout is within 10 % of the right rail 1 ns after
+sae falls. Rows 0 and 15 are the ends of the bitlines, nearest and farthest from the periphery.
+
 ## Areas
 
 Drawn at the same rules, with the same generator calls. Pitch areas (the cells abut on their rails); the figures in
