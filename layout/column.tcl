@@ -647,10 +647,6 @@ proc dummy {x l w which} {
         rect poly [expr {$x - $l / 2}] [expr {$S(yn) - $w - 0.13}] [expr {$x + $l / 2}] [expr {$S(yn) + 0.13}]
     }
 }
-# contact to track
-proc tap {x y i} {
-    stub $x $y $i
-}
 # bitline tap
 proc bltap {xb xv i} {
     global S
