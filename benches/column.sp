@@ -65,11 +65,29 @@ meas tran r0a find v(dout) at=22n
 meas tran r15a find v(dout) at=30n
 meas tran r0b find v(dout) at=54n
 meas tran r15b find v(dout) at=62n
+* bitline difference the right way at sae, and the kicked level as the row line rises
+meas tran a1 find v(blb) at=20n
+meas tran b1 find v(bl) at=20n
+meas tran a2 find v(bl) at=28n
+meas tran b2 find v(blb) at=28n
+meas tran a3 find v(bl) at=52n
+meas tran b3 find v(blb) at=52n
+meas tran a4 find v(blb) at=60n
+meas tran b4 find v(bl) at=60n
+meas tran kicked find v(bl) at=18.5n
+let dv = a1 - b1
+let dv = (dv + (a2 - b2) - abs(dv - (a2 - b2)))/2
+let dv = (dv + (a3 - b3) - abs(dv - (a3 - b3)))/2
+let dv = (dv + (a4 - b4) - abs(dv - (a4 - b4)))/2
+let dv_mv = 1000*dv
+let kick_mv = 1000*kicked
 let hi = 0.9*vsup
 let lo = 0.1*vsup
 let ok = (r0a gt hi) + (r15a lt lo) + (r0b lt lo) + (r15b gt hi)
 echo "bits_correct = $&ok"
 echo "bits_read = 4"
+echo "dv_sae_min_mv = $&dv_mv"
+echo "bl_kicked_mv = $&kick_mv"
 echo "dout_r0a_v = $&r0a"
 echo "dout_r15a_v = $&r15a"
 echo "dout_r0b_v = $&r0b"

@@ -33,7 +33,8 @@ Cycle k starts at 2 + 8k ns: pre falls, kick and we follow 0.2 ns later, the row
 pulse lasts 2 ns, a read's ends 0.1 ns after sae, which rises 1.5 ns after the row line; pre rises 4.5 ns into
 the cycle. Cycles: write row 0 = 1, write row 15 = 0, read both, write row 0 = 0, write row 15 = 1, read both;
 each write flips its cell. bits_correct counts the reads whose dout is within 10 % of the right rail 1 ns after
-sae falls. Rows 0 and 15 are the ends of the bitlines, nearest and farthest from the periphery.
+sae falls. Rows 0 and 15 are the ends of the bitlines, nearest and farthest from the periphery. It also prints
+bl_kicked_mv and dv_sae_min_mv (below).
 
 ## Areas
 
@@ -93,6 +94,21 @@ capacitance 36.2 fF on bl and 35.8 fF on blb (schematic estimate before drawing:
 bitline lies in the periphery, which the bitlines cross from the cells to the write-kick capacitors at the bottom.
 Largest couplings that differ between the two sides: to kb 0.99 and 0.92 fF (beside the 10 fF MIMs), to kick 0.15
 and 0.06 fF, to we 0.13 and 0.04 fF; all three switch while the equaliser holds bl and blb together.
+
+The column bench (`signoff sim signoff/column.toml column --corner C`, extracted, and the same with `--schematic`)
+prints the bitline level as the row line rises and the smallest bitline difference (the right way) at sae, 1.5 ns
+after the row line:
+
+| corner | bl kicked, extracted | schematic | difference at sae, extracted | schematic |
+|---|---|---|---|---|
+| tt | -165 mV | -246 mV | 174 mV | 289 mV |
+| ss_hot | -143 mV | -216 mV | 93 mV | 162 mV |
+| ff_hot | -175 mV | -242 mV | 313 mV | 487 mV |
+
+The drawn bitlines carry about 28 fF more than the schematic's estimate, so the kick is about a third shallower
+and the difference at sae about 40 % smaller; the column still writes and reads at all three corners. The
+replica column, which times sae, keeps the schematic's estimate until it is loaded like the drawn column (design
+review, D3).
 
 ## Met while drawing
 
