@@ -97,7 +97,7 @@ and 0.06 fF, to we 0.13 and 0.04 fF; all three switch while the equaliser holds 
 
 The column bench (`signoff sim signoff/column.toml column --corner C`, extracted, and the same with `--schematic`)
 prints the bitline level as the row line rises and the smallest bitline difference (the right way) at sae, 1.5 ns
-after the row line:
+after the row line. The schematic column has no wire capacitance since its 8 fF estimate was dropped:
 
 | corner | bl kicked, extracted | schematic | difference at sae, extracted | schematic |
 |---|---|---|---|---|
@@ -105,8 +105,9 @@ after the row line:
 | ss_hot | -143 mV | -216 mV | 93 mV | 162 mV |
 | ff_hot | -175 mV | -242 mV | 313 mV | 487 mV |
 
-The drawn bitlines carry about 28 fF more than the schematic's estimate, so the kick is about a third shallower
-and the difference at sae about 40 % smaller; the column still writes and reads at all three corners. The
+The drawn bitlines carry 36 fF of wiring each, 28 fF more than the dropped estimate; against no wiring the kick is
+a third shallower and the difference at sae about 40 % smaller. The column still writes and reads at all three
+corners. The
 replica column, which times sae, keeps the schematic's estimate until it is loaded like the drawn column (design
 review, D3).
 
