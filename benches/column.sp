@@ -32,8 +32,12 @@ xdwl0 iwl0 wl0 vdd 0 drv
 xdwl15 iwl15 wl15 vdd 0 drv
 xdidle iidle idle vdd 0 drv
 
-xcol bl blb wl0 idle idle idle idle idle idle idle idle idle idle idle idle idle idle wl15 pre kick we din sae
-+ dout vdd vdda 0 nyq_col
+* kick enable from the macro's detector
+.include $ROOT/cells/nyq_kdet.spice
+xkdet be vdd 0 nyq_kdet
+
+xcol bl blb wl0 idle idle idle idle idle idle idle idle idle idle idle idle idle idle wl15 pre kick be we din
++ sae dout vdd vdda 0 nyq_col
 * output load (architecture, section 6)
 Cdout dout 0 10f
 

@@ -1,13 +1,9 @@
-* nyq_col: one column of Nyaqore: 16 nyq_cell8t on vdda, the precharge with the kick and the equaliser, the
-* write driver and the sense amplifier with its output latch on vdd (architecture, section 2). This is the
-* block that will be drawn (the second issue); bl and blb are ports for the offset bench.
-* Cells: xc0..xc15 on row lines wl0..wl15.
-* Port order: bl blb wl0..wl15 pre kick we din sae dout vdd vdda vss.
+* nyq_col: one column, 16 cells on vdda, periphery on vdd
 .include nyq_cell8t.spice
 .include nyq_pre.spice
 .include nyq_wdrv.spice
 .include nyq_sa.spice
-.subckt nyq_col bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre kick we din sae dout vdd vdda vss
+.subckt nyq_col bl blb wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre kick be we din sae dout vdd vdda vss
 xc0 bl blb wl0 vdda vss nyq_cell8t
 xc1 bl blb wl1 vdda vss nyq_cell8t
 xc2 bl blb wl2 vdda vss nyq_cell8t
@@ -24,7 +20,7 @@ xc12 bl blb wl12 vdda vss nyq_cell8t
 xc13 bl blb wl13 vdda vss nyq_cell8t
 xc14 bl blb wl14 vdda vss nyq_cell8t
 xc15 bl blb wl15 vdda vss nyq_cell8t
-xpre bl blb pre kick vdd vss nyq_pre
-xwd bl blb we din pre kick vdd vss nyq_wdrv
+xpre bl blb pre kick be ce vdd vss nyq_pre
+xwd bl blb we din pre kick be ce vdd vss nyq_wdrv
 xsa bl blb sae dout vdd vss nyq_sa
 .ends nyq_col

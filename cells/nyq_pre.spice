@@ -1,26 +1,20 @@
-* nyq_pre: bitline precharge to ground, the read kick and the bitline equaliser of one column.
-* pre = 1 holds bl and blb at vss. At kick (after pre falls) the driver node kb falls from vdd to vss and the
-* two MIM capacitors couple both bitlines to about -0.2 V (the read assist of architecture section 3).
-* The kick's depth would depend on the column's data (cells storing 1 tie qb to bl, cells storing 0 tie q2 to
-* blb), so an equaliser shorts bl to blb from before the kick until a short local delay after it and releases
-* before the row line rises: both bitlines start the access at the same level.
-* Schematic rule: ad = as = W x 0.29 um, pd = ps = 2 x (W + 0.29 um).
-.subckt nyq_pre bl blb pre kick vdd vss
-* precharge: 1 um pulls a 40 fF bitline from +0.3 V to under 20 mV in well under 1 ns at ss; at kick it is
-* off with its source 0.2 V below its gate, so it is kept at minimum length but no wider than needed.
+* nyq_pre: bitline precharge, read kick, kick clamp and equaliser of one column
+.subckt nyq_pre bl blb pre kick be ce vdd vss
+* precharge
 Xnp1 bl  pre vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnp2 blb pre vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* kick driver kb = not kick: pulls kb down fast so the bitlines see one clean step.
-Xkp kb kick vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xkn kb kick vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* kick capacitors, MIM: (2.1+0.15)^2 um2 x 2 fF/um2 = 10 fF against about 70 fF of bitline (16 cells
-* with 1.2 um read nfets, the equaliser, driver and SA) gives -0.23 V at tt and -0.20 V at 1.62 V, -40 C.
-Xck1 kb bl  sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-Xck2 kb blb sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-* equaliser gate eq = not(kick) delayed by five inverters (about 0.17 ns at tt, 0.3 ns at ss, 1.62 V, -40 C):
-* on in idle and through the kick step and its settling, off before the row line rises (the sequencer puts
-* about 0.5 ns at tt and 0.8 ns at ss, -40 C between kick and the row line). Three inverters let go before the
-* step had settled at ss, -40 C and left 67 mV between the bitlines of an all-ones column.
+
+* kick driver, kb = nand(kick, be)
+Xkp1 kb kick vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xkp2 kb be vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xkn1 kb kick km vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xkn2 km be vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* kick capacitors
+Xck1 kb bl  sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+Xck2 kb blb sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+
+* equaliser delay, kick to eq release
 Xe1p e1 kick vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xe1n e1 kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xe2p e2 e1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -29,8 +23,46 @@ Xe3p e3 e2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 Xe3n e3 e2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xe4p e4 e3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xe4n e4 e3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xe5p eq e4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xe5p eq e4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xe5n eq e4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* equaliser: 1.5 um settles the data-dependent difference (up to about 0.1 V) within 0.1 ns.
+
+* equaliser
 Xeq bl eq blb vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* release charge dummies
+* Each takes back the channel charge that the equaliser and precharge release into its bitline, which alone
+* would pull the bitlines 20 to 30 mV under ground at 1.98 V.
+Xdm1 bl  e4 bl  vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+Xdm2 blb e4 blb vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+
+* clamp bias, vb = vdd - Vsg
+* The pfet diode sets the clamp's gate one pfet threshold under the supply, so the clamp takes more of the kick
+* as the supply rises and the die warms: about -0.2 V is left at 1.62 V cold and -0.1 V at 1.8 V, 27 C.
+Xbd vb vb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbs1 vb vdd bs1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xbs2 bs1 vdd bs2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xbs3 bs2 vdd bs3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xbs4 bs3 vdd bs4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xbs5 bs4 vdd bs5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xbs6 bs5 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bias decoupling
+Xbc vss vb vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* clamp enable ce, two inverters after eq
+Xe6p e6 eq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xe6n e6 eq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xe7p ce e6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xe7n ce e6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* clamp gate, vb while ce and be
+Xbip beb be vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xbin beb be vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcg1 cg ce cgm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xcg2 cgm be vb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xcz1 cg e6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcz2 cg beb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* kick clamps
+Xcl1 vss cg bl  vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xcl2 vss cg blb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends nyq_pre

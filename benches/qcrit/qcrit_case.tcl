@@ -68,7 +68,7 @@ proc main {argv} {
     }
     file mkdir $dir
     set dir [file normalize $dir]
-    set cellfiles [lmap cell {nyq_col nyq_dec ref_6t} {file join $root cells $cell.spice}]
+    set cellfiles [lmap cell {nyq_col nyq_dec nyq_kdet ref_6t} {file join $root cells $cell.spice}]
     if {[dict get $opt netlist] ne ""} {
         set cellfiles [list [dict get $opt netlist]]
     }
