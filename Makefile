@@ -5,7 +5,7 @@
 SHELL := /bin/bash
 SIGNOFF ?= signoff
 CONFIG  := signoff/nyaqore.toml
-VIEW    ?= schematic
+VIEW    ?= extracted
 CORNER  ?= tt
 NODE    ?=
 BIT     ?=
@@ -13,7 +13,10 @@ TEMP    ?=
 VDD     ?=
 
 SEQ_NETLIST := build/nyq_seq.spice
-DECKS := benches/pattern.sp benches/access.sp benches/supply.sp benches/standby.sp
+MAGIC   ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_GDS := build/layout/nyq_col.gds
+DECKS := benches/pattern.sp benches/access.sp benches/supply.sp benches/standby.sp benches/margins.sp
 
 .PHONY: all seq benches pattern qcrit column layout upset-map model test test-tcl signoff seq-check kit-numbers clean
 
@@ -29,26 +32,21 @@ benches: $(DECKS)
 $(DECKS): scripts/gen_benches.py
 	python3 scripts/gen_benches.py benches
 
-# make pattern VIEW=schematic [CORNER=tt|ss_hot|ff_hot|sf_cold|fs_cold|all]
-pattern: $(SEQ_NETLIST) $(DECKS)
-ifeq ($(VIEW),schematic)
-	$(SIGNOFF) sim $(CONFIG) pattern $(if $(filter all,$(CORNER)),,--corner $(CORNER))
-else ifeq ($(VIEW),extracted)
-	@echo "make pattern VIEW=extracted: the column is not drawn yet (nyq_col has no layout key in $(CONFIG));"
-	@echo "it stays on signoff/pending (row column_drawn) until the second issue draws it."
-	@exit 1
-else
-	@echo "make pattern: VIEW must be schematic or extracted, not '$(VIEW)'"; exit 2
-endif
+# make pattern [VIEW=extracted|schematic] [CORNER=tt|ss_hot|ff_hot|sf_cold|fs_cold|all]
+# The exit status says whether every bit read back; the bench's other rows are printed as met or missed.
+PATTERN_OUT := build/pattern
+pattern_corner = $(if $(filter all,$(CORNER)),,--corner $(CORNER))
+pattern: $(SEQ_NETLIST) $(DECKS) $(if $(filter extracted,$(VIEW)),$(LAYOUT_GDS))
+	@case "$(VIEW)" in schematic|extracted) ;; *) echo "make pattern: VIEW must be schematic or extracted, not '$(VIEW)'"; exit 2;; esac
+	$(SIGNOFF) sim $(CONFIG) pattern $(pattern_corner) $(if $(filter schematic,$(VIEW)),--schematic) \
+	  --out $(PATTERN_OUT) 2>&1 | tee $(PATTERN_OUT).log
+	tclsh scripts/pattern_status.tcl $(PATTERN_OUT)/spec/pattern $(PATTERN_OUT).log signoff/pending
 
 # make qcrit NODE=Q2b BIT=1 CORNER=ss TEMP=-40 [VDD=1.62]: one case beside the 6T at the same corner.
 qcrit:
 	tclsh benches/qcrit/qcrit_case.tcl -node '$(NODE)' -bit '$(BIT)' -corner '$(CORNER)' -temp '$(TEMP)' -vdd '$(VDD)'
 
 # The drawn column into build/layout, then its sign-off (signoff/column.toml).
-MAGIC   ?= magic
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_GDS := build/layout/nyq_col.gds
 
 $(LAYOUT_GDS): layout/column.tcl
 	rm -rf build/layout

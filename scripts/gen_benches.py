@@ -135,6 +135,71 @@ def vdev_lines(bls, cell):
     return L
 
 
+# Devices whose terminal pairs the stress figure covers, as (name, drain, gate, source) in column 0: cells of
+# rows 0, 5 (the hammered row) and 15, which every pattern is selected, half-selected and unselected in, and the
+# column's precharge, equaliser, clamps, release dummies, write followers and SA input pair.
+CELL_DEVICES = [("mp1", "q", "q2b", "vdda"), ("mp3", "q2b", "q", "vdda"), ("mp2", "qb", "q2", "vdda"),
+                ("mp4", "q2", "qb", "vdda"), ("mn1", "q", "qb", "wl"), ("mn3", "q2b", "q2", "wl"),
+                ("mn2", "qb", "q", "bl"), ("mn4", "q2", "q2b", "blb")]
+PERIPHERY_DEVICES = [("np1", "bl", "pre", "0"), ("np2", "blb", "pre", "0"),
+                     ("eq", "bl", "xpre.eq", "blb"), ("cl1", "0", "xpre.cg", "bl"), ("cl2", "0", "xpre.cg", "blb"),
+                     ("dm1", "bl", "xpre.e4", "bl"), ("dm2", "blb", "xpre.e4", "blb"),
+                     ("dn1", "vdd", "xwd.dbl", "bl"), ("dn2", "vdd", "xwd.dblb", "blb"),
+                     ("sa1", "xsa.xl", "bl", "xsa.tail"), ("sa2", "xsa.xr", "blb", "xsa.tail")]
+STRESS_ROWS = (0, HAMMER_ROW, 15)
+
+
+def stress_nodes():
+    """Every device terminal pair of the stress figure, as (device, node a, node b)."""
+    col = "xmac.xcol0."
+
+    def net(n, r=None):
+        if n == "0":
+            return "0"
+        if n in ("vdd", "vdda"):
+            return n
+        if n in ("bl", "blb"):
+            return "xmac.%s0" % n
+        if n == "wl":
+            return "xmac.wl%d" % r
+        if n == "pre":
+            return "xmac.pre"
+        return col + n
+
+    pairs = []
+    for r in STRESS_ROWS:
+        for name, d, g, s in CELL_DEVICES:
+            cd, cg, cs = (net(x, r) if x in ("vdda", "wl", "bl", "blb") else col + "xc%d.%s" % (r, x) for x in (d, g, s))
+            pairs += [("c%d_%s" % (r, name), a, b) for a, b in ((cg, cs), (cg, cd), (cd, cs))]
+    for name, d, g, s in PERIPHERY_DEVICES:
+        cd, cg, cs = (net(x) for x in (d, g, s))
+        pairs += [(name, a, b) for a, b in ((cg, cs), (cg, cd), (cd, cs)) if a != b]
+    return pairs
+
+
+def vexpr(n):
+    return "0" if n == "0" else "v(%s)" % n
+
+
+def stress_lines():
+    """vdev_max_v: the largest voltage between two terminals of the listed devices over the run; bl_floor_v: the
+    lowest point of any bitline (design review D4)."""
+    L = ["let vdev = 0"]
+    for dev, a, b in stress_nodes():
+        L.append(vmax("vdev", "vecmax(abs(%s - %s))" % (vexpr(a), vexpr(b))))
+    L.append("let blfl = 10")
+    for b in bitlines():
+        L.append(vmin("blfl", "vecmin(v(%s))" % b))
+    return L
+
+
+def stress_saves():
+    nodes = set()
+    for dev, a, b in stress_nodes():
+        nodes.update(x for x in (a, b) if x != "0")
+    return " ".join("v(%s)" % n for n in sorted(nodes))
+
+
 def pattern():
     ops = []
     for inv in (0, 1):
@@ -151,7 +216,7 @@ def pattern():
     bls = bitlines()
     L += [".control", "set num_threads=1",
           "save " + " ".join("v(dout%d)" % c for c in range(NCOL)) + " v(vdd) "
-          + " ".join("v(%s)" % b for b in bls) + " v(xmac.xcol0.xc0.q) v(xmac.xcol0.xc0.q2)",
+          + " ".join("v(%s)" % b for b in bls) + " " + stress_saves(),
           "tran 20p %.1fn 0 1n" % tend,
           "meas tran vddm find v(vdd) at=1n",
           "let half = vddm/2", "let pat = 0", "let ham = 0", "let pat_n = 0", "let ham_n = 0"]
@@ -165,11 +230,10 @@ def pattern():
             L.append("meas tran %s find v(dout%d) at=%.3fn" % (m, c, ts))
             L.append("let %s = %s + (%s %s half)" % (grp, grp, m, "gt" if data[c] else "lt"))
             L.append("let %s_n = %s_n + 1" % (grp, grp))
-    # R14: supply against the lowest bitline; column 0 cell 0's raised nodes against its bitlines
-    L += vdev_lines(bls, True)
+    L += stress_lines()
     L += ['echo "bits_correct = $&pat"', 'echo "bits_read = $&pat_n"',
           'echo "hammer_bits_correct = $&ham"', 'echo "hammer_bits_read = $&ham_n"',
-          'echo "vdev_max_v = $&vdev"', ".endc", ".end"]
+          'echo "vdev_max_v = $&vdev"', 'echo "bl_floor_v = $&blfl"', ".endc", ".end"]
     return L
 
 
@@ -274,8 +338,93 @@ def standby():
     return L
 
 
+MARGIN_ROW = 5
+
+
+def margins():
+    """Read-disturb and write margins of one cell (row MARGIN_ROW of a column) with the real sequencer, row driver,
+    precharge, kick, clamp and write driver. sae is held low, so every read row pulse lasts until clk falls: the
+    longest pulse a read can have (a read whose sae never comes). Writes 1, reads, writes 0, reads, writes 1.
+    read_margin_mv: the smallest separation of the pair that a read pulls toward a flip (q2 - qb storing 1,
+    qb - q2 storing 0) over both reads; the cell is lost where it reaches 0. write_margin_ns: the smaller, over
+    both writes, of the time left between that pair crossing and the row line falling; a write that has not
+    crossed by then does not complete."""
+    r = MARGIN_ROW
+    ops = [("w", r, 1), ("r", r, None), ("w", r, 0), ("r", r, None), ("w", r, 1)]
+    clk = [(0, "0")]
+    for k in range(len(ops)):
+        clk += [(T0 + k * T, "{vdd}"), (T0 + k * T + T / 2, "0")]
+    cs, we, din = [(0, "0")], [(0, "0")], [(0, "0")]
+    for k, (op, _, d) in enumerate(ops):
+        tset = T0 + k * T - SETUP
+        cs.append((tset, "{vdd}"))
+        we.append((tset, lvl(op == "w")))
+        if op == "w":
+            din.append((tset, lvl(d)))
+    wls = " ".join("wl%d" % i for i in range(NROW))
+    p = "xcol.xc%d." % r
+    L = ["* Nyaqore margins bench: read-disturb and write margins of one cell with its real drivers",
+         "* Generated by scripts/gen_benches.py: do not edit; edit the script and run it again.",
+         ".include $ROOT/build/nyq_seq.spice",
+         ".option num_threads=1",
+         "Vdd vdd 0 {vdd}",
+         "Vdda vdda 0 {vdd}",
+         pwl("clk", clk), pwl("rst", [(0, "{vdd}"), (5.0, "0")]), pwl("cs", cs), pwl("we", we), pwl("din", din)]
+    L += ["Va%d a%d 0 %s" % (i, i, lvl((r >> i) & 1)) for i in range(4)]
+    L += ["Vsae sae 0 0",
+          "xseq clk rst cs we sae pre kick wle wen vdd 0 nyq_seq",
+          "xdec a0 a1 a2 a3 wle %s vdd 0 nyq_dec" % wls,
+          "xkdet be vdd 0 nyq_kdet",
+          "xcol bl blb %s pre kick be wen din sae dout vdd vdda 0 nyq_col" % wls,
+          "Cdout dout 0 10f",
+          "* the other seven columns' cells and the row wire on each row line (estimate)"]
+    L += ["Cwl%d wl%d 0 20f" % (i, i) for i in range(NROW)]
+    # every cell set: a cell left to the operating point can sit between its states and load the bitlines
+    for i in range(NROW):
+        c = "xcol.xc%d." % i
+        L.append(".ic v(%sq)=0 v(%sqb)={vdd} v(%sq2)=0 v(%sq2b)={vdd}" % (c, c, c, c))
+    tend = T0 + len(ops) * T
+    L += [".control", "set num_threads=1",
+          "save v(%sq) v(%sqb) v(%sq2) v(%sq2b) v(wl%d) v(vdd)" % (p, p, p, p, r),
+          "tran 10p %.1fn 0 0.2n" % tend,
+          "meas tran vddm find v(vdd) at=1n",
+          "let half = vddm/2",
+          "let sep1 = v(%sq2) - v(%sqb)" % (p, p),
+          "let sep0 = v(%sqb) - v(%sq2)" % (p, p)]
+    marg = []
+    for k, (op, _, d) in enumerate(ops):
+        t0, t1 = T0 + k * T, T0 + (k + 1) * T
+        if op == "r":
+            held = 1 if ops[k - 1][2] == 1 else 0
+            L.append("meas tran rd%d min sep%d from=%.3fn to=%.3fn" % (k, held, t0, t1))
+            marg.append("rd%d" % k)
+    L.append("let rmin = 10")
+    for m in marg:
+        L.append(vmin("rmin", m))
+    L.append("let wmin = 10")
+    for k, (op, _, d) in enumerate(ops):
+        if op != "w" or k == 0:
+            continue
+        t0 = T0 + k * T
+        # the written pair crosses: sep of the new value rises through 0
+        L.append("meas tran tx%d when sep%d=0 rise=1 from=%.3fn" % (k, d, t0))
+        L.append("meas tran tf%d when v(wl%d)=half fall=1 from=%.3fn" % (k, r, t0))
+        L.append("meas tran fin%d find sep%d at=%.3fn" % (k, d, t0 + T - 1.0))
+        L.append(vmin("wmin", "(tf%d - tx%d)*1e9" % (k, k)))
+        L.append("if fin%d < half" % k)
+        L.append('  echo "ERROR: write %d did not complete"' % k)
+        L.append("  quit 1")
+        L.append("end")
+    L += ["let rmv = rmin*1000",
+          'echo "read_margin_mv = $&rmv"',
+          'echo "write_margin_ns = $&wmin"',
+          ".endc", ".end"]
+    return L
+
+
 if __name__ == "__main__":
     d = sys.argv[1] if len(sys.argv) > 1 else "benches"
-    for name, fn in (("pattern", pattern), ("access", access), ("supply", supply), ("standby", standby)):
+    for name, fn in (("pattern", pattern), ("access", access), ("supply", supply), ("standby", standby),
+                     ("margins", margins)):
         with open(os.path.join(d, name + ".sp"), "w") as f:
             f.write("\n".join(fn()) + "\n")
