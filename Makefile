@@ -82,7 +82,7 @@ seq-check: $(SEQ_NETLIST)
 	ngspice -b build/seq_check/run.sp | tee build/seq_check/run.log | grep -E '^[a-z_0-9]+ *= '
 	grep -Eq '^fails *= *0(\.0*)?$$' build/seq_check/run.log
 
-# Kit numbers of docs/kit-numbers.md (read current, off current) at every corner.
+# Kit numbers of doc/kit-numbers.md (read current, off current) at every corner.
 kit-numbers:
 	scripts/kit_numbers.sh
 

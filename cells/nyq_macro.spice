@@ -8,7 +8,7 @@
 .subckt nyq_macro clk rst cs we a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd vdda vss
 xseq clk rst cs we sae pre kick wle wen vdd vss nyq_seq
 xdec a0 a1 a2 a3 wle wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss nyq_dec
-xrep wle pre kick wen sae vdd vss nyq_rep
+xrep wle pre kick be wen sae vdd vss nyq_rep
 xkdet be vdd vss nyq_kdet
 xcol0 bl0 blb0 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre kick be wen din0 sae dout0 vdd vdda vss nyq_col
 xcol1 bl1 blb1 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre kick be wen din1 sae dout1 vdd vdda vss nyq_col

@@ -19,6 +19,7 @@
 
 * Replica cell: nyq_cell8t's devices and sizes, q strapped to vdd and qb to vss.
 .include nyq_sa.spice
+.include nyq_pre.spice
 
 .subckt nyq_rep_cell rbl rwl vdd vss
 Xmp1 vdd q2b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.3 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
@@ -42,7 +43,7 @@ Xmn3 vdd q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 Cwq2 q2 vss 0.3f
 .ends nyq_rep_dummy
 
-.subckt nyq_rep wle pre kick wen sae vdd vss
+.subckt nyq_rep wle pre kick be wen sae vdd vss
 * replica row: NAND3(wle, not wen, vdd) with the decoder's stack and sizes, then its row driver.
 Xnw rwlb wle s1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xnb s1 wenb s2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -72,30 +73,52 @@ xd4 rbl vdd vss nyq_rep_dummy
 xd5 rbl vdd vss nyq_rep_dummy
 xd6 rbl vdd vss nyq_rep_dummy
 xd7 rbl vdd vss nyq_rep_dummy
-* precharge and kick as nyq_pre (same devices and 10 fF capacitor), no equaliser: rbl has no partner line.
-Xnp rbl pre vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xkp kb kick vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xkn kb kick vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xck kb rbl sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1
-* the bitline's other loads: a copy of the column's SA (its sae held low: its input load is the real one, a
-* gate whose channel is off while sae = 0) and the write driver's 2 um drive transistor's source. A plain pfet gate with its
-* channel on put 17 fF here instead of about 5 fF and slowed the replica against the bitlines it stands for.
+* precharge, kick, clamp and equaliser of the replica pair rbl, rref: the column's own block
+xpre rbl rref pre kick be ce vdd vss nyq_pre
+
+* rbl's other loads, as a bitline's
 xsal rbl vss vss sdum vdd vss nyq_sa
 Xwdl vdd vss rbl vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* estimated bitline wire, as nyq_col
 Cwrbl rbl vss 8f
-* comparator enable en_b = kb delayed by two inverters (low = enabled).
-Xe1p e1 kb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xe1n e1 kb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xe2p enb e1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xe2n enb e1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* rref, the same load without cells
+xe0 rref vdd vss nyq_rep_dummy
+xe1 rref vdd vss nyq_rep_dummy
+xe2 rref vdd vss nyq_rep_dummy
+xe3 rref vdd vss nyq_rep_dummy
+xe4 rref vdd vss nyq_rep_dummy
+xe5 rref vdd vss nyq_rep_dummy
+xe6 rref vdd vss nyq_rep_dummy
+xe7 rref vdd vss nyq_rep_dummy
+xe8 rref vdd vss nyq_rep_dummy
+xe9 rref vdd vss nyq_rep_dummy
+xe10 rref vdd vss nyq_rep_dummy
+xe11 rref vdd vss nyq_rep_dummy
+xe12 rref vdd vss nyq_rep_dummy
+xe13 rref vdd vss nyq_rep_dummy
+xe14 rref vdd vss nyq_rep_dummy
+xe15 rref vdd vss nyq_rep_dummy
+xsar rref vss vss sdumr vdd vss nyq_sa
+Xwdr vdd vss rref vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cwrref rref vss 8f
+
+* trip offset, rref stepped up as the clamp lets go
+* The comparator fires when rbl has risen this step above rref, wherever the kick left the pair.
+Xsip ceb ce vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xsin ceb ce vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcs ceb rref sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+
+* comparator enable, e1 = ceb
+Xe2p enb ceb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xe2n enb ceb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * comparator: pfet pair (rbl against vss), nfet mirror load; tail 2/0.15 (with 1/0.5 the output took 1.2 ns
 * to cross after rbl crossed 0 V at ss, 1.62 V, -40 C). The tail is on only from the kick until sae has
 * fired (tg = nand(e1, not fired)): left on through the read, it drew current until clk fall.
 * pair 1/0.3: its offset (some 10 mV) is small against the 0.2 V step; its gate loads rbl by about 2 fF.
 Xct tail tg vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xci1 n1 rbl tail vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xci2 n2 vss tail vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xci2 n2 rref tail vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xcm1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xcm2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * n2 held low while disabled
@@ -111,9 +134,9 @@ Xg2p f fb f1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.
 Xg1n f enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xg2n f fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * tail gate tg = nand(e1, fb): on while enabled and not yet fired
-Xt1p tg e1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xt1p tg ceb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xt2p tg fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xt1n tg e1 tm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xt1n tg ceb tm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xt2n tm fb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * sae = not fb: drives 8 SAs' sae buffers (3 um of gate each), the sequencer and wire, about 50 fF.
 Xo2p sae fb vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

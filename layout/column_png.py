@@ -3,7 +3,7 @@ import os
 import pya
 
 gds = globals().get("gds", "build/layout/nyq_col.gds")
-png = globals().get("png", "docs/column_layout.png")
+png = globals().get("png", "doc/column_layout.png")
 lyp = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 parts = 4
 gap_um = 3.0

@@ -28,7 +28,7 @@ module nyq_seq #(
   parameter int N_WLE  = 1,  // clkdlybuf4s15_1: wle rises about 0.3 ns after kick
   parameter int N_WR   = 2,  // clkdlybuf4s50_1: T_WR, the self-timed write row pulse, about 0.85 ns at tt (1.5 ns at ss,
                              // -40 C); column decks wrote with a 1.0 ns row pulse at fs and ss, 1.62 V, -40 C, and
-                             // 2.1 ns cost twice the half-select current of the supply row (docs/failures.md)
+                             // 2.1 ns cost twice the half-select current of the supply row (doc/failures.md)
   parameter int N_PRE  = 1   // clkdlybuf4s25_1: with act's reset path, T_PRE (wle fall to pre rise) about 0.5 ns
 ) (
   input  logic clk,

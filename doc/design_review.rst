@@ -1,0 +1,192 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed (R1 to R14), looked at again after the cell was rewired
+(R13, R14), reviewed a second time on the plan and the specification (S1 to S5), and the first whole-macro
+landing was reviewed on its netlists and waveforms (D1 to D8). Each row gives the failing case, its severity,
+what was done, and the bench or run that covers it. Whether a figure meets its limit is in the README's table
+and in ``signoff/pending``. Severity: *high* breaks a locked row or the function, *medium* erodes a margin or a
+figure's meaning, *low* is a documentation or coverage gap.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1
+     - Row line on the pfet sources: no read current at ss, 1.62 V, -40 C.
+     - high
+     - Cell rewired: row line on the nfet sources of Q and Q2b, bitlines on the other two, read path nfets
+       only, negative-bitline kick as read assist.
+     - ``access`` at ss_hot, -40 and 125 C; ``pattern`` at sf_cold and fs_cold; doc/kit-numbers.md.
+   * - R2
+     - Precharge rising as the row line falls reverts a write.
+     - high
+     - The sequencer raises pre a measured delay after wl falls, wen after pre.
+     - ``pattern`` write hammer at every corner; ``margins`` write margin.
+   * - R3
+     - Write contention through the whole row pulse breaks the supply row.
+     - high
+     - Self-timed write row pulse; rising side driven through an nfet follower.
+     - ``supply`` at tt with every write flipping 8 bits.
+   * - R4
+     - Replica cells disturbed; replica bitline under any logic threshold, so sae never fires.
+     - high
+     - Strapped replica cells; a comparator detects the swing; clk fall ends a read whose sae never comes.
+     - ``access`` prints the replica swing; benches/seq_check.sp reads with no sae. The planted fault that
+       kills the replica is not built (``signoff/pending``, ``fault_dead_replica``).
+   * - R5
+     - pre following wle grounds the bitlines while the SA decides.
+     - high
+     - The SA's latch holds dout; pre rises at clk fall; sae is ignored in writes.
+     - ``access`` and ``pattern`` reads at every corner.
+   * - R6
+     - No reset; flops start metastable.
+     - high
+     - rst input; wle and wen are 0 while clk is low.
+     - ``pattern`` starts from rst; benches/seq_check.sp.
+   * - R7
+     - Flip judged on one pair could miss an upset; contradicting size rules.
+     - medium
+     - A flip is any of the four nodes wrong 5 ns after the strike or after a read; eight cases.
+     - ``qcrit``; tests/qcrit.test (known threshold).
+   * - R8
+     - Hold margin by DC sweep from a fallback operating point.
+     - medium
+     - .nodeset state checked at Vn = 0 on all four nodes; series gate sources; flip judged on four nodes.
+     - ``hnm``, 30 samples at every corner.
+   * - R9
+     - Minimum-length pfets leak 4.5 uA in the array at ff_hot.
+     - high
+     - Off current measured per length; every cell pfet at L of 0.3 um or more.
+     - ``standby`` at ff_hot; doc/kit-numbers.md.
+   * - R10
+     - A large SA input pair loads the floating bitline.
+     - medium
+     - Offset target 6.5 mV on the schematic; the replica carries a copy of the SA as load.
+     - ``offset``; ``access`` (dv_sae_min_mv).
+   * - R11
+     - A kit flop and buffer take 1.15 ns against the sequencer's 0.8 ns share.
+     - medium
+     - Budget re-split to 1.1 ns.
+     - ``access`` prints clk to wle (``signoff/pending``, ``seq_budget``, while over).
+   * - R12
+     - vdda called a retention supply.
+     - low
+     - Claim dropped; vdda only separates the cells' current.
+     - ``standby`` measures I(vdda).
+   * - R13
+     - A strike's restoring current bumps the shared row line or bitline.
+     - medium
+     - Qcrit decks hold the lines with the real row driver and precharge.
+     - ``qcrit``.
+   * - R14
+     - The kick at 1.98 V puts more than 2.0 V across a device.
+     - high
+     - See D4.
+     - ``pattern`` (device_stress, bitline_floor) at every corner.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - S1
+     - The kick depends on the column's data, so a column of all ones starts a read unbalanced.
+     - high
+     - nyq_pre's equaliser shorts bl to blb through the kick and lets go before the row line.
+     - ``pattern`` hammer reads columns of all ones and all zeros with one odd bit, every corner.
+   * - S2
+     - The write driver cannot hold a bitline at the kicked level; without the kick nothing flows cold.
+     - high
+     - nyq_wdrv drives the rising side and kicks the floating falling side down.
+     - ``pattern`` at every corner; ``margins`` write margin with mismatch; the whole macro at ss, 1.62 V,
+       -40 C is a crossing run (doc/crossings.md).
+   * - S3
+     - A bisection to 1 % of a 12x bound can round 1.41 up to 1.5.
+     - high
+     - Each case bisected to 1 % of its own Qcrit; the ratio uses the 8T's highest surviving charge over the
+       6T's lowest flipping charge.
+     - tests/qcrit.test holds the 1.41 case.
+   * - S4
+     - Read-disturb and write margins never run with mismatch.
+     - high
+     - ``margins`` bench: the selected cell with the real sequencer, row driver, precharge, kick, clamp and
+       write driver; the read row pulse held to clk fall (the longest a read can have).
+     - Rows read_disturb_margin and write_margin, fixed-seed mismatch, every corner.
+   * - S5
+     - The kick at 1.98 V breaks the 2.0 V device limit.
+     - high
+     - See D4.
+     - Rows device_stress and bitline_floor.
+
+Review of the first landing
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - D1
+     - The replica comparator's trip has 48 mV sigma at ss, -40 C; one sigma late gives 5.25 ns.
+     - high
+     - See doc/failures.md (replica comparator).
+     - Rows on ``access`` at ss_hot, -40 C, with fixed-seed mismatch samples.
+   * - D2
+     - With floating bitlines, the SA's kickback gives about 50 mV of systematic offset against the slowest
+       read.
+     - high
+     - See doc/failures.md (sense amplifier kickback).
+     - ``offset`` on the column's own bitlines, both data patterns; a row on the offset's magnitude.
+   * - D3
+     - Nothing judges the bitline difference at sae; the replica keeps its own estimated load.
+     - high
+     - The replica's pair is the column's own nyq_pre with the same loads; row dv_sae_min_mv.
+     - ``access`` at all five corners.
+   * - D4
+     - The kick grows with the supply: -0.39 V on the bitlines and 2.37 V across a device at ff_hot.
+     - high
+     - A supply detector (nyq_kdet) cuts both kicks where a hot, high supply would stress the devices, and a
+       clamp biased one pfet threshold under the supply grades the kick in between; release-charge dummies
+       take back the switches' channel charge.
+     - Rows device_stress (every device of column 0 in the pattern bench) and bitline_floor, every corner.
+   * - D5
+     - Read access 4.55 ns of 5 on the schematic; extraction adds wire.
+     - medium
+     - See doc/failures.md (read access).
+     - ``access`` parts at ss_hot, -40 C.
+   * - D6
+     - CI takes 108 CPU-minutes on 8 cores and may run on 2.
+     - medium
+     - KLU solver; the budget of 150 CPU-minutes is printed by ``.ci/run``.
+     - ``.ci/run``.
+   * - D7
+     - A short clk high phase ends a read before sae and keeps the previous word silently.
+     - medium
+     - The minimum clk high time is given in the README's timing table.
+     - Scratch run at ss, 1.62 V, -40 C (README); the sequencer's own bench is not built.
+   * - D8
+     - The equaliser's release and the write drive's start are one inverter apart, in two blocks.
+     - medium
+     - Ordered by one signal: eq releases, two inverters later ce ends the clamp, and the write drive starts
+       from ce's fall (nyq_pre, nyq_wdrv).
+     - ``pattern`` write hammer and ``margins`` at every corner.

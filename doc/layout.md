@@ -9,7 +9,7 @@ fault. `make layout` only draws.
 ![nyq_col, cut into four equal heights, bottom part left](column_layout.png)
 
 The picture is made by `klayout -zz -r layout/column_png.py -rd gds=build/layout/nyq_col.gds -rd
-png=docs/column_layout.png`. From the bottom (left): the write-kick capacitors, the sense amplifier, the write
+png=doc/column_layout.png`. From the bottom (left): the write-kick capacitors, the sense amplifier, the write
 driver, the precharge strips and the kick capacitors, then the 16 cells.
 
 ## Status (make column, signoff 1.6c)

@@ -7,7 +7,7 @@ figure meets the limit is in the README's table and in signoff/pending.
 
 | # | finding, in short | covered by | state |
 |---|---|---|---|
-| R1 | Read path through pfets gave no read current at ss, 1.62 V, -40 C | Rewired cell (nfet read path) and kick; read current at every corner in docs/kit-numbers.md (`scripts/kit_numbers.sh`); `access` at ss_hot -40 and 125 C; `pattern` at sf_cold and fs_cold | benches run in `signoff run`; figures in the README table |
+| R1 | Read path through pfets gave no read current at ss, 1.62 V, -40 C | Rewired cell (nfet read path) and kick; read current at every corner in doc/kit-numbers.md (`scripts/kit_numbers.sh`); `access` at ss_hot -40 and 125 C; `pattern` at sf_cold and fs_cold | benches run in `signoff run`; figures in the README table |
 | R2 | Precharge rising as the row line falls reverted writes | Sequencer: pre rises T_PRE after wle falls in a write, wen after pre (rtl/nyq_seq.sv; benches/seq_check.sp measures T_PRE); `pattern` write hammer at every corner | run in `signoff run` |
 | R3 | Write contention through the whole row pulse broke the supply limit | Self-timed write row pulse (T_WR, clk fall as timeout); write scheme with the rising side driven, so contention is short; `supply` with every write flipping all 8 bits | run in `signoff run` at tt |
 | R4 | Replica cells disturbed, replica bitline under any logic threshold | nyq_rep: strapped replica cells, comparator against 0 V on the replica bitline; clk fall ends wle if sae never comes (benches/seq_check.sp, read with no sae); `access` prints replica swing and sae time | the planted fault that kills the replica is not built yet: signoff/pending row `fault_dead_replica` |
@@ -15,12 +15,12 @@ figure meets the limit is in the README's table and in signoff/pending.
 | R6 | No reset; reads ended only by sae | rst input (asynchronous, holds pre = 1, wle = wen = 0); `pattern` starts from rst and reads from its first cycles; benches/seq_check.sp | the sequencer's RTL bench is the third issue's |
 | R7 | Flip judged on one pair; contradicting size rules | qcrit bench: all eight node and value cases, flip on any of the four nodes 5 ns after the strike or after a following read; Tcl test with a known threshold (tests/qcrit.test) | run in `signoff run`; `make test-tcl` |
 | R8 | Hold margin by DC sweep from a fallback operating point | hnm bench: .nodeset state checked at Vn = 0 on all four nodes, series gate sources, flip judged on four nodes | run in `signoff run`, 30 samples a corner |
-| R9 | Minimum-length pfets leak 4.5 uA at ff_hot | Off current per um against L in docs/kit-numbers.md; cell pfets L >= 0.3 um; `standby` at ff_hot | run in `signoff run` |
+| R9 | Minimum-length pfets leak 4.5 uA at ff_hot | Off current per um against L in doc/kit-numbers.md; cell pfets L >= 0.3 um; `standby` at ff_hot | run in `signoff run` |
 | R10 | A large SA input pair loads the bitline | nyq_sa pair 8/0.3 (5.4 mV from the pair alone; each bitline sees about 4.9 fF while sae = 0); the replica bitline carries a copy of the SA; `offset` (40 samples: 7.85 mV sigma, limit 8) and `access` (bitline difference at sae, dv_sae_min_mv) | run in `signoff run`; the offset margin is thin (second issue) |
 | R11 | Sequencer budget too small for a kit flop and buffer | Budget re-split to 1.1 ns; `access` prints clk to wle, wle to row line, row line to sae, sae to dout | clk to wle is about 1.5 ns at ss, 1.62 V, -40 C in benches/seq_check.sp: over its 1.1 ns share (signoff/pending) |
 | R12 | vdda called a retention supply | vdda only feeds the cells, so benches measure their current (`standby` measures I(vdda)) | done |
 | R13 | Strike current bumps the shared row line or bitline | qcrit deck holds rows with nyq_dec's real row driver (wle = 0) and bitlines with the column's own precharge | run in `signoff run` |
-| R14 | The kick at 1.98 V puts more than 2.0 V across a device | `pattern` (at ff_hot, 1.98 V) and `access` print vdev_max_v | open: no supply-tracking kick yet (docs/failures.md, signoff/pending row `device_stress`) |
+| R14 | The kick at 1.98 V puts more than 2.0 V across a device | `pattern` (at ff_hot, 1.98 V) and `access` print vdev_max_v | open: no supply-tracking kick yet (doc/failures.md, signoff/pending row `device_stress`) |
 
 ## Second round of the review (cases 1 to 5)
 
