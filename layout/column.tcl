@@ -340,96 +340,236 @@ proc bitline2 {x y1 y2} {
     rect m2 [expr {$x - 0.14}] $y1 [expr {$x + 0.14}] $y2
 }
 
-# nyq_pre
+# nyq_pre, strips from the write driver up, then the kick MIMs
+# Vertical second-metal lanes: pre -2.22 and 2.22, kick -0.75, be 0.75, ce 1.78; kb on fourth metal at -1.95.
 proc pre {} {
     global S P
-    set hc [strip nyq_pre_chain 0.42 3 0.42 {
-        # T0 kick, T1 T2 chain
-        track 0 -2.6 2.6
-        inverter -2.0 0.42 0.42 0
-        via1 -1.78 $S(t,1)
-        track 1 -1.78 -1.0
-        inverter -1.0 0.42 0.42 1
-        via1 -0.78 $S(t,2)
-        track 2 -0.78 0
-        inverter 0 0.42 0.42 2
-        via1 0.22 $S(t,1)
-        track 1 0.22 1.0
-        inverter 1.0 0.42 0.42 1
-        via1 1.22 $S(t,2)
-        track 2 1.22 2.0
-        inverter 2.0 0.42 0.42 2 1
-        # eq out, kick in
-        rect m2 1.65 [ppad 0.42] 1.91 $S(h)
-        via1 -1.28 $S(t,0)
-        rect m2 -1.41 0 -1.15 $S(h)
-        # pre under both bitlines
-        foreach x {-2.22 2.22} {rect m2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] $S(h)}
-    }]
-    set tkick $S(t,0)
-    set hp [strip nyq_pre_core 1.5 3 1.0 {
-        # T0 pre, T1 kick, T2 eq
-        set ym [expr {$S(yn) - 0.75}]
+    # kick NAND
+    set h0 [strip nyq_pre_kick 2.0 2 0.5 {
+        # T0 kick, T1 be
         track 0 -2.6 2.6
         track 1 -2.6 2.6
+        set xo [nand4 {0 -1.0} {1 0} 2.0 0.5]
+        # kb to the capacitors
+        via2 $xo $S(t,0)
+        via3 $xo $S(t,0)
+        rect m4 -2.1 [expr {$S(t,0) - 0.4}] [expr {$xo + 0.165}] [expr {$S(t,0) + 0.4}]
+        rect m4 -2.1 [expr {$S(t,0) - 0.4}] -1.8 $S(h)
+        via1 -0.75 $S(t,0)
+        via1 0.75 $S(t,1)
+        foreach x {-2.22 -0.75 0.75 1.78 2.22} {vline $x 0 $S(h)}
+    }]
+    set t0kick $S(t,0)
+    set t0be $S(t,1)
+    # precharge, dummies, equaliser
+    set h1 [strip nyq_pre_core 1.5 3 0.42 {
+        # T0 pre, T1 e4, T2 eq
+        set ym [expr {$S(yn) - 0.5}]
+        track 0 -2.6 2.6
         foreach {x xd xs} {-2.0 -2.22 -1.78 2.0 2.22 1.78} {
             nfet $x 1.0 0.15
             gate $x 0 n
             tovss $xs 1.0
             stack3 $xd $ym
+            via1 $xd $S(t,0)
+            vline $xd $S(t,0) $S(h)
         }
-        inverter -1.0 1.0 1.0 1
-        via1 -1.28 $S(t,1)
-        rect m2 -1.41 $S(t,1) -1.15 $S(h)
-        via2 -0.78 $S(t,2)
-        via3 -0.78 $S(t,2)
-        rect m4 -1.8 [expr {$S(t,2) - 0.4}] -0.615 [expr {$S(t,2) + 0.4}]
-        rect m4 -1.8 -0.2 -1.5 $S(t,2)
-        foreach x {-2.22 2.22} {rect m3 [expr {$x - 0.19}] 0 [expr {$x + 0.19}] $S(h)}
+        foreach x {-1.0 1.0} {
+            nfet $x 1.2 0.15
+            gate $x 1 n
+        }
         nfet 0 1.5 0.15
         gate 0 2 n
-        foreach {x xb} {-0.22 -2.22 0.22 2.22} {
-            mcon $x $ym
-            via1 $x $ym v
-            rect m2 [expr {min($x, $xb)}] [expr {$ym - 0.13}] [expr {max($x, $xb)}] [expr {$ym + 0.13}]
-        }
-        via1 1.78 $S(t,2)
-        track 2 0 1.78
-        rect m2 1.65 $S(t,2) 1.91 $S(h)
-        foreach x {-2.22 2.22} {
-            via1 $x $S(t,0)
-            rect m2 [expr {$x - 0.13}] $S(t,0) [expr {$x + 0.13}] $S(h)
-        }
+        foreach x {-1.22 -0.78 -0.22 0.22 0.78 1.22} {mcon $x $ym}
+        rect m1 -2.35 [expr {$ym - 0.13}] -0.09 [expr {$ym + 0.13}]
+        rect m1 0.09 [expr {$ym - 0.13}] 2.35 [expr {$ym + 0.13}]
+        # e4 and eq from the chain
+        via1 -1.22 $S(t,1)
+        vline -1.22 0 $S(t,1)
+        track 1 -1.22 1.0
+        via1 1.22 $S(t,2)
+        vline 1.22 0 $S(t,2)
+        track 2 0 1.22
+        foreach x {-0.75 0.75 1.78} {vline $x 0 $S(h)}
     }]
-    set tpre $S(t,0)
+    set t1pre $S(t,0)
+    # equaliser delay e1 to e5
+    set h2 [strip nyq_pre_chain 0.42 5 0.84 {
+        # T0 kick, T1 e1, T2 e2, T3 e3, T4 e4
+        inverter -2.0 0.42 0.42 0
+        via1 -0.75 $S(t,0)
+        vline -0.75 0 $S(t,0)
+        track 0 -2.0 -0.75
+        via1 -1.78 $S(t,1)
+        track 1 -1.78 0
+        inverter 0 0.42 0.42 1
+        via1 0.22 $S(t,2)
+        track 2 0.22 2.0
+        inverter 2.0 0.42 0.42 2
+        via1 2.22 $S(t,3)
+        track 3 -1.0 2.22
+        inverter -1.0 0.42 0.42 3 1
+        via1 -1.22 $S(t,4)
+        track 4 -1.22 1.0
+        vline -1.22 0 [npad 0.42]
+        inverter 1.0 0.42 0.84 4
+        foreach x {0.75 1.22 1.78} {vline $x 0 $S(h)}
+    }]
+    # be inverter, e6, e7 (ce)
+    set h3 [strip nyq_pre_ctrl 0.42 3 0.84 {
+        # T0 be, T1 eq, T2 e6
+        inverter -2.0 0.42 0.42 0
+        vline -1.78 0 [npad 0.42]
+        via1 0.75 $S(t,0)
+        track 0 -2.0 0.75
+        vline 0.75 0 $S(h)
+        inverter -1.0 0.42 0.42 1
+        vline -0.78 0 [npad 0.42]
+        via1 1.22 $S(t,1)
+        vline 1.22 $S(t,1) $S(h)
+        track 1 -1.0 1.22
+        via1 -0.78 $S(t,2)
+        track 2 -0.78 2.0
+        inverter 2.0 0.42 0.84 2 1
+        vline 1.78 0 $S(h)
+    }]
+    # clamp gate: cz2, cz1 to vss, cg1 and cg2 to vb
+    set h4 [strip nyq_pre_gate 0.84 5 0.42 {
+        # T0 e6, T1 beb, T2 ce, T3 be, T4 vb
+        set yc [expr {$S(yn) - 0.21}]
+        foreach {x i xd xs} {-2.0 1 -1.78 -2.22 -1.0 0 -1.22 -0.78} {
+            nfet $x 0.42 0.15
+            gate $x $i n
+            tovss $xs 0.42
+            mcon $xd $yc
+        }
+        foreach {x i} {1.0 2 2.0 3} {
+            nfet $x 0.84 0.15
+            gate $x $i n
+        }
+        mcon 0.78 $yc
+        rect li 1.135 [expr {$S(yn) - 0.505}] 1.865 [expr {$S(yn) - 0.335}]
+        rect m1 -1.96 [expr {$yc - 0.13}] 0.91 [expr {$yc + 0.13}]
+        # cg up to the clamps
+        via1 -1.22 $yc
+        vline -1.22 $yc $S(h)
+        foreach {x i x2} {-0.78 0 -1.0 -1.78 1 -2.0 1.78 2 1.0 0.75 3 2.0} {
+            via1 $x $S(t,$i)
+            vline $x 0 $S(t,$i)
+            track $i [expr {min($x, $x2)}] [expr {max($x, $x2)}]
+        }
+        # vb
+        stub 2.22 [npad 0.84] 4
+        track 4 1.28 2.22
+        via1 1.28 $S(t,4)
+        vline 1.28 $S(t,4) $S(h)
+    }]
+    # kick clamps, two 4 um fingers each
+    set h5 [strip nyq_pre_clamp 4.0 1 0.42 {
+        # T0 cg
+        set ym [expr {$S(yn) - 2.0}]
+        track 0 -1.78 1.78
+        foreach s {-1 1} {
+            foreach g {2.0 1.56} {
+                set x [expr {$s * $g}]
+                nfet $x 4.0 0.15
+                rect poly [expr {$x - 0.075}] [expr {$S(yn) + 0.05}] [expr {$x + 0.075}] $S(t,0)
+            }
+            set xc [expr {$s * 1.78}]
+            rect poly [expr {$xc - 0.295}] [expr {$S(t,0) - 0.165}] [expr {$xc + 0.295}] [expr {$S(t,0) + 0.165}]
+            pcon $xc $S(t,0)
+            tovss $xc 4.0
+            mcon [expr {$s * 1.34}] $ym
+            stack3 [expr {$s * 2.22}] $ym
+            rect m1 [expr {min($s * 2.35, $s * 1.21)}] [expr {$ym - 0.13}] [expr {max($s * 2.35, $s * 1.21)}] [expr {$ym + 0.13}]
+        }
+        via1 -1.22 $S(t,0)
+        vline -1.22 $S(t,0) $S(h)
+        vline 1.28 0 $S(h)
+    }]
+    # clamp bias: decoupling nfet, pfet diode
+    set h6 [strip nyq_pre_bias 4.0 1 1.0 {
+        # T0 vb
+        nfet 0 4.0 4.0
+        rect poly -0.075 [expr {$S(yn) + 0.05}] 0.075 $S(t,0)
+        pcon 0 $S(t,0)
+        foreach x {-2.145 2.145} {tovss $x 4.0}
+        pfet -1.0 1.0 0.5
+        gate -1.0 0 p 0.5
+        tovdd -1.395 1.0
+        stub -0.605 [ppad 1.0] 0
+        track 0 -1.0 1.875
+        via1 1.28 $S(t,0)
+        vline 1.28 0 $S(t,0)
+        via1 1.875 $S(t,0)
+        vline 1.875 $S(t,0) $S(h)
+    }]
+    # clamp bias: six series 0.42/8 nfets, one diffusion folded under one poly
+    set h7 [strip nyq_pre_bias2 9.44 1 0.42 {
+        set c {-1.875 -1.125 -0.375 0.375 1.125 1.875}
+        foreach x $c {rect ndiff [expr {$x - 0.21}] 0.45 [expr {$x + 0.21}] 9.89}
+        foreach {a b} {1 2 3 4} {
+            rect ndiff [expr {[lindex $c $a] - 0.21}] 0.45 [expr {[lindex $c $b] + 0.21}] 0.87
+        }
+        foreach {a b} {0 1 2 3 4 5} {
+            rect ndiff [expr {[lindex $c $a] - 0.21}] 9.47 [expr {[lindex $c $b] + 0.21}] 9.89
+        }
+        rect poly -2.215 1.17 2.215 9.17
+        # gate to vdd
+        rect poly 2.215 5.0 2.545 5.33
+        rect pc 2.295 5.08 2.465 5.25
+        rect li 2.295 5.0 2.465 $S(h)
+        # ends: vss, vb
+        foreach x {-1.875 1.875} {
+            rect ndc [expr {$x - 0.085}] 0.575 [expr {$x + 0.085}] 0.745
+            rect li [expr {$x - 0.085}] 0.495 [expr {$x + 0.085}] 0.825
+        }
+        rect li -1.96 0 -1.79 0.825
+        mcon 1.875 0.66
+        via1 1.875 0.66 v
+        vline 1.875 0.66 $S(h)
+    }]
     begin nyq_pre
-    getcell nyq_pre_chain child 0 0 parent 0 0
-    getcell nyq_pre_core v child 0 0 parent 0 [expr {$hc + $hp}]
-    set y0 [expr {$hc + $hp}]
+    set y 0
+    foreach {name h o} [list nyq_pre_kick $h0 n nyq_pre_core $h1 f nyq_pre_chain $h2 n nyq_pre_ctrl $h3 f \
+                             nyq_pre_gate $h4 n nyq_pre_clamp $h5 f nyq_pre_bias $h6 n nyq_pre_bias2 $h7 f] {
+        if {$o eq "n"} {
+            getcell $name child 0 0 parent 0 $y
+        } else {
+            getcell $name v child 0 0 parent 0 [expr {$y + $h}]
+        }
+        set P(y,$name) $y
+        set y [expr {$y + $h}]
+    }
+    set y0 $y
+    set P(strips) $y0
     # kick capacitors, kb between
-    mim 0 [expr {$y0 + 3.5}] 2.1 90 2.22
-    mim 0 [expr {$y0 + 7.2}] 2.1 270 -2.22
-    rect m4 -1.8 [expr {$y0 + 0.2}] -1.5 [expr {$y0 + 5.55}]
-    rect m4 -1.8 [expr {$y0 + 5.15}] 0.3 [expr {$y0 + 5.55}]
-    rect m4 -0.3 [expr {$y0 + 4.0}] 0.3 [expr {$y0 + 6.7}]
-    set P(pre) [expr {$y0 + 10.6}]
+    mim 0 [expr {$y0 + 3.8}] 2.6 90 2.22
+    mim 0 [expr {$y0 + 8.0}] 2.6 270 -2.22
+    rect m4 -2.1 $h0 -1.8 [expr {$y0 + 6.1}]
+    rect m4 -2.1 [expr {$y0 + 5.7}] 0.3 [expr {$y0 + 6.1}]
+    rect m4 -0.3 [expr {$y0 + 3.8}] 0.3 [expr {$y0 + 8.0}]
+    set P(pre) [expr {$y0 + 11.3}]
     foreach {name x} {bl -2.22 blb 2.22} {
         rect m3 [expr {$x - 0.19}] 0 [expr {$x + 0.19}] [expr {$y0 + 0.8}]
-        bitline2 $x [expr {$y0 + 0.8}] [expr {$y0 + 10.1}]
-        rect m3 [expr {$x - 0.19}] [expr {$y0 + 10.1}] [expr {$x + 0.19}] $P(pre)
+        bitline2 $x [expr {$y0 + 0.8}] [expr {$y0 + 10.8}]
+        rect m3 [expr {$x - 0.19}] [expr {$y0 + 10.8}] [expr {$x + 0.19}] $P(pre)
         label_at $name m3 $x 0.5
     }
     # array vss
     via1 -0.4 $y0
     rect m2 -0.53 $y0 -0.27 $P(pre)
     rect m4 0.17 0 0.47 $y0
-    rect m4 -0.47 0 -0.17 $hc
+    rect m4 -0.47 0 -0.17 $y0
     label_at vss m4 0.32 1.0
     label_at vdd m4 -0.32 1.0
-    label_at pre m1 -2.4 [expr {$y0 - $tpre}]
-    label_at kick m1 -2.4 $tkick
-    set P(y,pre) [expr {$y0 - $tpre}]
-    set P(y,kick) $tkick
+    set P(y,pre) [expr {$h0 + $h1 - $t1pre}]
+    set P(y,kick) $t0kick
+    set P(y,be) $t0be
+    label_at pre m1 -2.4 $P(y,pre)
+    label_at kick m1 -2.4 $P(y,kick)
+    label_at be m1 -2.4 $P(y,be)
+    label_at ce m2 1.78 0.5
     finish
 }
 
@@ -463,45 +603,41 @@ proc vline {x y1 y2} {
     rect m2 [expr {$x - 0.13}] [expr {min($y1, $y2)}] [expr {$x + 0.13}] [expr {max($y1, $y2)}]
 }
 
-# five-inverter chain from kick
-proc chain5 {name} {
-    global S
-    strip $name 0.42 3 0.42 {
-        track 0 -2.6 2.6
-        inverter -2.0 0.42 0.42 0
-        via1 -1.78 $S(t,1)
-        track 1 -1.78 -1.0
-        inverter -1.0 0.42 0.42 1
-        via1 -0.78 $S(t,2)
-        track 2 -0.78 0
-        inverter 0 0.42 0.42 2
-        via1 0.22 $S(t,1)
-        track 1 0.22 1.0
-        inverter 1.0 0.42 0.42 1
-        via1 1.22 $S(t,2)
-        track 2 1.22 2.0
-        inverter 2.0 0.42 0.42 2 1
-        vline 1.78 [ppad 0.42] $S(h)
-        # kick and pre through
-        via1 -1.28 $S(t,0)
-        vline -1.28 0 $S(h)
-        foreach x {-2.22 2.22} {vline $x 0 $S(h)}
-    }
-}
-
 # nyq_wdrv without its MIMs
 proc wdrv {} {
     global S W
-    set h1 [chain5 nyq_wdrv_delay]
+    set h1 [strip nyq_wdrv_kick 0.75 3 0.42 {
+        # T0 kick, T1 be, T2 we
+        track 0 -2.6 2.6
+        track 1 -2.6 2.6
+        set xo [nand4 {1.0 0 -1.0} {1 2 0} 0.75]
+        # wk down to the write-kick MIMs
+        via2 $xo $S(t,1)
+        via3 $xo $S(t,1)
+        rect m4 -1.8 [expr {$S(t,1) - 0.4}] [expr {$xo + 0.165}] [expr {$S(t,1) + 0.4}]
+        rect m4 -1.8 [expr {$S(t,1) - 0.4}] -1.5 $S(h)
+        # kick and be from nyq_pre, we from below
+        via1 -0.75 $S(t,0)
+        vline -0.75 0 $S(t,0)
+        via1 0.75 $S(t,1)
+        vline 0.75 0 $S(t,1)
+        via1 -1.78 $S(t,2)
+        vline -1.78 $S(t,2) $S(h)
+        track 2 -1.78 0
+        # ce and pre through
+        foreach x {-2.22 1.78 2.22} {vline $x 0 $S(h)}
+    }]
     set t1kick $S(t,0)
+    set t1be $S(t,1)
+    set t1wk $S(t,1)
     set h2 [strip nyq_wdrv_inv 0.42 2 0.42 {
-        # T0 pre, T1 kd5
+        # T0 pre, T1 ce
         track 0 -2.6 2.6
         foreach x {-2.22 2.22} {
             via1 $x $S(t,0)
             vline $x $S(t,0) $S(h)
         }
-        # ipre and k6
+        # ipre and kd
         inverter 1.0 0.42 0.42 0 1
         vline 0.78 0 [npad 0.42]
         inverter -1.0 0.42 0.42 1
@@ -509,6 +645,8 @@ proc wdrv {} {
         via1 1.78 $S(t,1)
         track 1 -1.0 1.78
         vline 1.78 $S(t,1) $S(h)
+        # we through
+        vline -1.78 0 $S(h)
     }]
     set t2pre $S(t,0)
     set h3 [strip nyq_wdrv_nandb 0.84 3 0.42 {
@@ -526,7 +664,7 @@ proc wdrv {} {
         track 0 -1.0 -0.78
         track 0 0 0.78
         via1 -1.78 $S(t,2)
-        vline -1.78 $S(t,2) $S(h)
+        vline -1.78 0 $S(h)
     }]
     set t3din $S(t,1)
     set t3we $S(t,2)
@@ -566,12 +704,6 @@ proc wdrv {} {
             via1 $xg $S(t,1)
             vline $xg 0 $S(t,1)
             track 1 [expr {min($xi, $xg)}] [expr {max($xi, $xg)}]
-            # to the write-kick MIMs
-            via2 $xg 1.4
-            via3 $xg 1.4
-            set x4 [expr {$xg < 0 ? -1.65 : 1.65}]
-            rect m4 [expr {min($xg, $x4) - 0.15}] 1.0 [expr {max($xg, $x4) + 0.15}] 1.8
-            rect m4 [expr {$x4 - 0.15}] 1.0 [expr {$x4 + 0.15}] [expr {$S(h) + 0.2}]
         }
         foreach x {-2.22 2.22} {rect m3 [expr {$x - 0.19}] 0 [expr {$x + 0.19}] $S(h)}
     }]
@@ -579,8 +711,10 @@ proc wdrv {} {
     # strips from the top
     set y [expr {$h1 + $h2 + $h3 + $h4 + $h5}]
     set W(h) $y
-    getcell nyq_wdrv_delay v child 0 0 parent 0 $y
+    getcell nyq_wdrv_kick v child 0 0 parent 0 $y
     set W(kick) [expr {$y - $t1kick}]
+    set W(be) [expr {$y - $t1be}]
+    set W(wk) [expr {$y - $t1wk}]
     set y [expr {$y - $h1 - $h2}]
     getcell nyq_wdrv_inv child 0 0 parent 0 $y
     set W(pre) [expr {$y + $t2pre}]
@@ -604,9 +738,10 @@ proc wdrv {} {
     label_at pre m1 -2.4 $W(pre)
     label_at din m1 -2.4 $W(din)
     label_at we m1 -2.4 $W(we)
-    foreach {name x} {gbl -1.65 gblb 1.65} {
-        label_at $name m4 $x [expr {$W(gnd) + 0.5}]
-    }
+    label_at be m1 -2.4 $W(be)
+    label_at ce m2 1.78 [expr {$W(h) - 0.5}]
+    # wk to the write-kick MIMs, one line beside each bitline
+    foreach x {-1.65 1.65} {rect m4 [expr {$x - 0.15}] $W(gnd) [expr {$x + 0.15}] $W(wk)}
     finish
 }
 
@@ -869,12 +1004,14 @@ proc sa {} {
 proc wdrv_caps {} {
     global C
     begin nyq_wdrv_caps
-    mim 0 -3.2 1.6 270 -2.22
-    mim 0 -6.4 1.6 90 2.22
+    mim 0 -3.2 1.3 270 -2.22
+    mim 0 -6.4 1.3 90 2.22
     rect m4 1.5 -3.4 1.8 0
     rect m4 0 -3.4 1.8 -3.0
     rect m4 -1.8 -6.6 -1.5 0
     rect m4 -1.8 -6.6 0 -6.2
+    # both top plates on wk
+    rect m4 -0.15 -6.4 0.15 -3.2
     # bitlines, equal length
     foreach x {-2.22 2.22} {
         rect m3 [expr {$x - 0.19}] -0.2 [expr {$x + 0.19}] 0
@@ -903,7 +1040,7 @@ proc column {} {
     set ya $y
     getcell nyq_array child 0 0 parent 0 $y
     set top [expr {$ya + 16 * $cell(h)}]
-    # gbl and gblb
+        # wk
     foreach x {-1.65 1.65} {rect m4 [expr {$x - 0.15}] $ysa [expr {$x + 0.15}] [expr {$yw + 0.3}]}
     # ports
     foreach {name x} {bl -2.22 blb 2.22} {label_at $name m3 $x [expr {$ya + 8 * $cell(h)}]}
@@ -916,6 +1053,7 @@ proc column {} {
     label_at vdd m4 -0.32 [expr {$ysa + 1.0}]
     label_at pre m1 -2.4 [expr {$yp + $P(y,pre)}]
     label_at kick m1 -2.4 [expr {$yp + $P(y,kick)}]
+    label_at be m1 -2.4 [expr {$yp + $P(y,be)}]
     label_at we m1 -2.4 [expr {$yw + $W(we)}]
     label_at din m1 -2.4 [expr {$yw + $W(din)}]
     label_at sae m1 -2.4 [expr {$ysa + $A(y,sae)}]
