@@ -341,7 +341,8 @@ proc bitline2 {x y1 y2} {
 }
 
 # nyq_pre, strips from the write driver up, then the kick MIMs
-# Vertical second-metal lanes: pre -2.22 and 2.22, kick -0.75, be 0.75, ce 1.78; kb on fourth metal at -1.95.
+# Vertical second-metal lanes: pre -2.22 and 2.22, kick -0.75, ce 0.75, be 1.78 (static beside blb); kb on
+# fourth metal at -1.95 and 1.95.
 proc pre {} {
     global S P
     # kick NAND
@@ -355,8 +356,9 @@ proc pre {} {
         via3 $xo $S(t,0)
         rect m4 -2.1 [expr {$S(t,0) - 0.4}] [expr {$xo + 0.165}] [expr {$S(t,0) + 0.4}]
         rect m4 -2.1 [expr {$S(t,0) - 0.4}] -1.8 $S(h)
+        rect m4 1.8 [expr {$S(t,0) - 0.4}] 2.1 $S(h)
         via1 -0.75 $S(t,0)
-        via1 0.75 $S(t,1)
+        via1 1.78 $S(t,1)
         foreach x {-2.22 -0.75 0.75 1.78 2.22} {vline $x 0 $S(h)}
     }]
     set t0kick $S(t,0)
@@ -420,18 +422,18 @@ proc pre {} {
         # T0 be, T1 eq, T2 e6
         inverter -2.0 0.42 0.42 0
         vline -1.78 0 [npad 0.42]
-        via1 0.75 $S(t,0)
-        track 0 -2.0 0.75
-        vline 0.75 0 $S(h)
+        via1 1.78 $S(t,0)
+        track 0 -2.0 1.78
+        vline 1.78 0 $S(h)
         inverter -1.0 0.42 0.42 1
         vline -0.78 0 [npad 0.42]
         via1 1.22 $S(t,1)
         vline 1.22 $S(t,1) $S(h)
         track 1 -1.0 1.22
         via1 -0.78 $S(t,2)
-        track 2 -0.78 2.0
-        inverter 2.0 0.42 0.84 2 1
-        vline 1.78 0 $S(h)
+        track 2 -0.78 1.0
+        inverter 1.0 0.42 0.84 2 1
+        vline 0.78 0 $S(h)
     }]
     # clamp gate: cz2, cz1 to vss, cg1 and cg2 to vb
     set h4 [strip nyq_pre_gate 0.84 5 0.42 {
@@ -453,7 +455,7 @@ proc pre {} {
         # cg up to the clamps
         via1 -1.22 $yc
         vline -1.22 $yc $S(h)
-        foreach {x i x2} {-0.78 0 -1.0 -1.78 1 -2.0 1.78 2 1.0 0.75 3 2.0} {
+        foreach {x i x2} {-0.78 0 -1.0 -1.78 1 -2.0 0.75 2 1.0 1.78 3 2.0} {
             via1 $x $S(t,$i)
             vline $x 0 $S(t,$i)
             track $i [expr {min($x, $x2)}] [expr {max($x, $x2)}]
@@ -547,7 +549,8 @@ proc pre {} {
     mim 0 [expr {$y0 + 3.8}] 2.6 90 2.22
     mim 0 [expr {$y0 + 8.0}] 2.6 270 -2.22
     rect m4 -2.1 $h0 -1.8 [expr {$y0 + 6.1}]
-    rect m4 -2.1 [expr {$y0 + 5.7}] 0.3 [expr {$y0 + 6.1}]
+    rect m4 1.8 $h0 2.1 [expr {$y0 + 6.1}]
+    rect m4 -2.1 [expr {$y0 + 5.7}] 2.1 [expr {$y0 + 6.1}]
     rect m4 -0.3 [expr {$y0 + 3.8}] 0.3 [expr {$y0 + 8.0}]
     set P(pre) [expr {$y0 + 11.3}]
     foreach {name x} {bl -2.22 blb 2.22} {
@@ -569,7 +572,7 @@ proc pre {} {
     label_at pre m1 -2.4 $P(y,pre)
     label_at kick m1 -2.4 $P(y,kick)
     label_at be m1 -2.4 $P(y,be)
-    label_at ce m2 1.78 0.5
+    label_at ce m2 0.75 0.5
     finish
 }
 
@@ -607,28 +610,32 @@ proc vline {x y1 y2} {
 proc wdrv {} {
     global S W
     set h1 [strip nyq_wdrv_kick 0.75 3 0.42 {
-        # T0 kick, T1 be, T2 we
+        # T0 be, T1 kick, T2 we and ce
         track 0 -2.6 2.6
         track 1 -2.6 2.6
-        set xo [nand4 {1.0 0 -1.0} {1 2 0} 0.75]
+        set xo [nand4 {1.0 0 -1.0} {0 2 1} 0.75]
         # wk down to the write-kick MIMs
         via2 $xo $S(t,1)
         via3 $xo $S(t,1)
         rect m4 -1.8 [expr {$S(t,1) - 0.4}] [expr {$xo + 0.165}] [expr {$S(t,1) + 0.4}]
         rect m4 -1.8 [expr {$S(t,1) - 0.4}] -1.5 $S(h)
-        # kick and be from nyq_pre, we from below
-        via1 -0.75 $S(t,0)
-        vline -0.75 0 $S(t,0)
-        via1 0.75 $S(t,1)
-        vline 0.75 0 $S(t,1)
+        # kick, be and ce from nyq_pre, we from below
+        via1 -0.75 $S(t,1)
+        vline -0.75 0 $S(t,1)
+        via1 1.78 $S(t,0)
+        vline 1.78 0 $S(t,0)
         via1 -1.78 $S(t,2)
         vline -1.78 $S(t,2) $S(h)
         track 2 -1.78 0
-        # ce and pre through
-        foreach x {-2.22 1.78 2.22} {vline $x 0 $S(h)}
+        via1 0.75 $S(t,2)
+        vline 0.75 0 $S(t,2)
+        track 2 0.75 1.78
+        via1 1.78 $S(t,2)
+        vline 1.78 $S(t,2) $S(h)
+        foreach x {-2.22 2.22} {vline $x 0 $S(h)}
     }]
-    set t1kick $S(t,0)
-    set t1be $S(t,1)
+    set t1kick $S(t,1)
+    set t1be $S(t,0)
     set t1wk $S(t,1)
     set h2 [strip nyq_wdrv_inv 0.42 2 0.42 {
         # T0 pre, T1 ce
@@ -739,7 +746,7 @@ proc wdrv {} {
     label_at din m1 -2.4 $W(din)
     label_at we m1 -2.4 $W(we)
     label_at be m1 -2.4 $W(be)
-    label_at ce m2 1.78 [expr {$W(h) - 0.5}]
+    label_at ce m2 0.75 [expr {$W(h) - 0.5}]
     # wk to the write-kick MIMs, one line beside each bitline
     foreach x {-1.65 1.65} {rect m4 [expr {$x - 0.15}] $W(gnd) [expr {$x + 0.15}] $W(wk)}
     finish
