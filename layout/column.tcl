@@ -540,11 +540,9 @@ proc pre {} {
         } else {
             getcell $name v child 0 0 parent 0 [expr {$y + $h}]
         }
-        set P(y,$name) $y
         set y [expr {$y + $h}]
     }
     set y0 $y
-    set P(strips) $y0
     # kick capacitors, kb between
     mim 0 [expr {$y0 + 3.8}] 2.6 90 2.22
     mim 0 [expr {$y0 + 8.0}] 2.6 270 -2.22
