@@ -5,10 +5,11 @@ Xrs vr vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.4
 Xrd vr vr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * threshold stage
-* det rises once vdd passes Vtn + |Vtp| plus about 0.6 V: 1.9 V at ss, 1.7 V at ff, 125 C, and above 2.1 V
-* at 27 C, so the kick is cut only where a hot, high supply would stress the bitline devices.
-Xdp det vr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xdn det vr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* det rises once vdd passes about 1.7 V at 27 C, 1.95 V at -40 C and 1.3 V at 125 C (1.6 V at 60 C), almost
+* the same at every process: the kick is kept where a cold die at low supply needs it and cut at 1.8 V, 27 C,
+* where it would only cost supply current.
+Xdp det vr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdn det vr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * buffers, be = not det
 Xb1p d1 det vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

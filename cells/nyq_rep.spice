@@ -106,7 +106,7 @@ Cwrref rref vss 8f
 * The comparator fires when rbl has risen this step above rref, wherever the kick left the pair.
 Xsip ceb ce vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xsin ceb ce vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcs ceb rref sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
+Xcs ceb rref sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
 
 * comparator enable, e1 = ceb
 Xe2p enb ceb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -4,7 +4,8 @@
 # or a figure is missing. Rows that SIMLOG shows missed are marked pending where PENDING lists them.
 
 proc figure {text name} {
-    if {![regexp -line "^$name\\s*=\\s*(\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
+    set number {[-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?}
+    if {![regexp -line "^$name\\s*=\\s*(\\S+)\\s*$" $text -> value] || ![regexp "^$number\$" $value]} {
         return -code error "no figure $name"
     }
     return $value

@@ -1,0 +1,38 @@
+* Nyaqore bias bench: start-up of the kick enable and the clamp bias from a supply ramp
+.option num_threads=1
+.include $ROOT/cells/nyq_kdet.spice
+* supply ramps to its value in 1 us, then holds
+Vdd vdd 0 pwl(0 0 1u {vdd})
+Vdda vdda 0 pwl(0 0 1u {vdd})
+* the column idle: precharge on, everything else low, through 1 kohm
+Vpre pre_s 0 pwl(0 0 1u {vdd})
+Rpre pre_s pre 1k
+Vlow low_s 0 0
+Rlow low_s low 1k
+xkdet be vdd 0 nyq_kdet
+xcol bl blb low low low low low low low low low low low low low low low low pre low be low low low dout vdd vdda 0
++ nyq_col
+Cdout dout 0 10f
+.control
+set num_threads=1
+save v(be) v(xcol.xpre.vb) v(vdd)
+tran 1n 4u 0 5n
+meas tran vbf find v(xcol.xpre.vb) at=4u
+meas tran bef find v(be) at=4u
+meas tran vdf find v(vdd) at=4u
+* settled: the last time vb is more than 10 mV, or be more than 10 % of 1.8 V, from its final value
+let vbe = abs(v(xcol.xpre.vb) - vbf)
+let bee = abs(v(be) - bef)
+let lvb = time * (vbe gt 0.01)
+let lbe = time * (bee gt 0.18)
+let tvb = vecmax(lvb)
+let tbe = vecmax(lbe)
+let t1 = (tvb - 1e-6)*1e9
+let t2 = (tbe - 1e-6)*1e9
+let ts = (t1 + t2 + abs(t1 - t2))/2
+let kick_on = bef gt vdf/2
+echo "bias_settle_ns = $&ts"
+echo "vb_v = $&vbf"
+echo "kick_enabled = $&kick_on"
+.endc
+.end

@@ -37,7 +37,7 @@ Cause: the trial started the cycle 0.1 ns after t = 0 with uic, before the kick 
 settled; the bitlines started at +0.15 V. Not a circuit fault: the macro benches start from rst.
 Fix: trials start their first cycle 10 ns in, as the benches do.
 
-## 4. The 2.0 V device limit is broken at 1.98 V (design review R14, second round case 5)
+## 4. The 2.0 V device limit is broken at 1.98 V (design review R14, S5)
 
 Seen: the kick is capacitive, so its depth grows with the supply: at ff_hot (1.98 V) the bitlines go to about
 -0.25 V, and a cell storing 1 then has 2.2 V or more from its raised node (1.98 V) to the bitline at its
@@ -45,7 +45,7 @@ read nfet's source.
 Cause: no circuit limits the kick against the supply; a kick that shrinks as the supply rises needs a reference
 that the macro does not have yet.
 Status: open. The pattern and access benches print the largest such voltage (vdev_max_v); the item stays in
-signoff/pending until a supply-tracking kick or clamp is designed (second issue).
+signoff/pending until a supply-tracking kick or clamp is designed; see section 9.
 
 ## 5. Qcrit ratio under the limit with the first-cut pull-ups
 
@@ -85,8 +85,50 @@ bench); 4.55 ns with eight cells (access bench), with about 100 mV between the s
 ## 8. Equaliser let go before the kick had settled
 
 Seen: at ss, 1.62 V, -40 C an all-ones column started its read with bl and blb 67 mV apart (design review,
-second round, case 1, still there).
+S1, still there).
 Cause: the equaliser's gate was kick through three minimum inverters: at ss, -40 C it turned off while the kick
 step was still settling.
 Fix: five inverters (about 0.17 ns at tt, 0.3 ns at ss, -40 C, inside the sequencer's 0.5 to 0.8 ns from kick to
 the row line) and a 1.5 um equaliser: 7 mV left at ss, -40 C. The write driver now waits six inverters.
+
+## 9. Kick inside the device limits (design review D4): three attempts
+
+The column scratch deck behind these runs is benches/column.sp with 28 fF more on each bitline (the drawn
+column's wiring), run by hand at each corner; "stress" is the supply less the lowest bitline, which is what the
+unselected cells' read nfets see.
+
+Attempt 1, a clamp only. Two nfets from vss to the bitlines, their gate at vb = vdd - Vsg of a pfet diode while
+the equaliser's window is open: the clamp takes more of the kick as the supply rises and the die warms. Seen:
+1.86 V cold, 1.99 V at tt, but 2.07 to 2.09 V at ff_hot. Cause: the kick's edge (about 0.1 ns) is faster than
+the clamp can follow, so the bitline dips before the clamp catches it, and the clamp's own gate releasing
+couples the bitline down again.
+
+Attempt 2, a supply detector as well. nyq_kdet (a pfet source, an nfet diode, a current-comparing inverter and
+buffers) gives be = 0 where the supply is high and the die hot (its threshold is about 1.9 V at ss, 125 C, 1.7 V
+at ff, 125 C, above 2.1 V at 27 C); be gates the kick driver and the write kick, and the clamp's gate. Seen:
+2.009 V at ff_hot with no kick at all. Cause: the equaliser and the precharge release their channel charge into
+the bitlines, about -29 mV at 1.98 V.
+
+Attempt 3, release-charge dummies. A 1.2/0.15 nfet on each bitline, source and drain on the line, gate on e4
+(which rises as eq falls), takes that charge back. Seen: 1.994 V at ff_hot, 1.967 V at tt, 1.83 to 1.87 V at
+the cold corners; the lowest bitline -0.224 V (fs_cold). The pattern bench measures every device of column 0
+(rows device_stress and bitline_floor); its figures are in the README.
+
+## 10. Both-sides write kick failed the write at fs_cold
+
+Seen: with the write kick moved into the clamp's window and onto both bitlines (so that the clamp would limit
+it too), the margins bench's write of 1 over 0 did not complete at fs_cold: the falling bitline sat at -0.16 V
+and the pair had not crossed when the self-timed row line fell.
+Cause: the equaliser, still on in that window, shared the write kick between both bitlines, so the falling side
+got half of it, and the write drive now starts two inverters later (after the clamp lets go).
+Fix: the write kick is on the falling side again, from the other side's follower gate (wk1 = nand(dbl, be) to
+blb), gated by be so that a hot, high supply gets none. Write margins 0.41 to 0.94 ns at the five corners
+(margins bench, no mismatch).
+
+## 11. Margins bench: a cell left to the operating point loaded the bitlines
+
+Seen: the first write of the margins bench failed at three corners, with both bitlines at +0.07 V under an active
+precharge.
+Cause: only the cell under test was set by .ic; the other fifteen sat between their states and drove current
+into the bitlines.
+Fix: every cell is set by .ic (tools notes: a failed operating point leaves latches metastable).
