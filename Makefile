@@ -1,6 +1,4 @@
-# Nyaqore: 128-bit soft-error-robust SRAM macro on SKY130 (16 words x 8 bits).
-# `make pattern` is the main job; `make test` is the test command (the Tcl tests, then signoff on every
-# configuration). Everything built goes into build/.
+# Nyaqore: 128-bit soft-error-robust SRAM macro on SKY130
 
 SHELL := /bin/bash
 SIGNOFF ?= signoff
@@ -62,12 +60,12 @@ column: $(LAYOUT_GDS)
 	$(SIGNOFF) run signoff/column.toml
 
 upset-map:
-	@echo "make upset-map: the behavioural model does not exist yet (it comes with the third issue);"
-	@echo "it stays on signoff/pending (rows model and nyaqore:spec:model_access)."
+	@echo "make upset-map: the behavioural model is not built yet (signoff/pending, rows model and"
+	@echo "nyaqore:spec:model_access)."
 	@exit 1
 
 model:
-	@echo "make model: the behavioural model does not exist yet (third issue); see signoff/pending."
+	@echo "make model: the behavioural model is not built yet (signoff/pending, row model)."
 	@exit 1
 
 # The sequencer and decoder check deck at one corner, outside signoff (models, temperature, supply prepended).
@@ -89,8 +87,12 @@ kit-numbers:
 test-tcl:
 	tclsh tests/all.tcl
 
-signoff: $(SEQ_NETLIST) $(DECKS)
-	$(SIGNOFF) run $(CONFIG)
+# Both configurations run even when the first fails; the target fails if either does.
+signoff: $(SEQ_NETLIST) $(DECKS) $(LAYOUT_GDS)
+	status=0; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	$(SIGNOFF) run signoff/column.toml || status=1; \
+	exit $$status
 
 # The README's test command.
 test: test-tcl signoff

@@ -1,18 +1,7 @@
-* nyq_dec: the row decoder (architecture, sections 1 and 2), first cut.
-* Static CMOS: 2+2 predecode (a1a0 -> pa0..pa3, a3a2 -> pb0..pb3, each a NAND2 and an inverter), then per row
-* a NAND3(pa_i, pb_j, wle) and an inverting row driver. Row r = 4*(a3a2) + (a1a0) is high while wle = 1; all
-* rows are 0 while wle = 0, so address changes while wle is low never reach a row line.
-* Load of one row line: 8 columns x 2 cell nfet sources (MN1, MN3 of nyq_cell8t, 0.42 um each) plus the lifted
-* storage node each selected cell charges through MN1 or MN3, plus wire: about 25 fF. The row-line wire belongs
-* to nyq_col (it crosses the drawn column), so this block carries no wire estimate of its own.
-* Schematic rule (architecture, section 4): ad = as = W x 0.29 um, pd = ps = 2 x (W + 0.29 um) on every device.
-* The decoder is on vdd (not vdda): its pfets use L = 0.15 for speed; at ff_hot a 0.15 um pfet leaks about
-* 224 nA/um, so by that figure the 15 idle row drivers (2 um each) leak some 7 uA on vdd, outside the array
-* standby figure (not simulated here).
+* nyq_dec: row decoder, 2+2 predecode, NAND3 with wle and a row driver per row
 .subckt nyq_dec a0 a1 a2 a3 wle wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vdd vss
-* Address complements: each true and complement line drives two predecode NAND2 inputs (about 4 fF);
-* minimum nfet, pfet twice as wide for equal edges. Addresses settle before clk rise: not on the critical path.
+* address complements
 Xnai0 a0b a0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xpai0 a0b a0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xnai1 a1b a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -21,11 +10,7 @@ Xnai2 a2b a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 Xpai2 a2b a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xnai3 a3b a3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xpai3 a3b a3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* Predecode NAND2: two series nfets at 2 x minimum (each 0.84 um, stack like one 0.42 um device),
-* pfets 0.84 um; the NAND2 drives only its own inverter.
-* pa_i = (a1a0 == i): pa0 = a1b.a0b, pa1 = a1b.a0, pa2 = a1.a0b, pa3 = a1.a0 (pb_j likewise from a3, a2).
-* Predecode inverter: drives 4 NAND3 inputs (4 x 2.1 um of gate, about 12 fF) plus a line along 16 rows
-* (about 8 fF): nfet 0.84, pfet 1.68, edges near 50 ps at tt (estimated).
+* predecode, pa_i = (a1a0 == i), pb_j = (a3a2 == j)
 * pa0
 Xnpa0x pa0b a1b pa0s vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xnpa0y pa0s a0b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -82,18 +67,9 @@ Xppb3x pb3b a3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 Xppb3y pb3b a2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xnpb3i pb3 pb3b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xppb3i pb3 pb3b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-* Rows. NAND3: three series nfets of 1.26 um (the stack pulls like one 0.42 um device) so the selected wlb
-* falls in about 50 ps at tt (estimated) against the driver's gate (5 um of gate, about 8 fF); wle, the last
-* input to arrive, sits nearest the output. pfets 0.84 um: one of them restores wlb (ends the row pulse) in
-* about 60 ps (estimated).
-* Each row adds 1.26 + 0.84 um of gate to wle (16 rows: about 45 fF for the sequencer's wle driver).
-* Row driver pull-down nd: 3 um. In hold it holds the row line, which is the source of every 0 node's pull-down
-* in the row, so a strike's restoring current (MN1's saturation current, a few hundred uA at most) returns
-* through it (design review R13): 150 uA pushed into a held row for 1 ns lifted it 40 mV (ngspice, tt 1.8 V
-* and ss 1.62 V -40 C, 25 fF on the row).
-* Row driver pull-up pd: 2 um, L = 0.15: 10-90 % rise 0.18 ns at tt, 0.25 ns at ss 1.62 V -40 C, with 8 cells
-* and 6 fF of wire on the row and wle from the sequencer (aim under 0.3 ns at tt).
-* Rows 1..15 repeat row 0 with their own pa_i, pb_j.
+* rows, nand3(pa, pb, wle) and row driver
+* The row driver's pulldown is 3 um because every 0 node's pull-down returns a strike's restoring current
+* through it: 150 uA for 1 ns lifted a held row 40 mV at ss, 1.62 V, -40 C.
 * row 0: a3a2 = 0, a1a0 = 0
 Xnw0 wlb0 wle s0a vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 Xnb0 s0a pb0 s0b vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1

@@ -1,10 +1,4 @@
-* nyq_macro: Nyaqore, 16 words x 8 bits (architecture, sections 1 and 2). Top netlist: the sequencer
-* (rtl/nyq_seq.sv mapped onto sky130_fd_sc_hd; its SPICE netlist is generated into build/nyq_seq.spice), the row
-* decoder, the replica column and eight columns. vdda feeds the 128 cells alone; everything else is on vdd.
-* This file includes nothing: a deck includes it, the generated sequencer netlist and the blocks (signoff supplies
-* the listed blocks nyq_col, nyq_dec, nyq_rep with what they include).
-* The row lines' wire (about 40 um of met2 across eight columns, 6 fF each) is estimated here; it goes when the
-* macro is drawn. sae fires in reads only (the replica row is held low in a write): dout holds the last read.
+* nyq_macro: Nyaqore top level, 16 words x 8 bits
 .subckt nyq_macro clk rst cs we a0 a1 a2 a3 din0 din1 din2 din3 din4 din5 din6 din7 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 vdd vdda vss
 xseq clk rst cs we sae pre kick wle wen vdd vss nyq_seq
 xdec a0 a1 a2 a3 wle wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss nyq_dec
@@ -18,6 +12,7 @@ xcol4 bl4 blb4 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 
 xcol5 bl5 blb5 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre kick be wen din5 sae dout5 vdd vdda vss nyq_col
 xcol6 bl6 blb6 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre kick be wen din6 sae dout6 vdd vdda vss nyq_col
 xcol7 bl7 blb7 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pre kick be wen din7 sae dout7 vdd vdda vss nyq_col
+* row line wire across eight columns (estimate)
 Cwwl0 wl0 vss 6f
 Cwwl1 wl1 vss 6f
 Cwwl2 wl2 vss 6f

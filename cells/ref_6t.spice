@@ -1,7 +1,4 @@
-* ref_6t: the fixed 6T reference cell (architecture, section 4). Its sizes are locked by the plan:
-* pull-downs 0.84/0.15, access 0.42/0.15, pull-ups 0.42/0.15 (cell ratio 2, as the comparison study's 6T).
-* Schematic rule for what a schematic leaves out: ad = as = W x 0.29 um, pd = ps = 2 x (W + 0.29 um),
-* and C_w = 0.3 fF of wire on each storage node. This cell is never drawn; it keeps C_w.
+* ref_6t: the fixed 6T reference cell, at kit-rule sizing
 .subckt ref_6t bl blb wl vdd vss
 * pull-ups: minimum width, the kit's 6T ratio
 Xp1 q  qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

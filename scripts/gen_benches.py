@@ -1,29 +1,5 @@
 #!/usr/bin/env python3
-"""Writes the whole-macro bench decks of Nyaqore: benches/pattern.sp, access.sp, supply.sp and standby.sp.
-
-Every deck is plain ngspice: signoff supplies the models, temperature, seed, .param vdd and the listed blocks
-(nyq_col, nyq_dec, nyq_rep); each deck includes the macro netlist and the generated sequencer netlist. The
-bench sets addresses, data, we and cs up 5 ns before each clk rise (architecture, section 5); 10 fF load on each
-dout (section 6). Decks save only the nodes they need and print their figures as `name = value`; a measure that
-finds nothing voids the run (its variable is then undefined and the `let` that uses it fails).
-
-- pattern: from rst, the checkerboard (bit (r, c) = (r + c) mod 2) written to all 16 words and read back, then
-  its inverse: bits_correct of 256. Then the write hammer (section 8): columns alternately all ones and all
-  zeros (c mod 2) written to every word, one word (row 5) written eight times with the opposite data, all 16
-  words read: hammer_bits_correct of 128. These reads are also reads of columns holding all ones but one bit and
-  all zeros but one bit (design review, second round, case 1). vdev_max_v: the largest voltage between the supply
-  and a bitline (kick included) or between a cell's raised node and its bitline (R14, second round case 5).
-- access: cells set by .ic (every word all ones but word 1, all zeros); read word 0, then word 1, so every bit of
-  dout toggles and word 1 is the slowest read: a 0 into a bitline loaded by 15 cells storing 1. t_access_ns from
-  clk rise to the last dout crossing 50 % in the second read, and its parts: clk to wle, wle to the row line,
-  row line to sae, sae to the last dout. Replica swing and the smallest bitline difference at sae.
-- supply: cells set by .ic; reads and writes alternating at 50 MHz, each write flipping all 8 bits of word 0
-  (R3), reads of word 1; i_avg_ua is the mean of I(vdd) + I(vdda) over four cycles after two to settle.
-- standby: cells set by .ic (checkerboard), rst held (the macro idle), i_array_ua the mean of I(vdda) over a
-  flat window; every cell's four nodes are checked afterwards, and a cell that moved voids the figure.
-
-Usage: scripts/gen_benches.py [BENCHDIR] (default benches). The committed decks are this script's output.
-"""
+"""Writes the whole-macro bench decks: python3 scripts/gen_benches.py [BENCHDIR]."""
 import os
 import sys
 
