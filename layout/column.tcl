@@ -607,34 +607,42 @@ proc vline {x y1 y2} {
 # nyq_wdrv without its MIMs
 proc wdrv {} {
     global S W
-    set h1 [strip nyq_wdrv_kick 0.75 3 0.42 {
-        # T0 be, T1 kick, T2 we and ce
+    set h1 [strip nyq_wdrv_kick 0.84 4 0.42 {
+        # T0 be, T1 dbl, T2 dblb, T3 ce
         track 0 -2.6 2.6
-        track 1 -2.6 2.6
-        set xo [nand4 {1.0 0 -1.0} {0 2 1} 0.75]
-        # wk down to the write-kick MIMs
-        via2 $xo $S(t,1)
-        via3 $xo $S(t,1)
-        rect m4 -1.8 [expr {$S(t,1) - 0.4}] [expr {$xo + 0.165}] [expr {$S(t,1) + 0.4}]
-        rect m4 -1.8 [expr {$S(t,1) - 0.4}] -1.5 $S(h)
-        # kick, be and ce from nyq_pre, we from below
-        via1 -0.75 $S(t,1)
-        vline -0.75 0 $S(t,1)
+        # wk2 = nand(dblb, be) left, wk1 = nand(dbl, be) right
+        set xl [nand4 {-1.55 -0.55} {0 2} 0.84]
+        set xr [nand4 {1.55 0.55} {0 1} 0.84]
+        # dbl and dblb up from the followers on third metal
+        foreach {x i x2} {-1.2 1 0.55 1.2 2 -0.55} {
+            via1 $x $S(t,$i)
+            via2 $x $S(t,$i)
+            rect m3 [expr {$x - 0.15}] $S(t,$i) [expr {$x + 0.15}] $S(h)
+            track $i [expr {min($x, $x2)}] [expr {max($x, $x2)}]
+        }
+        # each output down to its MIM on fourth metal, beside the bitline it kicks
+        set yw [npad 0.84]
+        foreach {x xm s} [list $xl -1.1 -1 $xr 1.1 1] {
+            # narrow pads: the two outputs sit 0.66 um apart
+            rect via2 [expr {$x - 0.14}] [expr {$yw - 0.14}] [expr {$x + 0.14}] [expr {$yw + 0.14}]
+            rect m2 [expr {$x - 0.14}] [expr {$yw - 0.19}] [expr {$x + 0.14}] [expr {$yw + 0.19}]
+            rect m3 [expr {$x - 0.165}] [expr {$yw - 0.185}] [expr {$x + 0.165}] [expr {$yw + 0.185}]
+            via3 $xm $yw
+            rect m3 [expr {min($x, $xm) - 0.165}] [expr {$yw - 0.165}] [expr {max($x, $xm) + 0.165}] [expr {$yw + 0.165}]
+            rect m4 [expr {min($xm, $s * 1.8)}] [expr {$yw - 0.4}] [expr {max($xm, $s * 1.8)}] [expr {$yw + 0.4}]
+        }
+        # be and ce from nyq_pre
         via1 1.78 $S(t,0)
         vline 1.78 0 $S(t,0)
-        via1 -1.78 $S(t,2)
-        vline -1.78 $S(t,2) $S(h)
-        track 2 -1.78 0
-        via1 0.75 $S(t,2)
-        vline 0.75 0 $S(t,2)
-        track 2 0.75 1.78
-        via1 1.78 $S(t,2)
-        vline 1.78 $S(t,2) $S(h)
+        via1 0.75 $S(t,3)
+        vline 0.75 0 $S(t,3)
+        track 3 0.75 1.78
+        via1 1.78 $S(t,3)
+        vline 1.78 $S(t,3) $S(h)
         foreach x {-2.22 2.22} {vline $x 0 $S(h)}
     }]
-    set t1kick $S(t,1)
     set t1be $S(t,0)
-    set t1wk $S(t,1)
+    set t1wk [npad 0.84]
     set h2 [strip nyq_wdrv_inv 0.42 2 0.42 {
         # T0 pre, T1 ce
         track 0 -2.6 2.6
@@ -650,8 +658,6 @@ proc wdrv {} {
         via1 1.78 $S(t,1)
         track 1 -1.0 1.78
         vline 1.78 $S(t,1) $S(h)
-        # we through
-        vline -1.78 0 $S(h)
     }]
     set t2pre $S(t,0)
     set h3 [strip nyq_wdrv_nandb 0.84 3 0.42 {
@@ -669,7 +675,7 @@ proc wdrv {} {
         track 0 -1.0 -0.78
         track 0 0 0.78
         via1 -1.78 $S(t,2)
-        vline -1.78 0 $S(h)
+        vline -1.78 $S(t,2) $S(h)
     }]
     set t3din $S(t,1)
     set t3we $S(t,2)
@@ -709,6 +715,12 @@ proc wdrv {} {
             via1 $xg $S(t,1)
             vline $xg 0 $S(t,1)
             track 1 [expr {min($xi, $xg)}] [expr {max($xi, $xg)}]
+            # dbl and dblb up to the write-kick NANDs
+            set yo [npad 0.5]
+            via2 $xo $yo
+            set xu [expr {1.2 * $s}]
+            rect m3 [expr {min($xo, $xu) - 0.15}] [expr {$yo - 0.165}] [expr {max($xo, $xu) + 0.15}] [expr {$yo + 0.165}]
+            rect m3 [expr {$xu - 0.15}] 0 [expr {$xu + 0.15}] $yo
         }
         foreach x {-2.22 2.22} {rect m3 [expr {$x - 0.19}] 0 [expr {$x + 0.19}] $S(h)}
     }]
@@ -717,7 +729,6 @@ proc wdrv {} {
     set y [expr {$h1 + $h2 + $h3 + $h4 + $h5}]
     set W(h) $y
     getcell nyq_wdrv_kick v child 0 0 parent 0 $y
-    set W(kick) [expr {$y - $t1kick}]
     set W(be) [expr {$y - $t1be}]
     set W(wk) [expr {$y - $t1wk}]
     set y [expr {$y - $h1 - $h2}]
@@ -731,6 +742,8 @@ proc wdrv {} {
     getcell nyq_wdrv_nand child 0 0 parent 0 $y
     getcell nyq_wdrv_drive v child 0 0 parent 0 $y
     set W(gnd) [expr {$y - $h5}]
+    # dbl and dblb across the gate strips
+    foreach x {-1.2 1.2} {rect m3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$W(h) - $h1}]}
     foreach {name x} {bl -2.22 blb 2.22} {
         rect m3 [expr {$x - 0.19}] $W(gnd) [expr {$x + 0.19}] $W(h)
         label_at $name m3 $x [expr {$W(gnd) + 1.0}]
@@ -739,13 +752,12 @@ proc wdrv {} {
     rect m4 -0.47 $W(gnd) -0.17 $W(h)
     label_at vss m4 0.32 [expr {$W(gnd) + 1.0}]
     label_at vdd m4 -0.32 [expr {$W(gnd) + 1.0}]
-    label_at kick m1 -2.4 $W(kick)
     label_at pre m1 -2.4 $W(pre)
     label_at din m1 -2.4 $W(din)
     label_at we m1 -2.4 $W(we)
     label_at be m1 -2.4 $W(be)
     label_at ce m2 0.75 [expr {$W(h) - 0.5}]
-    # wk to the write-kick MIMs, one line beside each bitline
+    # wk2 beside bl, wk1 beside blb, down to the write-kick MIMs
     foreach x {-1.65 1.65} {rect m4 [expr {$x - 0.15}] $W(gnd) [expr {$x + 0.15}] $W(wk)}
     finish
 }
@@ -1006,17 +1018,18 @@ proc sa {} {
 }
 
 # write-kick MIMs below nyq_sa
+# wk1 (right line) onto blb above, wk2 (left line) onto bl below; both lines run the whole height.
 proc wdrv_caps {} {
     global C
     begin nyq_wdrv_caps
-    mim 0 -3.2 1.3 270 -2.22
-    mim 0 -6.4 1.3 90 2.22
-    rect m4 1.5 -3.4 1.8 0
-    rect m4 0 -3.4 1.8 -3.0
-    rect m4 -1.8 -6.6 -1.5 0
-    rect m4 -1.8 -6.6 0 -6.2
-    # both top plates on wk
-    rect m4 -0.15 -6.4 0.15 -3.2
+    set yu -3.2
+    set yl -6.4
+    mim 0 $yu 1.6 270 2.22
+    mim 0 $yl 1.6 90 -2.22
+    foreach {s y} [list 1 $yu -1 $yl] {
+        rect m4 [expr {min($s * 1.5, $s * 1.8)}] [expr {$yl - 0.2}] [expr {max($s * 1.5, $s * 1.8)}] 0
+        rect m4 [expr {min(0, $s * 1.8)}] [expr {$y - 0.2}] [expr {max(0, $s * 1.8)}] [expr {$y + 0.2}]
+    }
     # bitlines, equal length
     foreach x {-2.22 2.22} {
         rect m3 [expr {$x - 0.19}] -0.2 [expr {$x + 0.19}] 0
