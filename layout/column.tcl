@@ -618,6 +618,8 @@ proc wdrv {} {
             via1 $x $S(t,$i)
             via2 $x $S(t,$i)
             rect m3 [expr {$x - 0.15}] $S(t,$i) [expr {$x + 0.15}] $S(h)
+            # over the gate strips at +-1.0, off the gbl and gblb lanes
+            rect m3 [expr {min($x, $x / 1.2) - 0.15}] [expr {$S(h) - 0.3}] [expr {max($x, $x / 1.2) + 0.15}] $S(h)
             track $i [expr {min($x, $x2)}] [expr {max($x, $x2)}]
         }
         # each output down to its MIM on fourth metal, beside the bitline it kicks
@@ -718,7 +720,7 @@ proc wdrv {} {
             # dbl and dblb up to the write-kick NANDs
             set yo [npad 0.5]
             via2 $xo $yo
-            set xu [expr {1.2 * $s}]
+            set xu [expr {1.0 * $s}]
             rect m3 [expr {min($xo, $xu) - 0.15}] [expr {$yo - 0.165}] [expr {max($xo, $xu) + 0.15}] [expr {$yo + 0.165}]
             rect m3 [expr {$xu - 0.15}] 0 [expr {$xu + 0.15}] $yo
         }
@@ -743,7 +745,7 @@ proc wdrv {} {
     getcell nyq_wdrv_drive v child 0 0 parent 0 $y
     set W(gnd) [expr {$y - $h5}]
     # dbl and dblb across the gate strips
-    foreach x {-1.2 1.2} {rect m3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$W(h) - $h1}]}
+    foreach x {-1.0 1.0} {rect m3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$W(h) - $h1}]}
     foreach {name x} {bl -2.22 blb 2.22} {
         rect m3 [expr {$x - 0.19}] $W(gnd) [expr {$x + 0.19}] $W(h)
         label_at $name m3 $x [expr {$W(gnd) + 1.0}]
