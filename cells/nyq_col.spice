@@ -20,7 +20,7 @@ xc12 bl blb wl12 vdda vss nyq_cell8t
 xc13 bl blb wl13 vdda vss nyq_cell8t
 xc14 bl blb wl14 vdda vss nyq_cell8t
 xc15 bl blb wl15 vdda vss nyq_cell8t
-xpre bl blb pre kick be ce vdd vss nyq_pre
-xwd bl blb we din pre be ce vdd vss nyq_wdrv
+xpre bl blb pre kick be eq vdd vss nyq_pre
+xwd bl blb we din pre be eq vdd vss nyq_wdrv
 xsa bl blb sae dout vdd vss nyq_sa
 .ends nyq_col

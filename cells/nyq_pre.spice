@@ -1,5 +1,5 @@
 * nyq_pre: bitline precharge, read kick, kick clamp and equaliser of one column
-.subckt nyq_pre bl blb pre kick be ce vdd vss
+.subckt nyq_pre bl blb pre kick be eq vdd vss
 * precharge
 Xnp1 bl  pre vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnp2 blb pre vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -74,7 +74,7 @@ xd5 rbl vdd vss nyq_rep_dummy
 xd6 rbl vdd vss nyq_rep_dummy
 xd7 rbl vdd vss nyq_rep_dummy
 * precharge, kick, clamp and equaliser of the replica pair rbl, rref: the column's own block
-xpre rbl rref pre kick be ce vdd vss nyq_pre
+xpre rbl rref pre kick be eq vdd vss nyq_pre
 
 * rbl's other loads, as a bitline's
 xsal rbl vss vss sdum vdd vss nyq_sa
@@ -104,8 +104,13 @@ Cwrref rref vss 8f
 
 * trip offset, rref stepped up as the clamp lets go
 * The comparator fires when rbl has risen this step above rref, wherever the kick left the pair.
-Xsip ceb ce vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xsin ceb ce vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* ceb rises three inverters after eq falls, one after the clamp lets go
+Xs1p r1 eq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xs1n r1 eq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xs2p r2 r1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xs2n r2 r1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xsip ceb r2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xsin ceb r2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xcs ceb rref sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
 
 * comparator enable, e1 = ceb
