@@ -33,6 +33,7 @@ proc main {} {
     }
     close $f
     set ratios {}
+    set six ""
     set t0 [clock seconds]
     foreach view {configured schematic} netlist [list $v(SIGNOFF_NETLIST) $schematic] {
         set dir [file join $v(SIGNOFF_DIR) qcrit_$view]
@@ -40,7 +41,9 @@ proc main {} {
         dict set ctx why [file join $dir judgements.txt]
         puts "# qcrit at corner $v(SIGNOFF_CORNER), $view view: process $v(SIGNOFF_PROCESS), $vdd V,\
               $v(SIGNOFF_TEMP) C; struck cell xc[dict get $ctx row] of nyq_col"
-        set result [qcrit::run_corner $ctx "" progress]
+        # the 6T reference is the same schematic in both views: searched once
+        set result [qcrit::run_corner $ctx "" progress $six]
+        set six [dict get $result six]
         foreach line [qcrit::report $result 1.0] {
             if {[regexp {^(ratio|q2_ratio) = (\S+)$} $line -> name value]} {
                 dict lappend ratios $name $value

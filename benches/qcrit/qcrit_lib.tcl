@@ -681,7 +681,7 @@ proc qcrit::flips {ctx kind pairs} {
 
 # Runs the 6T cases, then the 8T cases (all eight, or the ones given) with the bound set from the 6T.
 # Returns a dict: six (case results), eight (case results), six_min (lowest 6T Qcrit, fC), bound, floor.
-proc qcrit::run_corner {ctx {cases8 ""} {progress ""}} {
+proc qcrit::run_corner {ctx {cases8 ""} {progress ""} {six ""}} {
     variable tol
     variable floor6_fc
     variable bound6_fc
@@ -690,8 +690,11 @@ proc qcrit::run_corner {ctx {cases8 ""} {progress ""}} {
     if {$cases8 eq ""} {
         set cases8 [all_cases 8t]
     }
-    set six [search [all_cases 6t] [list qcrit::flips $ctx 6t] $floor6_fc $bound6_fc $tol \
-                 [expr {$progress eq "" ? "" : [list {*}$progress 6T]}]]
+    # the 6T reference's results of an earlier run at the same corner may be passed in
+    if {$six eq ""} {
+        set six [search [all_cases 6t] [list qcrit::flips $ctx 6t] $floor6_fc $bound6_fc $tol \
+                     [expr {$progress eq "" ? "" : [list {*}$progress 6T]}]]
+    }
     set six_min ""
     dict for {c res} $six {
         if {[dict get $res status] ne "ok"} {
