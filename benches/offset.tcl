@@ -1,118 +1,56 @@
-# offset.tcl: the command bench "offset" of signoff/nyaqore.toml (cell nyq_col), run as `tclsh benches/offset.tcl`
-# in the project root once a corner and mismatch sample (architecture, section 7: offset; row sa_offset).
+# offset.tcl: command bench "offset" (cell nyq_col), the SA's offset on the column's own floating bitlines
 #
-# It simulates nyq_col from $SIGNOFF_NETLIST under $SIGNOFF_HEADER (models with the sample's mismatch seed,
-# .temp, .param vdd) in $SIGNOFF_DIR. The column's cells are in hold (all wl = 0, pre = kick = we = din = 0);
-# bl and blb are driven by ideal sources at common mode -0.1 V and difference d = v(bl) - v(blb); nyq_pre's
-# equaliser is on at kick = 0 and only passes current between the two ideal sources.
-# Each trial is one transient: a first sae pulse with bl 100 mV above blb sets dout to 0 (checked), then a second
-# sae pulse at d; dout is read just before sae falls and again after it (the latch must hold it). dout = 1 when
-# blb > bl, so dout(-80 mV) must be 1 and dout(+80 mV) 0 (checked first); then a bisection of a fixed count of
-# steps (BISECT_STEPS: 160 mV / 2^14 = 10 uV) keeps dout(lo) = 1 and dout(hi) = 0. The search runs inside one
-# ngspice process (alter of the source, no re-parse, so the sample's mismatch stays the same) and prints one
-# line a trial; this script checks every trial and replays the bisection from the printed outcomes.
-# It prints "vos_mv = X": the signed d at which dout changes, (lo + hi) / 2, in mV. Other lines start with "#".
-# It exits non-zero on a missing variable or file, an ngspice failure or error line, a failed measure, a missing
-# or unparsed trial line, a dout not at a rail, a latch that did not hold, or no transition within the range.
+# Run by signoff once a corner and sample (`tclsh benches/offset.tcl` in the project root, $SIGNOFF_HEADER,
+# $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD). One ngspice process a sample; each trial is one read cycle of
+# nyq_col with its row lines low: pre falls, kick, the equaliser lets go, a bench-only current pulse of fixed
+# charge q (into bl, out of blb) sets the difference and is back to zero before sae, sae fires on the floating
+# bitlines. d = v(bl) - v(blb) is measured when sae crosses vdd/2 (as the access bench's dv_sae_min_mv).
+# A fixed-count bisection on q finds where dout changes (dout = 1 when blb is above bl), in both data patterns:
+#   a: cell 0 stores 0 and cells 1..15 store 1 (15 qb nodes on bl: the slowest read's data, a 0 read)
+#   b: the mirror (cell 0 stores 1, cells 1..15 store 0)
+# Figures: vos_a_mv, vos_b_mv (signed d at the change), vos_mv = vos_a_mv, their magnitudes' larger
+# vos_worst_abs_mv, and for the 4-sigma rows 4/3 of each signed offset and of its negative.
 
-set BISECT_STEPS 14
-set RANGE_V 0.08
-set VCM -0.1
+namespace eval offset {
+    variable steps 11
+    # q range, fC: about +-250 mV on the bitlines
+    variable range_fc 9.0
+    variable patterns {a b}
+    # cell 0's stored value in each pattern (cells 1..15 store the other)
+    variable cell0 {a 0 b 1}
+    # times of one trial, ns
+    variable t_pre_fall 0.5
+    variable t_kick 0.7
+    variable t_pulse 1.3
+    variable t_sae 2.0
+    variable t_decided 3.8
+    variable t_pre_rise 3.9
+    variable t_kick_fall 4.1
+    variable t_sae_fall 4.4
+    variable t_held 4.8
+    variable t_stop 4.9
+    variable edge 0.1
+}
 
-proc require {name} {
+source [file join [file dirname [file normalize [info script]]] spice_run.tcl]
+
+proc offset::require {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         error "$name is not set: this bench is run by signoff (signoff sim signoff/nyaqore.toml offset)"
     }
     return $::env($name)
 }
 
-proc slurp {path} {
-    return [spice::slurp $path]
-}
-
-# The deck: one transient a trial, the bisection in ngspice's control language.
-proc deck_text {header netlist steps range vcm} {
-    return [string map [list @HEADER@ $header @NETLIST@ $netlist @TRIALS@ [expr {$steps + 2}] @RANGE@ $range @VCM@ $vcm] {* offset of the column's sense amplifier: fixed-count bisection on d = v(bl) - v(blb) (benches/offset.tcl)
-.include "@HEADER@"
-.include "@NETLIST@"
-.option num_threads=1
-Vdd vdd 0 {vdd}
-Vdda vdda 0 {vdd}
-* column in hold: every row line, pre, kick, we and din at 0
-Vwl wl 0 0
-Vpre pre 0 0
-Vkick kick 0 0
-Vwe we 0 0
-Vdin din 0 0
-* bl = vcm + (d + f)/2, blb = vcm - (d + f)/2; f = +0.1 V through the first sae pulse sets dout to 0
-Vf f 0 pwl(0 0.1 2.3n 0.1 2.5n 0)
-Vd d 0 0
-Bbl bl 0 v=@VCM@+(v(d)+v(f))/2
-Bblb blb 0 v=@VCM@-(v(d)+v(f))/2
-* sae: first pulse 0.25-2.2 ns (preset), second 3.05-7 ns (the trial: 4 ns leaves room for a slow decision
-* near the threshold)
-Vsae sae 0 pwl(0 0 0.2n 0 0.25n {vdd} 2.2n {vdd} 2.25n 0 3n 0 3.05n {vdd} 7n {vdd} 7.05n 0)
-xcol bl blb wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl pre kick we din sae dout vdd vdda 0 nyq_col
-* output load (architecture, section 6)
-Cdout dout 0 10f
-.control
-set num_threads=1
-let lo = -@RANGE@
-let hi = @RANGE@
-let k = 0
-let dtry = 0
-* the two ends first, then the bisection: one trial each
-repeat @TRIALS@
-  if k = 0
-    let dtry = lo
-  else
-    if k = 1
-      let dtry = hi
-    else
-      let dtry = (lo+hi)/2
-    end
-  end
-  alter vd dc = $&dtry
-  tran 5p 7.45n
-  let dpre = -1
-  let dhigh = -1
-  let dheld = -1
-  meas tran dpre find v(dout) at=2.9n
-  meas tran dhigh find v(dout) at=6.95n
-  meas tran dheld find v(dout) at=7.4n
-  let vsup = v(vdd)[0]
-  echo @off $&k $&dtry $&dpre $&dhigh $&dheld $&vsup
-  if k > 1
-    if dheld > vsup/2
-      let lo = dtry
-    else
-      let hi = dtry
-    end
-  end
-  let k = k + 1
-  destroy all
-end
-echo @offdone
-.endc
-.end
-}]
-}
-
-source [file join [file dirname [file normalize [info script]]] spice_run.tcl]
-proc run_ngspice {deck dir} {
-    return [spice::run $deck $dir {^@offdone} "the offset search" "ngspice did not finish the search"]
-}
-
-proc number {what text} {
+proc offset::number {what text} {
     if {![string is double -strict $text] || [string match -nocase *nan* $text] || [string match -nocase *inf* $text]} {
         error "$what is '$text', not a number"
     }
     return [expr {double($text)}]
 }
 
-# A dout level as 0 or 1; anything between 10 % and 90 % of the supply is an error.
-proc level {what v vsup} {
-    if {$v > 0.9 * $vsup} {
+# A node's level as 0 or 1; anything between 10 % and 90 % of the supply is an error.
+proc offset::level {what v vsup} {
+    if {$v > 0.9 * $vsup && $v < 1.1 * $vsup} {
         return 1
     } elseif {$v < 0.1 * $vsup && $v > -0.1 * $vsup} {
         return 0
@@ -120,8 +58,273 @@ proc level {what v vsup} {
     error "$what = $v V is not at a rail (supply $vsup V)"
 }
 
-proc main {} {
-    global BISECT_STEPS RANGE_V VCM
+# 0 when the set line sn fell (the SA decided dout = 1), 1 when the reset line rn fell; an error when neither or
+# both fell below 10 % of the supply, or the other one dipped below half of it.
+proc offset::decided {what snmin rnmin vsup} {
+    set slow [expr {$snmin < 0.1 * $vsup}]
+    set rlow [expr {$rnmin < 0.1 * $vsup}]
+    if {$slow == $rlow || ($slow && $rnmin < 0.5 * $vsup) || ($rlow && $snmin < 0.5 * $vsup)} {
+        error "$what: the SA did not decide (lowest sn $snmin V, lowest rn $rnmin V, supply $vsup V)"
+    }
+    return [expr {$slow ? 0 : 1}]
+}
+
+# The q of trial n (0: -range, 1: +range, then the bisection) from the outcomes so far.
+proc offset::bisect {outcomes range} {
+    set lo [expr {-$range}]
+    set hi $range
+    foreach out [lrange $outcomes 2 end] {
+        set mid [expr {($lo + $hi) / 2.0}]
+        if {$out} {
+            set lo $mid
+        } else {
+            set hi $mid
+        }
+    }
+    return [list $lo $hi]
+}
+
+# .ic lines of a pattern's cells: stored value s of cell k is s = cell0 for k = 0, else 1 - cell0. The values are
+# expressions of the deck parameter cell0 so that one process runs both patterns (alterparam, reset).
+proc offset::ic_lines {} {
+    set lines {}
+    for {set k 0} {$k < 16} {incr k} {
+        set s [expr {$k == 0 ? "cell0" : "(1-cell0)"}]
+        lappend lines ".ic v(xcol.xc$k.q)={vdd*$s} v(xcol.xc$k.qb)={vdd*(1-$s)} v(xcol.xc$k.q2)={vdd*$s} v(xcol.xc$k.q2b)={vdd*(1-$s)}"
+    }
+    return [join $lines \n]
+}
+
+proc offset::pwl {points} {
+    set out {}
+    foreach {t v} $points {
+        lappend out "${t}n" $v
+    }
+    return "pwl([join $out { }])"
+}
+
+# The deck: every pattern, every trial, the bisection in ngspice's control language.
+proc offset::deck_text {header netlist} {
+    variable steps
+    variable range_fc
+    variable patterns
+    variable cell0
+    foreach v {t_pre_fall t_kick t_pulse t_sae t_decided t_pre_rise t_kick_fall t_sae_fall t_held t_stop edge} {
+        set $v [set offset::$v]
+    }
+    set e $edge
+    set pre [pwl [list 0 {{vdd}} $t_pre_fall {{vdd}} [expr {$t_pre_fall + $e}] 0 $t_pre_rise 0 [expr {$t_pre_rise + $e}] {{vdd}}]]
+    set kick [pwl [list 0 0 $t_kick 0 [expr {$t_kick + $e}] {{vdd}} $t_kick_fall {{vdd}} [expr {$t_kick_fall + $e}] 0]]
+    set sae [pwl [list 0 0 $t_sae 0 [expr {$t_sae + $e}] {{vdd}} $t_sae_fall {{vdd}} [expr {$t_sae_fall + $e}] 0]]
+    # unit pulse of 0.35 ns area: 0.05 ns edges, 0.3 ns flat
+    set p0 $t_pulse
+    set shape [pwl [list 0 0 $p0 0 [expr {$p0 + 0.05}] 1 [expr {$p0 + 0.35}] 1 [expr {$p0 + 0.4}] 0]]
+    set loop {}
+    set first 1
+    foreach pattern $patterns {
+        if {!$first} {
+            append loop "alterparam cell0=[dict get $cell0 $pattern]\nreset\n"
+        }
+        set first 0
+        append loop [string map [list @PAT@ $pattern @TRIALS@ [expr {$steps + 2}] @RANGE@ $range_fc \
+            @TSAE@ ${t_sae}n @TDEC@ ${t_decided}n @THELD@ ${t_held}n @TSTOP@ ${t_stop}n @STEP@ 10p] {
+let lo = -@RANGE@
+let hi = @RANGE@
+let k = 0
+let qtry = 0
+repeat @TRIALS@
+  if k = 0
+    let qtry = lo
+  else
+    if k = 1
+      let qtry = hi
+    else
+      let qtry = (lo+hi)/2
+    end
+  end
+  alter vq dc = $&qtry
+  tran @STEP@ @TSTOP@
+  let half = v(vdd)[0]/2
+  let dbits = v(bl) - v(blb)
+  let dsae = 99
+  let ddec = -1
+  let dheld = -1
+  let snmin = -1
+  let rnmin = -1
+  let q0 = -1
+  let q1 = -1
+  meas tran dsae find dbits when v(sae)=half rise=1
+  meas tran ddec find v(dout) at=@TDEC@
+  meas tran dheld find v(dout) at=@THELD@
+  meas tran snmin min v(xcol.xsa.sn) from=@TSAE@ to=@TDEC@
+  meas tran rnmin min v(xcol.xsa.rn) from=@TSAE@ to=@TDEC@
+  meas tran q0 find v(xcol.xc0.q) at=@THELD@
+  meas tran q1 find v(xcol.xc1.q) at=@THELD@
+  let vsup = v(vdd)[0]
+  echo @off @PAT@ $&k $&qtry $&dsae $&ddec $&dheld $&snmin $&rnmin $&q0 $&q1 $&vsup
+  if k > 1
+    if dheld > vsup/2
+      let lo = qtry
+    else
+      let hi = qtry
+    end
+  end
+  let k = k + 1
+  destroy all
+end
+}]
+    }
+    return [string map [list @HEADER@ $header @NETLIST@ $netlist @IC@ [ic_lines] @CELL0@ [dict get $cell0 [lindex $patterns 0]] \
+        @PRE@ $pre @KICK@ $kick @SAE@ $sae @SHAPE@ $shape @LOOP@ $loop] {* offset of the column's SA on its floating bitlines (benches/offset.tcl)
+.include "@HEADER@"
+.include "@NETLIST@"
+.option num_threads=1
+.param cell0=@CELL0@
+Vdd vdd 0 {vdd}
+Vdda vdda 0 {vdd}
+* row lines, we, din low: no cell is read or written
+Vwl wl 0 0
+Vwe we 0 0
+Vdin din 0 0
+* pre, kick and sae with the sequencer's order and real edges; sae is still high when pre rises
+Vpre pre 0 @PRE@
+Vkick kick 0 @KICK@
+Vsae sae 0 @SAE@
+* bench-only charge: q fC into bl and out of blb, zero before sae
+Vshape shape 0 @SHAPE@
+Vq qamp 0 0
+Bqbl 0 bl i=v(qamp)*1e-15*v(shape)/0.35e-9
+Bqblb blb 0 i=v(qamp)*1e-15*v(shape)/0.35e-9
+xcol bl blb wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl pre kick we din sae dout vdd vdda 0 nyq_col
+* output load (architecture, section 6)
+Cdout dout 0 10f
+@IC@
+.control
+set num_threads=1
+save v(vdd) v(bl) v(blb) v(sae) v(dout) v(xcol.xsa.sn) v(xcol.xsa.rn) v(xcol.xc0.q) v(xcol.xc1.q)
+@LOOP@
+echo @offdone
+.endc
+.end
+}]
+}
+
+# The trial lines of the log, by pattern.
+proc offset::parse {text} {
+    variable patterns
+    set trials [dict create]
+    foreach p $patterns {
+        dict set trials $p {}
+    }
+    foreach line [split $text \n] {
+        if {[regexp {^@off\s+(.*)$} $line -> rest]} {
+            if {[llength $rest] != 11} {
+                error "unparsed trial line '$line'"
+            }
+            set p [lindex $rest 0]
+            if {![dict exists $trials $p]} {
+                error "trial line of unknown pattern '$p': '$line'"
+            }
+            dict lappend trials $p [lrange $rest 1 end]
+        }
+    }
+    return $trials
+}
+
+# Judges one pattern's trials (lists: k q d dout held snmin rnmin q0 q1 vsup) against the bisection that the
+# deck should have run, and returns the signed offset in V: the mean of the d measured at the last q with
+# dout = 1 and the last q with dout = 0.
+proc offset::judge {pattern trials vdd} {
+    variable steps
+    variable range_fc
+    variable cell0
+    if {[llength $trials] != $steps + 2} {
+        error "pattern $pattern: [llength $trials] trial lines, expected [expr {$steps + 2}]"
+    }
+    set stored0 [dict get $cell0 $pattern]
+    set outcomes {}
+    set d_lo {}
+    set d_hi {}
+    set n 0
+    foreach trial $trials {
+        lassign $trial k q d out held snmin rnmin q0 q1 vsup
+        set tag "pattern $pattern, trial $n"
+        foreach name {k q d out held snmin rnmin q0 q1 vsup} {
+            set $name [number "$name of $tag" [set $name]]
+        }
+        if {$k != $n} {
+            error "$tag printed as number $k"
+        }
+        if {abs($vsup - $vdd) > 1e-6} {
+            error "$tag: the deck's supply is $vsup V, not $vdd V: the header's vdd did not reach the deck"
+        }
+        lassign [bisect $outcomes $range_fc] lo hi
+        set want [expr {$n == 0 ? $lo : ($n == 1 ? $hi : ($lo + $hi) / 2.0)}]
+        # ngspice's echo prints six digits
+        if {abs($q - $want) > 1e-9 + 2e-5 * abs($want)} {
+            error "$tag ran at q = $q fC, the bisection asks for $want fC"
+        }
+        if {abs($d) > 1.0} {
+            error "$tag: no bitline difference measured at sae (d = $d V)"
+        }
+        if {[level "$tag: cell 0's q" $q0 $vsup] != $stored0 || [level "$tag: cell 1's q" $q1 $vsup] != 1 - $stored0} {
+            error "$tag: the cells do not hold pattern $pattern (cell 0 q = $q0 V, cell 1 q = $q1 V)"
+        }
+        set o [level "$tag: dout before pre rose" $out $vsup]
+        set h [level "$tag: dout after sae fell" $held $vsup]
+        if {$o != $h} {
+            error "$tag: dout changed after the decision (pre rising or sae falling): the output latch did not hold"
+        }
+        # exactly one of the SA's set and reset lines fell to 0 and the other stayed above half the supply: the
+        # SA decided, and dout follows it
+        set s [decided $tag $snmin $rnmin $vsup]
+        if {$o != (1 - $s)} {
+            error "$tag: dout = $o, but the SA's [expr {$s ? {reset} : {set}}] line fell"
+        }
+        if {$n == 0 && $o != 1} {
+            error "pattern $pattern: no change within the range: dout = 0 at q = $q fC (d = $d V, blb above bl)"
+        }
+        if {$n == 1 && $o != 0} {
+            error "pattern $pattern: no change within the range: dout = 1 at q = $q fC (d = $d V, bl above blb)"
+        }
+        if {$o} {
+            set d_lo $d
+        } else {
+            set d_hi $d
+        }
+        lappend outcomes $o
+        incr n
+    }
+    if {$d_lo >= $d_hi} {
+        error "pattern $pattern: d where dout = 1 ($d_lo V) is not below d where dout = 0 ($d_hi V): the bitlines did not follow q"
+    }
+    return [expr {($d_lo + $d_hi) / 2.0}]
+}
+
+# Figure lines from the offsets (V) of the patterns, a dict.
+proc offset::figures {vos} {
+    variable patterns
+    set lines {}
+    set worst {}
+    foreach p $patterns {
+        if {![dict exists $vos $p]} {
+            error "no offset for pattern $p"
+        }
+        set mv [expr {[dict get $vos $p] * 1e3}]
+        lappend lines "vos_${p}_mv = [format %.4f $mv]"
+        lappend lines "scaled_vos_${p}_mv = [format %.4f [expr {$mv * 4.0 / 3.0}]]"
+        lappend lines "scaled_negative_vos_${p}_mv = [format %.4f [expr {-$mv * 4.0 / 3.0}]]"
+        if {$worst eq "" || abs($mv) > $worst} {
+            set worst [expr {abs($mv)}]
+        }
+    }
+    lappend lines "vos_mv = [format %.4f [expr {[dict get $vos [lindex $patterns 0]] * 1e3}]]"
+    lappend lines "vos_worst_abs_mv = [format %.4f $worst]"
+    return $lines
+}
+
+proc offset::main {} {
+    variable patterns
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
         set v($name) [require $name]
     }
@@ -130,83 +333,37 @@ proc main {} {
             error "$name names $v($name), which cannot be read"
         }
     }
-    set vdd_env [number SIGNOFF_VDD $v(SIGNOFF_VDD)]
+    set vdd [number SIGNOFF_VDD $v(SIGNOFF_VDD)]
     set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "?"}]
     set seed [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne "" ? $::env(SIGNOFF_SEED) : "none (no mismatch)"}]
     set dir [file normalize $v(SIGNOFF_DIR)]
     file mkdir $dir
     set deck [file join $dir offset.sp]
     set f [open $deck w]
-    puts -nonewline $f [deck_text [file normalize $v(SIGNOFF_HEADER)] [file normalize $v(SIGNOFF_NETLIST)] $BISECT_STEPS $RANGE_V $VCM]
+    puts -nonewline $f [deck_text [file normalize $v(SIGNOFF_HEADER)] [file normalize $v(SIGNOFF_NETLIST)]]
     close $f
-    puts "# offset of nyq_col's SA at corner $corner, seed $seed: common mode $VCM V, d in +-[expr {$RANGE_V * 1e3}] mV,\
-          $BISECT_STEPS bisection steps ([format %.4f [expr {2e3 * $RANGE_V / (1 << $BISECT_STEPS)}]] mV)"
+    puts "# offset of nyq_col's SA on floating bitlines at corner $corner, seed $seed: q in +-$offset::range_fc fC,\
+          $offset::steps bisection steps, patterns $patterns"
     flush stdout
-    set text [run_ngspice $deck $dir]
-
-    set trials {}
-    foreach line [split $text \n] {
-        if {[regexp {^@off\s+(.*)$} $line -> rest]} {
-            if {[llength $rest] != 6} {
-                error "unparsed trial line '$line'; see [file rootname $deck].log"
-            }
-            lappend trials $rest
+    set text [spice::run $deck $dir {^@offdone} "the offset search" "ngspice did not finish the search"]
+    set trials [parse $text]
+    set vos [dict create]
+    foreach p $patterns {
+        dict set vos $p [judge $p [dict get $trials $p] $vdd]
+        foreach t [dict get $trials $p] {
+            lassign $t k q d out
+            puts "# $p trial $k: q = [format %+.4f $q] fC, d = [format %+.3f [expr {$d * 1e3}]] mV, dout [expr {$out > $vdd / 2}]"
         }
     }
-    if {[llength $trials] != $BISECT_STEPS + 2} {
-        error "[llength $trials] trial lines, expected [expr {$BISECT_STEPS + 2}]; see [file rootname $deck].log"
+    foreach line [figures $vos] {
+        puts $line
     }
-    # Replay: the ends, then the bisection, from the printed outcomes.
-    set lo [expr {-$RANGE_V}]
-    set hi $RANGE_V
-    set n 0
-    foreach trial $trials {
-        lassign $trial k d pre high held vsup
-        set k [number "trial number" $k]
-        set d [number "d of trial $n" $d]
-        set vsup [number "supply of trial $n" $vsup]
-        if {$k != $n} {
-            error "trial $n printed as number $k"
-        }
-        if {abs($vsup - $vdd_env) > 1e-6} {
-            error "the deck's supply is $vsup V, SIGNOFF_VDD is $vdd_env V: the header's vdd did not reach the deck"
-        }
-        set want [expr {$n == 0 ? $lo : ($n == 1 ? $hi : ($lo + $hi) / 2.0)}]
-        # ngspice's echo prints six digits: compare to that, and go on with the exact value
-        if {abs($d - $want) > 1e-9 + 2e-5 * abs($want)} {
-            error "trial $n ran at d = $d V, the bisection asks for $want V"
-        }
-        set d $want
-        if {[level "dout after the preset pulse (trial $n)" [number "dout after the preset (trial $n)" $pre] $vsup] != 0} {
-            error "the preset pulse (bl 100 mV above blb) did not set dout to 0 in trial $n"
-        }
-        set out [level "dout before sae fell (trial $n, d = $d V)" [number "dout before sae fell (trial $n)" $high] $vsup]
-        set kept [level "dout after sae fell (trial $n, d = $d V)" [number "dout after sae fell (trial $n)" $held] $vsup]
-        if {$out != $kept} {
-            error "dout changed when sae fell in trial $n (d = $d V): the output latch did not hold"
-        }
-        if {$n == 0 && $out != 1} {
-            error "no transition within the range: dout = 0 at d = $d V (blb above bl), expected 1"
-        }
-        if {$n == 1 && $out != 0} {
-            error "no transition within the range: dout = 1 at d = $d V (bl above blb), expected 0"
-        }
-        if {$n > 1} {
-            if {$out} {
-                set lo $d
-            } else {
-                set hi $d
-            }
-        }
-        puts "# trial $n: d = [format %+.4f [expr {$d * 1e3}]] mV, dout $out"
-        incr n
-    }
-    set vos [expr {($lo + $hi) / 2.0 * 1e3}]
-    puts "vos_mv = [format %.4f $vos]"
 }
 
-if {[catch main msg]} {
-    puts stderr "offset.tcl: $msg"
-    puts "# offset.tcl failed: $msg"
-    exit 1
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch offset::main msg]} {
+        puts stderr "offset.tcl: $msg"
+        puts "# offset.tcl failed: $msg"
+        exit 1
+    }
 }
