@@ -1,34 +1,25 @@
-# offset.tcl: command bench "offset" (cell nyq_col), the SA's offset on the column's own floating bitlines
-#
-# Run by signoff once a corner and sample (`tclsh benches/offset.tcl` in the project root, $SIGNOFF_HEADER,
-# $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD). One ngspice process a sample; each trial is one read cycle of
-# nyq_col with its row lines low: pre falls, kick, the equaliser lets go, a bench-only current pulse of fixed
-# charge q (into bl, out of blb) sets the difference and is back to zero before sae, sae fires on the floating
-# bitlines. d = v(bl) - v(blb) is measured when sae crosses vdd/2 (as the access bench's dv_sae_min_mv).
-# A fixed-count bisection on q finds where dout changes (dout = 1 when blb is above bl), in both data patterns:
-#   a: cell 0 stores 0 and cells 1..15 store 1 (15 qb nodes on bl: the slowest read's data, a 0 read)
-#   b: the mirror (cell 0 stores 1, cells 1..15 store 0)
-# Figures: vos_a_mv, vos_b_mv (signed d at the change), vos_mv = vos_a_mv, their magnitudes' larger
-# vos_worst_abs_mv, and for the 4-sigma rows 4/3 of each signed offset and of its negative.
+# offset.tcl: SA offset on the column's own floating bitlines, both data patterns (command bench "offset")
 
 namespace eval offset {
+    # bisection
     variable steps 11
-    # q range, fC: about +-250 mV on the bitlines
+    # q range, fC: about +-200 mV on the bitlines
     variable range_fc 9.0
+    # a: 15 qb nodes on bl (the slowest read's data); b: its mirror
     variable patterns {a b}
-    # cell 0's stored value in each pattern (cells 1..15 store the other)
+    # cell 0's stored value; cells 1..15 store the other
     variable cell0 {a 0 b 1}
-    # times of one trial, ns
+    # one trial, ns: 6 ns of sae before pre rises (a latch near its threshold is slow at 1.62 V, -40 C)
     variable t_pre_fall 0.5
     variable t_kick 0.7
     variable t_pulse 1.3
     variable t_sae 2.0
-    variable t_decided 3.8
-    variable t_pre_rise 3.9
-    variable t_kick_fall 4.1
-    variable t_sae_fall 4.4
-    variable t_held 4.8
-    variable t_stop 4.9
+    variable t_decided 8.0
+    variable t_pre_rise 8.1
+    variable t_kick_fall 8.3
+    variable t_sae_fall 8.6
+    variable t_held 9.0
+    variable t_stop 9.1
     variable edge 0.1
 }
 
@@ -48,7 +39,7 @@ proc offset::number {what text} {
     return [expr {double($text)}]
 }
 
-# A node's level as 0 or 1; anything between 10 % and 90 % of the supply is an error.
+# level of a node: 0, 1, or an error
 proc offset::level {what v vsup} {
     if {$v > 0.9 * $vsup && $v < 1.1 * $vsup} {
         return 1
@@ -58,8 +49,7 @@ proc offset::level {what v vsup} {
     error "$what = $v V is not at a rail (supply $vsup V)"
 }
 
-# 0 when the set line sn fell (the SA decided dout = 1), 1 when the reset line rn fell; an error when neither or
-# both fell below 10 % of the supply, or the other one dipped below half of it.
+# the line that fell: 0 for sn (dout = 1), 1 for rn; the other must stay above half the supply
 proc offset::decided {what snmin rnmin vsup} {
     set slow [expr {$snmin < 0.1 * $vsup}]
     set rlow [expr {$rnmin < 0.1 * $vsup}]
@@ -69,7 +59,7 @@ proc offset::decided {what snmin rnmin vsup} {
     return [expr {$slow ? 0 : 1}]
 }
 
-# The q of trial n (0: -range, 1: +range, then the bisection) from the outcomes so far.
+# q interval after the outcomes so far
 proc offset::bisect {outcomes range} {
     set lo [expr {-$range}]
     set hi $range
@@ -84,8 +74,7 @@ proc offset::bisect {outcomes range} {
     return [list $lo $hi]
 }
 
-# .ic lines of a pattern's cells: stored value s of cell k is s = cell0 for k = 0, else 1 - cell0. The values are
-# expressions of the deck parameter cell0 so that one process runs both patterns (alterparam, reset).
+# cells' .ic from the deck parameter cell0: one process runs both patterns (alterparam, reset)
 proc offset::ic_lines {} {
     set lines {}
     for {set k 0} {$k < 16} {incr k} {
@@ -103,7 +92,7 @@ proc offset::pwl {points} {
     return "pwl([join $out { }])"
 }
 
-# The deck: every pattern, every trial, the bisection in ngspice's control language.
+# deck
 proc offset::deck_text {header netlist} {
     variable steps
     variable range_fc
@@ -209,7 +198,7 @@ echo @offdone
 }]
 }
 
-# The trial lines of the log, by pattern.
+# trial lines by pattern
 proc offset::parse {text} {
     variable patterns
     set trials [dict create]
@@ -231,9 +220,8 @@ proc offset::parse {text} {
     return $trials
 }
 
-# Judges one pattern's trials (lists: k q d dout held snmin rnmin q0 q1 vsup) against the bisection that the
-# deck should have run, and returns the signed offset in V: the mean of the d measured at the last q with
-# dout = 1 and the last q with dout = 0.
+# signed offset of one pattern, V: mean of d at the last dout = 1 and the last dout = 0
+# trial: k q d dout held snmin rnmin q0 q1 vsup
 proc offset::judge {pattern trials vdd} {
     variable steps
     variable range_fc
@@ -275,8 +263,7 @@ proc offset::judge {pattern trials vdd} {
         if {$o != $h} {
             error "$tag: dout changed after the decision (pre rising or sae falling): the output latch did not hold"
         }
-        # exactly one of the SA's set and reset lines fell to 0 and the other stayed above half the supply: the
-        # SA decided, and dout follows it
+        # decided, and dout follows it
         set s [decided $tag $snmin $rnmin $vsup]
         if {$o != (1 - $s)} {
             error "$tag: dout = $o, but the SA's [expr {$s ? {reset} : {set}}] line fell"
@@ -301,7 +288,7 @@ proc offset::judge {pattern trials vdd} {
     return [expr {($d_lo + $d_hi) / 2.0}]
 }
 
-# Figure lines from the offsets (V) of the patterns, a dict.
+# figures
 proc offset::figures {vos} {
     variable patterns
     set lines {}
