@@ -90,3 +90,33 @@ Cause: the equaliser's gate was kick through three minimum inverters: at ss, -40
 step was still settling.
 Fix: five inverters (about 0.17 ns at tt, 0.3 ns at ss, -40 C, inside the sequencer's 0.5 to 0.8 ns from kick to
 the row line) and a 1.5 um equaliser: 7 mV left at ss, -40 C. The write driver now waits six inverters.
+
+## 9. The SA's kickback set its offset on floating bitlines (design review D2)
+
+Seen: on the column's own floating bitlines (offset bench: nyq_col in hold with its precharge, kick and wire, the
+difference set by a charge pulse before sae) the first-cut StrongARM, its input pair's gates on the bitlines, had
++48.1 mV of offset with one cell storing 0 and fifteen storing 1 (pattern a, the slowest read's data) and -46.7 mV
+for the mirror (pattern b) at tt with no mismatch; +35.6 and -34.4 mV at ss, 1.62 V, -40 C. In pattern a, 0.6 ns
+after sae, blb had risen 218 mV and bl 102 mV.
+Cause: when the tail turns on, the pair's channel forms and its gate charge (about 12 fC by the decision) lands on
+both bitlines. bl carries the qb nodes of the fifteen cells storing 1 and about twice blb's capacitance, so the
+same charge moves blb twice as far: a common-mode kick on unequal loads is a difference, and the data set its sign.
+Fix: input isolation. nyq_sa is now a pfet latch whose nodes a and b follow the bitlines through 0.42 um nfets
+while sae = 0; the nfets open one inverter after sae and the tail turns on two inverters later, so the latch's
+swing stays inside. The decision devices are the cross-coupled pfets (8/0.3, as the old pair). Offset bench,
+tt, no mismatch: -1.2 and +1.3 mV; ss_hot -0.7 and +0.6; ff_hot -1.1 and +1.3. With 40 fixed-seed samples at tt
+(`signoff sim signoff/nyaqore.toml offset --corner tt`): sigma 5.01 and 4.98 mV, means -1.5 and +1.0 mV, so
+|systematic| + 4 sigma is 21.5 mV against the 65 mV bitline difference at sae. Access bench at ss_hot: sae to
+dout 0.60 ns at -40 C (was 0.79) and 0.56 ns at 125 C; read access 4.34 and 2.98 ns (was 4.55 and 3.13).
+Cost: the latch's nodes are bitline load while sae = 0, 12.8 fF a bitline against 4.9 fF (charge for a 65 mV
+rise at tt, scratch deck), and the cross-coupled devices' overlaps couple bl to blb: the access bench's smallest
+bitline difference at sae at ss, -40 C fell from 99 to 84.5 mV (127 mV at 125 C, was 141).
+Tried first: isolating the StrongARM's pair gates kept the load at 6.3 fF, but the floating gates follow the tail
+up and sae to dout took 1.48 ns at ss, -40 C (scratch column deck, 110 mV); 2 fF from each gate to saeb brought it
+to 0.81 ns, but the switch's charge on the small gate node gave 9.7 mV sigma (20 samples, tt).
+Open: at 1.62 V and -40 C (ss, sf, fs) Vtn + |Vtp| is about the supply, so the balanced latch carries almost no
+current and an input within about 1 mV of its threshold stays undecided for more than 6 ns; the offset bench
+then stops with "the SA did not decide" (no row runs it there). In those runs (no mismatch) the decided trials
+bracket the systematic part within -2.4 to +0.8 mV in pattern a and +0.1 to +1.9 mV in pattern b (at ss, -40 C
+up to 12 mV, where undecided trials steered the search). A read is not near that threshold: its difference at
+sae is at least 65 mV.
