@@ -103,20 +103,22 @@ both bitlines. bl carries the qb nodes of the fifteen cells storing 1 and about 
 same charge moves blb twice as far: a common-mode kick on unequal loads is a difference, and the data set its sign.
 Fix: input isolation. nyq_sa is now a pfet latch whose nodes a and b follow the bitlines through 0.42 um nfets
 while sae = 0; the nfets open one inverter after sae and the tail turns on two inverters later, so the latch's
-swing stays inside. The decision devices are the cross-coupled pfets (8/0.3, as the old pair). Offset bench,
-tt, no mismatch: -1.2 and +1.3 mV; ss_hot -0.7 and +0.6; ff_hot -1.1 and +1.3. With 40 fixed-seed samples at tt
-(`signoff sim signoff/nyaqore.toml offset --corner tt`): sigma 5.01 and 4.98 mV, means -1.5 and +1.0 mV, so
-|systematic| + 4 sigma is 21.5 mV against the 65 mV bitline difference at sae. Access bench at ss_hot: sae to
-dout 0.60 ns at -40 C (was 0.79) and 0.56 ns at 125 C; read access 4.34 and 2.98 ns (was 4.55 and 3.13).
-Cost: the latch's nodes are bitline load while sae = 0, 12.8 fF a bitline against 4.9 fF (charge for a 65 mV
+swing stays inside. The decision devices are the cross-coupled pfets (8/0.3, as the old pair). The buffers are
+NANDs with s2: a and b also follow a bitline that a write drives high, and an inverter there reset dout in a
+write (scratch deck of the SA alone, tt). Offset bench, no mismatch: tt -1.3 and +1.1 mV, ss_hot -0.6 and +0.6,
+ff_hot -1.1 and +1.4. With 40 fixed-seed samples at tt (`signoff sim signoff/nyaqore.toml offset --corner tt`):
+sigma 4.95 and 4.94 mV, means -1.5 and +0.9 mV, so |systematic| + 4 sigma is 21.3 mV against the 65 mV bitline
+difference at sae. Access bench at ss_hot: sae to dout 0.71 ns at -40 C (was 0.79) and 0.54 ns at 125 C; read
+access 4.45 and 2.95 ns (was 4.55 and 3.13). Pattern bench at tt: 256 and 128 bits.
+Cost: the latch's nodes are bitline load while sae = 0, 13.2 fF a bitline against 4.9 fF (charge for a 65 mV
 rise at tt, scratch deck), and the cross-coupled devices' overlaps couple bl to blb: the access bench's smallest
-bitline difference at sae at ss, -40 C fell from 99 to 84.5 mV (127 mV at 125 C, was 141).
+bitline difference at sae at ss, -40 C fell from 99 to 84.0 mV (126.5 mV at 125 C, was 141).
 Tried first: isolating the StrongARM's pair gates kept the load at 6.3 fF, but the floating gates follow the tail
 up and sae to dout took 1.48 ns at ss, -40 C (scratch column deck, 110 mV); 2 fF from each gate to saeb brought it
 to 0.81 ns, but the switch's charge on the small gate node gave 9.7 mV sigma (20 samples, tt).
 Open: at 1.62 V and -40 C (ss, sf, fs) Vtn + |Vtp| is about the supply, so the balanced latch carries almost no
 current and an input within about 1 mV of its threshold stays undecided for more than 6 ns; the offset bench
 then stops with "the SA did not decide" (no row runs it there). In those runs (no mismatch) the decided trials
-bracket the systematic part within -2.4 to +0.8 mV in pattern a and +0.1 to +1.9 mV in pattern b (at ss, -40 C
-up to 12 mV, where undecided trials steered the search). A read is not near that threshold: its difference at
-sae is at least 65 mV.
+bracket the systematic part within -3.2 to +0.7 mV in pattern a and +0.5 to +1.9 mV in pattern b (at ss, -40 C
+-10.4 to +1.5 mV, where undecided trials steered the search). A read is not near that threshold: its difference
+at sae is at least 65 mV.
