@@ -113,7 +113,7 @@ def vdev_lines(bls, cell):
 
 # Devices whose terminal pairs the stress figure covers, as (name, drain, gate, source) in column 0: cells of
 # rows 0, 5 (the hammered row) and 15, which every pattern is selected, half-selected and unselected in, and the
-# column's precharge, equaliser, clamps, release dummies, write followers and SA input pair.
+# column's precharge, equaliser, clamps, release dummies, write followers and SA input switches.
 CELL_DEVICES = [("mp1", "q", "q2b", "vdda"), ("mp3", "q2b", "q", "vdda"), ("mp2", "qb", "q2", "vdda"),
                 ("mp4", "q2", "qb", "vdda"), ("mn1", "q", "qb", "wl"), ("mn3", "q2b", "q2", "wl"),
                 ("mn2", "qb", "q", "bl"), ("mn4", "q2", "q2b", "blb")]
@@ -121,7 +121,7 @@ PERIPHERY_DEVICES = [("np1", "bl", "pre", "0"), ("np2", "blb", "pre", "0"),
                      ("eq", "bl", "xpre.eq", "blb"), ("cl1", "0", "xpre.cg", "bl"), ("cl2", "0", "xpre.cg", "blb"),
                      ("dm1", "bl", "xpre.e4", "bl"), ("dm2", "blb", "xpre.e4", "blb"),
                      ("dn1", "vdd", "xwd.dbl", "bl"), ("dn2", "vdd", "xwd.dblb", "blb"),
-                     ("sa1", "xsa.xl", "bl", "xsa.tail"), ("sa2", "xsa.xr", "blb", "xsa.tail")]
+                     ("sa1", "bl", "xsa.s1", "xsa.a"), ("sa2", "blb", "xsa.s1", "xsa.b")]
 STRESS_ROWS = (0, HAMMER_ROW, 15)
 
 
