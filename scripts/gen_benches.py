@@ -118,7 +118,7 @@ CELL_DEVICES = [("mp1", "q", "q2b", "vdda"), ("mp3", "q2b", "q", "vdda"), ("mp2"
                 ("mp4", "q2", "qb", "vdda"), ("mn1", "q", "qb", "wl"), ("mn3", "q2b", "q2", "wl"),
                 ("mn2", "qb", "q", "bl"), ("mn4", "q2", "q2b", "blb")]
 PERIPHERY_DEVICES = [("np1", "bl", "pre", "0"), ("np2", "blb", "pre", "0"),
-                     ("eq", "bl", "xpre.eq", "blb"), ("cl1", "0", "xpre.cg", "bl"), ("cl2", "0", "xpre.cg", "blb"),
+                     ("eq", "bl", "eq", "blb"), ("cl1", "0", "xpre.cg", "bl"), ("cl2", "0", "xpre.cg", "blb"),
                      ("dm1", "bl", "xpre.e4", "bl"), ("dm2", "blb", "xpre.e4", "blb"),
                      ("dn1", "vdd", "xwd.dbl", "bl"), ("dn2", "vdd", "xwd.dblb", "blb"),
                      ("sa1", "bl", "xsa.s1", "xsa.a"), ("sa2", "blb", "xsa.s1", "xsa.b")]
