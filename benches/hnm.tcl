@@ -1,10 +1,4 @@
-# hnm.tcl: signoff's command for the hold noise margin bench (architecture, section 7; design review R8).
-# One run is one mismatch sample at one corner. It takes nyq_cell8t from $SIGNOFF_NETLIST (the cells signoff
-# simulates, with their includes), writes a copy, nyq_cell8t_hnm, whose device gates driven by a storage node N
-# sit on a net N_g of their own with the pair's noise sources between (benches/hnm.sp.in says how), puts it
-# into the deck template benches/hnm.sp.in under $SIGNOFF_HEADER (models with the sample's seed, .temp,
-# .param vdd), runs ngspice in $SIGNOFF_DIR and passes on its figures. It exits non-zero when the cell is not
-# in the netlist, a device line cannot be read, ngspice fails, or the deck printed no hnm_mv.
+# hnm.tcl: the hold-margin command bench, one mismatch sample at one corner
 
 proc fail {msg} {
     puts stderr "hnm: $msg"

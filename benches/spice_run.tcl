@@ -1,7 +1,4 @@
-# spice_run.tcl: runs ngspice in batch on one deck for the project's Tcl benches (qcrit, offset) and refuses
-# a run whose results are worthless: a missing ngspice, a non-zero exit, an error line in its output or its
-# stderr (kept in a file of its own: merged into the log, ngspice's notes landed inside result lines), or no
-# line that starts with the bench's marker. Returns the log's text.
+# spice_run.tcl: runs ngspice on one deck and refuses a worthless run
 
 namespace eval spice {
     # Lines of a log that make its results worthless (signoff judges the same kinds of line).

@@ -1,8 +1,5 @@
-# est_view.tcl: writes the schematic view of nyq_col with its estimated wire loads
+# est_view.tcl: the schematic view of nyq_col with its estimated wire loads
 # usage: tclsh scripts/est_view.tcl OUT.spice
-# The drawn column's schematic (cells/nyq_col.spice) holds no wire estimate, because LVS compares it. This view
-# adds the ones a schematic is simulated with: 0.3 fF on each storage node of a cell and 40 fF on each
-# bitline (the drawn column extracts to about 44 fF).
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set out [lindex $argv 0]

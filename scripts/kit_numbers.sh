@@ -1,7 +1,5 @@
 #!/usr/bin/env bash
-# Kit numbers of the first issue (design review R1, R9): the cell's read current and lifted 0-node level at
-# every locked corner at 1.62 V and at tt 1.8 V, and off current per um at ff_hot against channel length.
-# Plain ngspice on sky130A's combined models; prints one line a case. Usage: scripts/kit_numbers.sh [OUTFILE]
+# Kit numbers of doc/kit-numbers.md: usage scripts/kit_numbers.sh [OUTFILE]
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 out=${1:-/dev/stdout}

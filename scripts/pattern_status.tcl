@@ -1,7 +1,5 @@
-# pattern_status.tcl: did the pattern bench read every bit back, in each run of `signoff sim ... pattern`
+# pattern_status.tcl: did every pattern run read its bits back
 # usage: tclsh scripts/pattern_status.tcl RUNDIR SIMLOG PENDING
-# Exit 0 when every run under RUNDIR read back all the bits it read, 1 when one read a bit wrong, 2 when a run
-# or a figure is missing. Rows that SIMLOG shows missed are marked pending where PENDING lists them.
 
 proc figure {text name} {
     set number {[-+]?[0-9]+(\.[0-9]*)?([eE][-+]?[0-9]+)?}

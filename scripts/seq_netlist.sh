@@ -1,8 +1,5 @@
 #!/usr/bin/env bash
-# Map the sequencer rtl/nyq_seq.sv onto sky130_fd_sc_hd (Yosys: read_slang, synth, dfflibmap and abc on the
-# typical Liberty, the kept delay cells left as instantiated) and write build/nyq_seq.spice: one flat
-# .subckt nyq_seq clk rst cs we sae pre kick wle wen vdd vss followed by the kit subcircuits it uses
-# (scripts/seq_spice.py). Output goes to build/ only. Exits non-zero on any failure.
+# Maps rtl/nyq_seq.sv onto sky130_fd_sc_hd and writes build/nyq_seq.spice
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)

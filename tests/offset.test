@@ -1,10 +1,4 @@
-# offset.test: tests of the offset bench's judgement (benches/offset.tcl). Run by tests/all.tcl (`make test-tcl`).
-#   (a) a synthetic SA with a known offset on bitlines that follow q: the replayed bisection lands within its
-#       resolution, with the right sign, in both patterns;
-#   (b) the figures: 4/3 scaling with both signs, and the worst magnitude taken in either order of the patterns;
-#   (c) missing or garbled input fails: a short or unparsed log, a trial off the bisection, nan, an undecided SA,
-#       dout off the rails or changed after the decision, no change within the range, cells off the pattern,
-#       a deck whose supply is not the corner's, and a kit-free ngspice deck whose measure found nothing.
+# offset.test: the offset bench's bisection and judgement
 
 package require tcltest 2.5
 namespace import ::tcltest::*

@@ -1,12 +1,4 @@
-# qcrit.test: tests of the Qcrit search (benches/qcrit). Run by tests/all.tcl (`make test-tcl`).
-#   (a) a synthetic node with a known threshold: the bisection lands within its resolution, in a fixed
-#       count of steps (no ngspice);
-#   (b) the same strikes taken in both orders give the same Qcrit: a real ngspice search on ref_6t at tt,
-#       27 C, 1.8 V, the four 6T cases in one order and in the reverse, at 5 % resolution to keep it short;
-#   (c) a missing waveform or a measure that found nothing fails with a clear error, in the parser, in the
-#       judgement and from a real ngspice run (a kit-free R-C deck);
-#   (d) bad arguments fail clearly: unknown node, BIT=2, unknown corner and process (the made-up name nokit),
-#       through the library and through the command lines.
+# qcrit.test: the Qcrit search
 
 package require tcltest 2.5
 namespace import ::tcltest::*

@@ -1,7 +1,4 @@
-* Kit numbers: the cell's read current into the bitline and the lifted level of its 0 node (q2b for a stored 1),
-* with both bitlines held at VBL (0, -0.1, -0.2, -0.3 V), 0.25 ns after the row line reaches VDD.
-* Held bitlines make this the start of a write too, so it is read early, before the cell can flip.
-* Run by scripts/kit_numbers.sh, which sets the corner, supply and temperature.
+* Kit numbers: the cell's read current with both bitlines held at VBL
 .lib "${PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice" ${PROC}
 .include ${ROOT}/cells/nyq_cell8t.spice
 .temp ${TEMP}

@@ -1,15 +1,6 @@
-# qcrit_case.tcl: the Qcrit of one 8T node and stored value at one corner, beside the 6T reference's lowest
-# at the same corner (`make qcrit NODE=Q2b BIT=1 CORNER=ss TEMP=-40`).
-#
-#   tclsh benches/qcrit/qcrit_case.tcl -node Q2b -bit 1 ?-corner ss? ?-temp -40? ?-vdd 1.62? ?-l 1?
-#                                      ?-row 0? ?-dir build/qcrit/...? ?-netlist FILE?
-#
-# -corner names a process (tt ss ff sf fs: its corner in signoff/nyaqore.limits.toml) or a corner of that table
-# (tt, ss_hot, ...); -temp and -vdd override the corner's; default tt, 27 C, 1.8 V. -l is the collection depth
-# of the LET in um (default 1). An empty value counts as not given (make passes empty variables).
-# Outside signoff it writes its own header: the kit's combined models at the process, .temp, .param vdd; the
-# passive (res, cap) corners that signoff pairs with ss_hot and ff_hot are not applied here. The netlist
-# includes cells/nyq_col.spice, cells/nyq_dec.spice and cells/ref_6t.spice unless -netlist names another.
+# qcrit_case.tcl: one Qcrit case beside the 6T reference
+# usage: tclsh benches/qcrit/qcrit_case.tcl -node Q2b -bit 1 ?-corner ss? ?-temp -40? ?-vdd 1.62? ?-l 1?
+#        ?-row 0? ?-dir DIR? ?-netlist FILE?
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]

@@ -1,24 +1,7 @@
-# qcrit_lib.tcl: the critical-charge search of Nyaqore (architecture, sections 3, 4 and 7; design review R7,
-# R13). Used by qcrit_bench.tcl (signoff's command bench), qcrit_case.tcl (one case, `make qcrit`) and the
-# Tcl tests under tests/.
-#
-# Strike: a current source on one storage node, in the polarity that pushes the node away from its stored
-# value, I(t) = Qinj/(ta - tb) (exp(-t/ta) - exp(-t/tb)), written for ngspice as EXP(0 I2 t0 tb t0 ta) with
-# I2 = Qinj/(ta - tb). ta = 200 ps (fall), tb = 50 ps (rise): the values that "Comparing the SEU Robustness of
-# 6T and 8T-SER SRAM cells at 16nm" (section II, equation (1)) takes from its reference [15], Uznanski et al.,
-# "Single event upset and multiple cell upset modeling in commercial bulk 65 nm CMOS SRAMs and flip-flops",
-# RADECS 2009. LET = Qinj / (10.4 fC x L) in MeV cm2/mg, L the collection depth in um (1 um by default).
-#
-# Flip (R7): any storage node of the struck cell on the wrong side of VDD/2 5 ns after the strike, or after a
-# following read (8T only: pre falls, kick, the struck row's line up through nyq_dec for about 1.5 ns, back to
-# hold, nodes checked 3 ns after the row line falls). The bench also counts any other cell of the column
-# found wrong after the read as a flip (a strike that upsets a neighbour through the shared lines is still an
-# upset); the 6T has no neighbours.
-#
-# Search: every case is bisected in log space between a floor and a bound with a fixed count of steps, the
-# count that brings hi/lo under 1 + tol (tol = 1 %), so (hi - lo) <= 1 % of lo. lo is the highest charge that
-# survived, hi the lowest that flipped. The cases of one search move in lockstep: each step is one ngspice
-# batch in which every case is its own transient from its .ic state (alterparam + reset + tran).
+# qcrit_lib.tcl: the critical-charge search
+# Strike time constants ta = 200 ps, tb = 50 ps: "Comparing the SEU Robustness of 6T and 8T-SER SRAM cells at
+# 16nm", section II, equation (1), after Uznanski et al., "Single event upset and multiple cell upset modeling
+# in commercial bulk 65 nm CMOS SRAMs and flip-flops", RADECS 2009.
 
 namespace eval qcrit {
     variable ta_s 200e-12             ;# fall constant ta of the double exponential
