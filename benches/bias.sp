@@ -27,10 +27,11 @@ let lvb = time * (vbe gt 0.01)
 let lbe = time * (bee gt 0.18)
 let tvb = vecmax(lvb)
 let tbe = vecmax(lbe)
-let t1 = (tvb - 1e-6)*1e9
+let kick_on = bef gt vdf/2
+* vb matters only while the kick is on: with be low the clamp's gate is held at 0 and the bias is off
+let t1 = (tvb - 1e-6)*1e9*kick_on - 1000*(1 - kick_on)
 let t2 = (tbe - 1e-6)*1e9
 let ts = (t1 + t2 + abs(t1 - t2))/2
-let kick_on = bef gt vdf/2
 echo "bias_settle_ns = $&ts"
 echo "vb_v = $&vbf"
 echo "kick_enabled = $&kick_on"
