@@ -188,6 +188,9 @@ def pattern():
     ops += [("w", HAMMER_ROW, opp)] * 8
     ops += [("r", r, opp if r == HAMMER_ROW else bg) for r in range(NROW)]
     L = header("* Nyaqore pattern bench: checkerboard, its inverse and the write hammer on the whole macro", ops)
+    # every cell starts in the inverse checkerboard, so the first writes flip every bit; a cell left to the
+    # operating point can sit between its states and load its bitlines
+    L += ic_cells([checker(r, 1) for r in range(NROW)])
     tend = T0 + len(ops) * T + 1.0
     bls = bitlines()
     L += [".control", "set num_threads=1",
