@@ -16,8 +16,9 @@ Vkick ikick 0 pulse(0 {vdd} 2.2n 50p 50p 4.5n 8n)
 Vwe iwe 0 pwl(0 0 2.2n 0 2.25n {vdd} 6.7n {vdd} 6.75n 0 10.2n 0 10.25n {vdd} 14.7n {vdd} 14.75n 0
 + 34.2n 0 34.25n {vdd} 38.7n {vdd} 38.75n 0 42.2n 0 42.25n {vdd} 46.7n {vdd} 46.75n 0)
 Vdin idin 0 pwl(0 0 1n 0 1.05n {vdd} 9n {vdd} 9.05n 0 41n 0 41.05n {vdd})
-Vsae isae 0 pwl(0 0 20n 0 20.05n {vdd} 21n {vdd} 21.05n 0 28n 0 28.05n {vdd} 29n {vdd} 29.05n 0
-+ 52n 0 52.05n {vdd} 53n {vdd} 53.05n 0 60n 0 60.05n {vdd} 61n {vdd} 61.05n 0)
+* sae held until the precharge has grounded the bitlines, as the replica's latch holds it in the macro
+Vsae isae 0 pwl(0 0 20n 0 20.05n {vdd} 23n {vdd} 23.05n 0 28n 0 28.05n {vdd} 31n {vdd} 31.05n 0
++ 52n 0 52.05n {vdd} 55n {vdd} 55.05n 0 60n 0 60.05n {vdd} 63n {vdd} 63.05n 0)
 Vwl0 iwl0 0 pwl(0 0 2.5n 0 2.55n {vdd} 4.5n {vdd} 4.55n 0 18.5n 0 18.55n {vdd} 20.1n {vdd} 20.15n 0
 + 34.5n 0 34.55n {vdd} 36.5n {vdd} 36.55n 0 50.5n 0 50.55n {vdd} 52.1n {vdd} 52.15n 0)
 Vwl15 iwl15 0 pwl(0 0 10.5n 0 10.55n {vdd} 12.5n {vdd} 12.55n 0 26.5n 0 26.55n {vdd} 28.1n {vdd} 28.15n 0
