@@ -341,8 +341,9 @@ proc bitline2 {x y1 y2} {
 }
 
 # nyq_pre, strips from the write driver up, then the kick MIMs
-# Vertical second-metal lanes: pre -2.22 and 2.22, kick -0.75, ce 0.75, be 1.78 (static beside blb); kb on
-# fourth metal at -1.95 and 1.95.
+# Vertical second-metal lanes: pre -2.22 and 2.22, kick -0.75, eq 0.75 (from the equaliser's gate down to the
+# write driver), be 1.78 (static beside blb) and up to the sink's switch at -1.78; kb on fourth metal at -1.95
+# and 1.95.
 proc pre {} {
     global S P
     # kick NAND
@@ -392,7 +393,9 @@ proc pre {} {
         via1 1.22 $S(t,2)
         vline 1.22 0 $S(t,2)
         track 2 0 1.22
-        foreach x {-0.75 0.75 1.78} {vline $x 0 $S(h)}
+        via1 0.75 $S(t,2)
+        vline 0.75 $S(t,2) $S(h)
+        foreach x {-0.75 1.78} {vline $x 0 $S(h)}
     }]
     set t1pre $S(t,0)
     # equaliser delay e1 to e5
@@ -415,9 +418,9 @@ proc pre {} {
         track 4 -1.22 1.0
         vline -1.22 0 [npad 0.42]
         inverter 1.0 0.42 0.84 4
-        foreach x {0.75 1.22 1.78} {vline $x 0 $S(h)}
+        foreach x {1.22 1.78} {vline $x 0 $S(h)}
     }]
-    # be inverter, e6, e7 (ce)
+    # be inverter, e6, e7 (ce, up to the clamp gate only)
     set h3 [strip nyq_pre_ctrl 0.42 3 0.84 {
         # T0 be, T1 eq, T2 e6
         inverter -2.0 0.42 0.42 0
@@ -433,7 +436,7 @@ proc pre {} {
         via1 -0.78 $S(t,2)
         track 2 -0.78 1.0
         inverter 1.0 0.42 0.84 2 1
-        vline 0.78 0 $S(h)
+        vline 0.78 0 [npad 0.42]
     }]
     # clamp gate: cz2, cz1 to vss, cg1 and cg2 to vb
     set h4 [strip nyq_pre_gate 0.84 5 0.42 {
@@ -460,6 +463,10 @@ proc pre {} {
             vline $x 0 $S(t,$i)
             track $i [expr {min($x, $x2)}] [expr {max($x, $x2)}]
         }
+        # be up to the sink's switch
+        track 3 -1.78 1.78
+        via1 -1.78 $S(t,3)
+        vline -1.78 $S(t,3) $S(h)
         # vb
         stub 2.22 [npad 0.84] 4
         track 4 1.28 2.22
@@ -487,7 +494,7 @@ proc pre {} {
         }
         via1 -1.22 $S(t,0)
         vline -1.22 $S(t,0) $S(h)
-        vline 1.28 0 $S(h)
+        foreach x {-1.78 1.28} {vline $x 0 $S(h)}
     }]
     # clamp bias: decoupling nfet, pfet diode
     set h6 [strip nyq_pre_bias 4.0 1 1.0 {
@@ -505,6 +512,7 @@ proc pre {} {
         vline 1.28 0 $S(t,0)
         via1 1.875 $S(t,0)
         vline 1.875 $S(t,0) $S(h)
+        vline -1.78 0 $S(h)
     }]
     # clamp bias: six series 0.42/8 nfets, one diffusion folded under one poly
     set h7 [strip nyq_pre_bias2 9.44 1 0.42 {
@@ -527,6 +535,15 @@ proc pre {} {
             rect li [expr {$x - 0.085}] 0.495 [expr {$x + 0.085}] 0.825
         }
         rect li -1.96 0 -1.79 0.825
+        # sink switch Xbsw at the vss end, gate be
+        rect poly -2.565 0.80 -1.535 0.95
+        rect poly -2.565 0.465 -2.235 0.95
+        rect pc -2.485 0.545 -2.315 0.715
+        rect li -2.565 0.545 -2.235 0.715
+        mcon -2.4 0.63 h
+        rect m1 -2.545 0.5 -1.78 0.76
+        via1 -1.78 0.63
+        vline -1.78 0.63 $S(h)
         mcon 1.875 0.66
         via1 1.875 0.66 v
         vline 1.875 0.66 $S(h)
@@ -570,7 +587,7 @@ proc pre {} {
     label_at pre m1 -2.4 $P(y,pre)
     label_at kick m1 -2.4 $P(y,kick)
     label_at be m1 -2.4 $P(y,be)
-    label_at ce m2 0.75 0.5
+    label_at eq m2 0.75 0.5
     finish
 }
 
@@ -608,7 +625,7 @@ proc vline {x y1 y2} {
 proc wdrv {} {
     global S W
     set h1 [strip nyq_wdrv_kick 0.84 4 0.42 {
-        # T0 be, T1 dbl, T2 dblb, T3 ce
+        # T0 be, T1 dbl, T2 dblb, T3 eq
         track 0 -2.6 2.6
         # wk2 = nand(dblb, be) left, wk1 = nand(dbl, be) right
         set xl [nand4 {-1.55 -0.55} {0 2} 0.84]
@@ -633,7 +650,7 @@ proc wdrv {} {
             rect m3 [expr {min($x, $xm) - 0.165}] [expr {$yw - 0.165}] [expr {max($x, $xm) + 0.165}] [expr {$yw + 0.165}]
             rect m4 [expr {min($xm, $s * 1.8)}] [expr {$yw - 0.4}] [expr {max($xm, $s * 1.8)}] [expr {$yw + 0.4}]
         }
-        # be and ce from nyq_pre
+        # be and eq from nyq_pre
         via1 1.78 $S(t,0)
         vline 1.78 0 $S(t,0)
         via1 0.75 $S(t,3)
@@ -646,7 +663,7 @@ proc wdrv {} {
     set t1be $S(t,0)
     set t1wk [npad 0.84]
     set h2 [strip nyq_wdrv_inv 0.42 2 0.42 {
-        # T0 pre, T1 ce
+        # T0 pre, T1 eq
         track 0 -2.6 2.6
         foreach x {-2.22 2.22} {
             via1 $x $S(t,0)
@@ -758,7 +775,7 @@ proc wdrv {} {
     label_at din m1 -2.4 $W(din)
     label_at we m1 -2.4 $W(we)
     label_at be m1 -2.4 $W(be)
-    label_at ce m2 0.75 [expr {$W(h) - 0.5}]
+    label_at eq m2 0.75 [expr {$W(h) - 0.5}]
     # wk2 beside bl, wk1 beside blb, down to the write-kick MIMs
     foreach x {-1.65 1.65} {rect m4 [expr {$x - 0.15}] $W(gnd) [expr {$x + 0.15}] $W(wk)}
     finish
@@ -801,16 +818,15 @@ proc dummy {x l w which} {
         rect poly [expr {$x - $l / 2}] [expr {$S(yn) - $w - 0.13}] [expr {$x + $l / 2}] [expr {$S(yn) + 0.13}]
     }
 }
-# bitline tap
-proc bltap {xb xv i} {
-    global S
-    set y $S(t,$i)
-    via1 $xv $y
-    via2 $xv $y
-    rect m3 [expr {min($xb, $xv)}] [expr {$y - 0.165}] [expr {max($xb, $xv)}] [expr {$y + 0.165}]
+# via up to a third-metal lane
+proc tap3 {x y} {
+    via1 $x $y
+    via2 $x $y
 }
 
 # nyq_sa
+# Lanes: a and b on second metal at -2.22 and 2.22 (under bl and blb) up to the switches, then at -1.78 and
+# 1.78; tail at -1.0 from the pair to its pfet; s2 on third metal at 1.2.
 proc sa {} {
     global S A
     # latch, dout half
@@ -839,105 +855,110 @@ proc sa {} {
         track 1 1.0 1.22
         vline -1.22 0 $S(h)
     }]
-    # output buffers
-    set A(h,b) [strip nyq_sa_buffer 1.0 1 1.5 {
-        # T0 ob and obb
-        foreach {x s xin} {-1.0 1 -1.78 1.0 -1 1.78} {
-            inverter $x 1.0 1.5 0 $s
-            set xo [expr {$x - 0.22 * $s}]
-            vline $xo [ppad 1.5] $S(h)
-            via1 $xin $S(t,0)
-            vline $xin 0 $S(t,0)
-            track 0 [expr {min($x, $xin)}] [expr {max($x, $xin)}]
-        }
-    }]
-    # cross-coupled, row A B
-    set A(h,c1) [strip nyq_sa_cross1 0.5 3 2.0 {
-        # T0 ob, T1 obb, T2 xl and xr
-        foreach {xc ti xs} {-0.9 1 -2.22 0.9 0 2.22} {
-            nunit $xc 0.5 0.15
-            punit $xc 2.0 0.15
-            ubar $xc 0.15 $ti np
-            tovss $xc 0.5
-            set td [expr {1 - $ti}]
-            foreach x [list [expr {$xc - 0.44}] [expr {$xc + 0.44}]] {
-                nprail $x 0.5 2.0 v
-                via1 $x $S(t,$td)
-            }
-            stub $xc [ppad 2.0] 2 v
-            track 2 [expr {min($xc, $xs)}] [expr {max($xc, $xs)}]
-            via1 $xs $S(t,2)
-            vline $xs 0 $S(h)
-        }
-        foreach x {-1.635 1.635} {dummy $x 0.15 2.0 p; dummy $x 0.15 0.5 n}
-        via1 -1.78 $S(t,0)
-        track 0 -1.78 0.9
-        vline -1.78 0 $S(h)
-        via1 1.78 $S(t,1)
-        track 1 -0.9 1.78
-        vline 1.78 0 $S(h)
-    }]
-    # cross-coupled, row B A
-    set A(h,c2) [strip nyq_sa_cross2 0.5 4 2.0 {
-        # T0 obb, T1 ob, T2 xl, T3 xr
-        foreach {xc ti xs txs} {-0.9 1 2.22 3 0.9 0 -2.22 2} {
-            nunit $xc 0.5 0.15
-            punit $xc 2.0 0.15
-            ubar $xc 0.15 $ti np
-            tovss $xc 0.5
-            set td [expr {1 - $ti}]
-            foreach x [list [expr {$xc - 0.44}] [expr {$xc + 0.44}]] {
-                nprail $x 0.5 2.0 v
-                via1 $x $S(t,$td)
-            }
-            stub $xc [ppad 2.0] $txs v
-            track $txs [expr {min($xc, $xs)}] [expr {max($xc, $xs)}]
-            via1 $xs $S(t,$txs)
-            vline $xs 0 $S(h)
-        }
-        foreach x {-1.635 1.635} {dummy $x 0.15 2.0 p; dummy $x 0.15 0.5 n}
-        via1 -1.78 $S(t,1)
-        track 1 -1.78 1.34
-        vline -1.78 0 $S(h)
-        via1 1.78 $S(t,0)
-        track 0 -1.34 1.78
-        vline 1.78 0 $S(h)
-    }]
-    # resets
-    set A(h,r) [strip nyq_sa_reset 0.42 2 0.42 {
-        # T0 saeb, T1 xl and xr
+    # output buffers, sn = nand(b, s2) left, rn = nand(a, s2) right
+    set A(h,b) [strip nyq_sa_buffer 0.84 3 0.84 {
+        # T0 s2, T1 b, T2 a
         track 0 -2.0 2.0
-        foreach {x xd xs} {-2.0 -1.78 -2.22 2.0 1.78 2.22} {
-            nfet $x 0.42 0.15
-            gate $x 0 n
-            tovss $xs 0.42
-            mcon $xd [npad 0.42]
-            via1 $xd [npad 0.42]
-            vline $xd 0 [npad 0.42]
+        tap3 1.2 $S(t,0)
+        rect m3 1.05 0 1.35 $S(t,0)
+        set ymid [expr {$S(yn) - 0.42}]
+        set yb [expr {$S(yp) + 0.21}]
+        set yj [expr {$yb + 0.5}]
+        foreach {s ti xl} {-1 1 1.78 1 2 -1.78} {
+            set xs [expr {2.0 * $s}]
+            set xi [expr {1.0 * $s}]
+            nfet $xs 0.84 0.15
+            pfet $xs 0.42 0.15
+            gate $xs 0 np
+            nfet $xi 0.84 0.15
+            pfet $xi 0.84 0.15
+            gate $xi $ti np
+            tovss [expr {2.22 * $s}] 0.84
+            tovdd [expr {2.22 * $s}] 0.42
+            tovdd [expr {1.22 * $s}] 0.84
+            rect li [expr {min(1.865 * $s, 1.135 * $s)}] [expr {$ymid - 0.085}] [expr {max(1.865 * $s, 1.135 * $s)}] [expr {$ymid + 0.085}]
+            foreach x [list [expr {1.78 * $s}] [expr {0.78 * $s}]] {mcon $x $yb h}
+            rect m1 [expr {min(1.925 * $s, 0.635 * $s)}] [expr {$yb - 0.115}] [expr {max(1.925 * $s, 0.635 * $s)}] [expr {$yb + 0.115}]
+            # output up to the latch at 1.22
+            set xo [expr {0.78 * $s}]
+            set yn [npad 0.84]
+            mcon $xo $yn
+            via1 $xo $yn
+            via1 $xo $yb
+            vline $xo $yn $yj
+            rect m2 [expr {min($xo, 1.22 * $s) - 0.13}] [expr {$yj - 0.13}] [expr {max($xo, 1.22 * $s) + 0.13}] [expr {$yj + 0.13}]
+            vline [expr {1.22 * $s}] $yj $S(h)
+            # input from the latch node of the other side
+            track $ti [expr {min($xi, $xl)}] [expr {max($xi, $xl)}]
+            via1 $xl $S(t,$ti)
+            vline $xl 0 $S(t,$ti)
         }
-        foreach {x xd xs xl} {-1.0 -1.22 -0.78 -2.22 1.0 1.22 0.78 2.22} {
-            nfet $x 0.42 0.15
-            gate $x 0 n
-            tovss $xs 0.42
-            stub $xd [npad 0.42] 1
-            track 1 [expr {min($xd, $xl)}] [expr {max($xd, $xl)}]
-            via1 $xl $S(t,1)
-            vline $xl 0 $S(h)
-        }
-        via1 0.22 $S(t,0)
-        vline 0.22 $S(t,0) $S(h)
     }]
-    # sae buffer, tail
-    set A(h,t) [strip nyq_sa_tail 1.0 3 2.5 {
-        # T0 sae, T1 saeb, T2 tail
-        track 0 -2.6 2.6
-        nfet 0 1.0 0.15
+    # input switches, s1 and s2
+    set A(h,s) [strip nyq_sa_switch 1.0 3 2.0 {
+        # T0 s1, T1 sae, T2 a and b
+        track 0 -2.0 2.0
+        track 1 -2.6 2.6
+        foreach {x xb xa} {-2.0 -2.22 -1.78 2.0 2.22 1.78} {
+            nfet $x 0.42 0.15
+            gate $x 0 n
+            stack3 $xb [npad 0.42] v
+            mcon $xa [npad 0.42]
+            via1 $xa [npad 0.42] v
+            vline $xa 0 $S(t,2)
+            via1 $xa $S(t,2)
+            via1 $xb $S(t,2)
+            track 2 [expr {min($xa, $xb)}] [expr {max($xa, $xb)}]
+            vline $xb $S(t,2) $S(h)
+        }
+        # s1 = not sae, s2 = not s1
+        inverter -1.0 1.0 1.0 1 -1
+        via1 -0.78 $S(t,0)
+        inverter 1.0 1.0 2.0 0 1
+        via2 0.78 $S(t,2)
+        rect m3 0.59 [expr {$S(t,2) - 0.165}] 1.35 [expr {$S(t,2) + 0.165}]
+        rect m3 1.05 0 1.35 $S(h)
+    }]
+    set tsae $S(t,1)
+    # cross-coupled nfets on the foot
+    set A(h,n) [strip nyq_sa_latchn 2.0 4 0.42 {
+        # T0 s2, T1 b, T2 a, T3 a and b
+        track 0 -2.0 2.0
+        tap3 0.75 $S(t,0)
+        rect m3 0.56 [expr {$S(t,0) - 0.165}] 1.35 [expr {$S(t,0) + 0.165}]
+        rect m3 1.05 0 1.35 $S(h)
+        # foot, one 2 um finger at each end, drains joined under the pair
+        set yf [expr {$S(yn) - 1.3}]
+        foreach s {-1 1} {
+            set x [expr {2.0 * $s}]
+            nfet $x 2.0 0.15
+            gate $x 0 n
+            tovss [expr {2.22 * $s}] 2.0
+            mcon [expr {1.78 * $s}] $yf h
+        }
+        rect m1 -1.925 [expr {$yf - 0.13}] 1.925 [expr {$yf + 0.13}]
+        foreach {xc tg xg xd} {-0.75 1 2.22 -2.22 0.75 2 -2.22 2.22} {
+            nunit $xc 0.5 0.15
+            ubar $xc 0.15 $tg n
+            track $tg [expr {min($xc, $xg)}] [expr {max($xc, $xg)}]
+            via1 $xg $S(t,$tg)
+            mcon $xc [npad 0.5]
+            rect m1 [expr {$xc - 0.115}] $yf [expr {$xc + 0.115}] [npad 0.5]
+            foreach x [list [expr {$xc - 0.44}] [expr {$xc + 0.44}]] {stub $x [npad 0.5] 3 v}
+            track 3 [expr {min($xc - 0.44, $xd)}] [expr {max($xc + 0.44, $xd)}]
+            via1 $xd $S(t,3)
+        }
+        foreach x {-2.22 2.22} {vline $x 0 $S(h)}
+    }]
+    # s3 and the tail
+    set A(h,t) [strip nyq_sa_tail 2.0 3 2.5 {
+        # T0 s2, T1 s3, T2 tail
+        nfet 0 2.0 0.15
         pfet 0 2.0 0.15
         gate 0 0 np
-        tovss -0.22 1.0
+        tovss -0.22 2.0
         tovdd -0.22 2.0
-        nprail 0.22 1.0 2.0
-        vline 0.22 [ppad 2.0] $S(h)
+        nprail 0.22 2.0 2.0
         via1 0.22 $S(t,1)
         pfet 1.0 2.5 0.15
         gate 1.0 1 p
@@ -946,58 +967,54 @@ proc sa {} {
         stub 0.78 [ppad 2.5] 2
         track 2 -1.0 0.78
         via1 -1.0 $S(t,2)
-        vline -1.0 0 $S(t,2)
+        vline -1.0 $S(t,2) $S(h)
+        track 0 0 1.2
+        tap3 1.2 $S(t,0)
+        rect m3 1.05 0 1.35 $S(t,0)
         foreach x {-2.22 2.22} {vline $x 0 $S(h)}
     }]
-    set tsae $S(t,0)
-    # input pair, row A B
-    set A(h,i1) [strip nyq_sa_input1 0.0 3 2.0 {
-        # T0 bl and blb, T1 tail, T2 xl and xr
-        foreach {xc xb xv} {-1.0 -2.22 -1.8 1.0 2.22 1.8} {
+    # cross-coupled pfets, A = (a, gate b) and B = (b, gate a), row A B over row B A
+    set A(h,p1) [strip nyq_sa_pair1 0.0 4 2.0 {
+        # T0 b to A, T1 a to B, T2 tail, T3 a and b
+        foreach {xc tg xg xd} {-1.0 0 2.22 -2.22 1.0 1 -2.22 2.22} {
             punit $xc 2.0 0.3
-            ubar $xc 0.3 0 p
-            track 0 [expr {min($xc, $xv)}] [expr {max($xc, $xv)}]
-            bltap $xb $xv 0
-            stub $xc [ppad 2.0] 1
-            set xs [expr {$xc < 0 ? -2.22 : 2.22}]
-            foreach x [list [expr {$xc - 0.59}] [expr {$xc + 0.59}]] {stub $x [ppad 2.0] 2}
-            track 2 [expr {min($xc - 0.59, $xs)}] [expr {max($xc + 0.59, $xs)}]
-            via1 $xs $S(t,2)
-            vline $xs 0 $S(h)
-        }
-        foreach x {-1.97 1.97} {dummy $x 0.3 2.0 p}
-        track 1 -1.0 1.0
-        vline -1.0 0 $S(h)
-        foreach x {-2.22 2.22} {rect m3 [expr {$x - 0.19}] 0 [expr {$x + 0.19}] $S(h)}
-    }]
-    # input pair, row B A
-    set A(h,i2) [strip nyq_sa_input2 0.0 5 2.0 {
-        # T0 blb, T1 bl, T2 tail, T3 xr, T4 xl
-        foreach {xc ti xt xb xv xs txs} {-1.0 0 1.0 2.22 1.8 2.22 3 1.0 1 -1.0 -2.22 -1.8 -2.22 4} {
-            punit $xc 2.0 0.3
-            ubar $xc 0.3 $ti p
-            track $ti [expr {min($xc, $xv)}] [expr {max($xc, $xv)}]
-            bltap $xb $xv $ti
+            ubar $xc 0.3 $tg p
+            track $tg [expr {min($xc, $xg)}] [expr {max($xc, $xg)}]
+            via1 $xg $S(t,$tg)
             stub $xc [ppad 2.0] 2
-            foreach x [list [expr {$xc - 0.59}] [expr {$xc + 0.59}]] {stub $x [ppad 2.0] $txs}
-            track $txs [expr {min($xc - 0.59, $xs)}] [expr {max($xc + 0.59, $xs)}]
-            via1 $xs $S(t,$txs)
-            vline $xs $S(t,$txs) $S(h)
+            foreach x [list [expr {$xc - 0.59}] [expr {$xc + 0.59}]] {stub $x [ppad 2.0] 3}
+            track 3 [expr {min($xc - 0.59, $xd)}] [expr {max($xc + 0.59, $xd)}]
+            via1 $xd $S(t,3)
         }
         foreach x {-1.97 1.97} {dummy $x 0.3 2.0 p}
         track 2 -1.0 1.0
-        vline -1.0 $S(t,2) $S(h)
-        foreach x {-2.22 2.22} {rect m3 [expr {$x - 0.19}] 0 [expr {$x + 0.19}] $S(h)}
+        foreach x {-2.22 -1.0 2.22} {vline $x 0 $S(h)}
+    }]
+    set A(h,p2) [strip nyq_sa_pair2 0.0 4 2.0 {
+        # T0 a to B and b to A, T1 tail, T2 b, T3 a
+        foreach {xc xg td xd} {-1.0 -2.22 2 2.22 1.0 2.22 3 -2.22} {
+            punit $xc 2.0 0.3
+            ubar $xc 0.3 0 p
+            track 0 [expr {min($xc, $xg)}] [expr {max($xc, $xg)}]
+            via1 $xg $S(t,0)
+            stub $xc [ppad 2.0] 1
+            foreach x [list [expr {$xc - 0.59}] [expr {$xc + 0.59}]] {stub $x [ppad 2.0] $td}
+            track $td [expr {min($xc - 0.59, $xd)}] [expr {max($xc + 0.59, $xd)}]
+            via1 $xd $S(t,$td)
+        }
+        foreach x {-1.97 1.97} {dummy $x 0.3 2.0 p}
+        track 1 -1.0 1.0
+        vline -1.0 0 $S(t,1)
+        foreach x {-2.22 2.22} {vline $x 0 $S(t,3)}
     }]
     begin nyq_sa
     # strips from the bottom
     set y 0
-    foreach {cell key orient} {nyq_sa_input2 i2 n nyq_sa_input1 i1 f nyq_sa_tail t n nyq_sa_reset r f
-                               nyq_sa_cross2 c2 n nyq_sa_cross1 c1 f nyq_sa_buffer b n nyq_sa_latch2 l2 f
-                               nyq_sa_latch1 l1 n} {
+    foreach {cell key orient} {nyq_sa_pair2 p2 f nyq_sa_pair1 p1 n nyq_sa_tail t f nyq_sa_latchn n n
+                               nyq_sa_switch s f nyq_sa_buffer b n nyq_sa_latch2 l2 f nyq_sa_latch1 l1 n} {
+        set A(y,$key) $y
         if {$orient eq "n"} {
             getcell $cell child 0 0 parent 0 $y
-            set A(y,$key) $y
         } else {
             getcell $cell v child 0 0 parent 0 [expr {$y + $A(h,$key)}]
         }
@@ -1012,7 +1029,7 @@ proc sa {} {
     rect m4 -0.47 0 -0.17 $A(h)
     label_at vss m4 0.32 1.0
     label_at vdd m4 -0.32 1.0
-    set A(y,sae) [expr {$A(y,t) + $tsae}]
+    set A(y,sae) [expr {$A(y,s) + $A(h,s) - $tsae}]
     set A(y,dout) [expr {$A(y,l1) + $A(dout) - 0.3}]
     label_at sae m1 -2.4 $A(y,sae)
     label_at dout m2 -0.78 $A(y,dout)
