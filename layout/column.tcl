@@ -826,7 +826,8 @@ proc tap3 {x y} {
 
 # nyq_sa
 # Lanes: a and b on second metal at -2.22 and 2.22 (under bl and blb) up to the switches, then at -1.78 and
-# 1.78; tail at -1.0 from the pair to its pfet; s2 on third metal at 1.2.
+# 1.78; tail at -1.0 from the pair to its pfet; s2 on two third-metal lines at -1.2 and 1.2, so that it couples
+# equally into a and b (and bl and blb) as it enables the foot.
 proc sa {} {
     global S A
     # latch, dout half
@@ -857,19 +858,20 @@ proc sa {} {
     }]
     # output buffers, sn = nand(b, s2) left, rn = nand(a, s2) right
     set A(h,b) [strip nyq_sa_buffer 0.84 3 0.84 {
-        # T0 s2, T1 b, T2 a
-        track 0 -2.0 2.0
-        tap3 1.2 $S(t,0)
-        rect m3 1.05 0 1.35 $S(t,0)
+        # T0 b, T1 s2, T2 a (s2 between a and b)
+        track 1 -2.0 2.0
+        tap3 1.2 $S(t,1)
+        rect m3 1.05 0 1.35 $S(t,1)
+        rect m3 -1.35 0 -1.05 [expr {$S(t,1) + 0.165}]
         set ymid [expr {$S(yn) - 0.42}]
         set yb [expr {$S(yp) + 0.21}]
         set yj [expr {$yb + 0.5}]
-        foreach {s ti xl} {-1 1 1.78 1 2 -1.78} {
+        foreach {s ti xl} {-1 0 1.78 1 2 -1.78} {
             set xs [expr {2.0 * $s}]
             set xi [expr {1.0 * $s}]
             nfet $xs 0.84 0.15
             pfet $xs 0.42 0.15
-            gate $xs 0 np
+            gate $xs 1 np
             nfet $xi 0.84 0.15
             pfet $xi 0.84 0.15
             gate $xi $ti np
@@ -916,28 +918,31 @@ proc sa {} {
         via1 -0.78 $S(t,0)
         inverter 1.0 1.0 2.0 0 1
         via2 0.78 $S(t,2)
-        rect m3 0.59 [expr {$S(t,2) - 0.165}] 1.35 [expr {$S(t,2) + 0.165}]
-        rect m3 1.05 0 1.35 $S(h)
+        rect m3 -1.35 [expr {$S(t,2) - 0.165}] 1.35 [expr {$S(t,2) + 0.165}]
+        foreach x {-1.2 1.2} {rect m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $S(h)}
     }]
     set tsae $S(t,1)
     # cross-coupled nfets on the foot
     set A(h,n) [strip nyq_sa_latchn 2.0 4 0.42 {
-        # T0 s2, T1 b, T2 a, T3 a and b
-        track 0 -2.0 2.0
-        tap3 0.75 $S(t,0)
-        rect m3 0.56 [expr {$S(t,0) - 0.165}] 1.35 [expr {$S(t,0) + 0.165}]
-        rect m3 1.05 0 1.35 $S(h)
+        # T0 b, T1 s2, T2 a, T3 a and b
+        track 1 -2.0 2.0
+        # s2 taps on both sides, between the drains of a and of b
+        foreach s {-1 1} {
+            tap3 [expr {0.75 * $s}] $S(t,1)
+            rect m3 [expr {min(0.56 * $s, 1.35 * $s)}] [expr {$S(t,1) - 0.165}] [expr {max(0.56 * $s, 1.35 * $s)}] [expr {$S(t,1) + 0.165}]
+        }
+        foreach x {-1.2 1.2} {rect m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $S(h)}
         # foot, one 2 um finger at each end, drains joined under the pair
         set yf [expr {$S(yn) - 1.3}]
         foreach s {-1 1} {
             set x [expr {2.0 * $s}]
             nfet $x 2.0 0.15
-            gate $x 0 n
+            gate $x 1 n
             tovss [expr {2.22 * $s}] 2.0
             mcon [expr {1.78 * $s}] $yf h
         }
         rect m1 -1.925 [expr {$yf - 0.13}] 1.925 [expr {$yf + 0.13}]
-        foreach {xc tg xg xd} {-0.75 1 2.22 -2.22 0.75 2 -2.22 2.22} {
+        foreach {xc tg xg xd} {-0.75 0 2.22 -2.22 0.75 2 -2.22 2.22} {
             nunit $xc 0.5 0.15
             ubar $xc 0.15 $tg n
             track $tg [expr {min($xc, $xg)}] [expr {max($xc, $xg)}]
@@ -968,9 +973,11 @@ proc sa {} {
         track 2 -1.0 0.78
         via1 -1.0 $S(t,2)
         vline -1.0 $S(t,2) $S(h)
-        track 0 0 1.2
-        tap3 1.2 $S(t,0)
-        rect m3 1.05 0 1.35 $S(t,0)
+        track 0 -1.2 1.2
+        foreach x {-1.2 1.2} {
+            tap3 $x $S(t,0)
+            rect m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $S(t,0)
+        }
         foreach x {-2.22 2.22} {vline $x 0 $S(h)}
     }]
     # cross-coupled pfets, A = (a, gate b) and B = (b, gate a), row A B over row B A
@@ -988,7 +995,7 @@ proc sa {} {
         }
         foreach x {-1.97 1.97} {dummy $x 0.3 2.0 p}
         track 2 -1.0 1.0
-        foreach x {-2.22 -1.0 2.22} {vline $x 0 $S(h)}
+        foreach x {-2.22 -1.0 1.0 2.22} {vline $x 0 $S(h)}
     }]
     set A(h,p2) [strip nyq_sa_pair2 0.0 4 2.0 {
         # T0 a to B and b to A, T1 tail, T2 b, T3 a
@@ -1004,7 +1011,7 @@ proc sa {} {
         }
         foreach x {-1.97 1.97} {dummy $x 0.3 2.0 p}
         track 1 -1.0 1.0
-        vline -1.0 0 $S(t,1)
+        foreach x {-1.0 1.0} {vline $x 0 $S(t,1)}
         foreach x {-2.22 2.22} {vline $x 0 $S(t,3)}
     }]
     begin nyq_sa
