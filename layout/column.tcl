@@ -982,36 +982,36 @@ proc sa {} {
     }]
     # cross-coupled pfets, A = (a, gate b) and B = (b, gate a), row A B over row B A
     set A(h,p1) [strip nyq_sa_pair1 0.0 4 2.0 {
-        # T0 b to A, T1 a to B, T2 tail, T3 a and b
-        foreach {xc tg xg xd} {-1.0 0 2.22 -2.22 1.0 1 -2.22 2.22} {
+        # T0 b to A, T1 tail, T2 a to B, T3 a and b (tail between the crossing gate tracks)
+        foreach {xc tg xg xd} {-1.0 0 2.22 -2.22 1.0 2 -2.22 2.22} {
             punit $xc 2.0 0.3
             ubar $xc 0.3 $tg p
             track $tg [expr {min($xc, $xg)}] [expr {max($xc, $xg)}]
             via1 $xg $S(t,$tg)
-            stub $xc [ppad 2.0] 2
+            stub $xc [ppad 2.0] 1
             foreach x [list [expr {$xc - 0.59}] [expr {$xc + 0.59}]] {stub $x [ppad 2.0] 3}
             track 3 [expr {min($xc - 0.59, $xd)}] [expr {max($xc + 0.59, $xd)}]
             via1 $xd $S(t,3)
         }
         foreach x {-1.97 1.97} {dummy $x 0.3 2.0 p}
-        track 2 -1.0 1.0
+        track 1 -1.0 1.0
         foreach x {-2.22 -1.0 1.0 2.22} {vline $x 0 $S(h)}
     }]
     set A(h,p2) [strip nyq_sa_pair2 0.0 4 2.0 {
-        # T0 a to B and b to A, T1 tail, T2 b, T3 a
-        foreach {xc xg td xd} {-1.0 -2.22 2 2.22 1.0 2.22 3 -2.22} {
+        # T0 a, T1 a to B and b to A, T2 tail, T3 b (the two drain tracks apart)
+        foreach {xc xg td xd} {-1.0 -2.22 3 2.22 1.0 2.22 0 -2.22} {
             punit $xc 2.0 0.3
-            ubar $xc 0.3 0 p
-            track 0 [expr {min($xc, $xg)}] [expr {max($xc, $xg)}]
-            via1 $xg $S(t,0)
-            stub $xc [ppad 2.0] 1
+            ubar $xc 0.3 1 p
+            track 1 [expr {min($xc, $xg)}] [expr {max($xc, $xg)}]
+            via1 $xg $S(t,1)
+            stub $xc [ppad 2.0] 2
             foreach x [list [expr {$xc - 0.59}] [expr {$xc + 0.59}]] {stub $x [ppad 2.0] $td}
             track $td [expr {min($xc - 0.59, $xd)}] [expr {max($xc + 0.59, $xd)}]
             via1 $xd $S(t,$td)
         }
         foreach x {-1.97 1.97} {dummy $x 0.3 2.0 p}
-        track 1 -1.0 1.0
-        foreach x {-1.0 1.0} {vline $x 0 $S(t,1)}
+        track 2 -1.0 1.0
+        foreach x {-1.0 1.0} {vline $x 0 $S(t,2)}
         foreach x {-2.22 2.22} {vline $x 0 $S(t,3)}
     }]
     begin nyq_sa
