@@ -12,19 +12,21 @@ The picture is made by `klayout -zz -r layout/column_png.py -rd gds=build/layout
 png=doc/column_layout.png`. From the bottom (left): the write-kick capacitors, the sense amplifier, the write
 driver, the eight strips of nyq_pre and its kick capacitors, then the 16 cells.
 
-## Status (layout of 371fd17; make layout, signoff run signoff/column.toml -j 2, clean build, signoff 1.6c)
+## Status (layout of 5ee715e; make layout, signoff run signoff/column.toml -j 2, clean build, signoff 1.6c)
 
 | check | result |
 |---|---|
 | drc, Magic full rules and KLayout deck | 0 errors (nyq_col) |
-| lvs | match (netgen: circuits match uniquely, 260 devices and 138 nets each side) |
-| pex | 410.0 fF of wiring capacitance (nyq_col.wiring_fF) |
-| column bench, extracted | bits_correct 4 of 4 at tt and ff_hot, **3 of 4 at ss_hot** (spec column_rw fails) |
+| lvs | match (238 devices and 28 ports) |
+| pex | 406.7 fF of wiring capacitance (nyq_col.wiring_fF) |
+| column bench, extracted | bits_correct 4 of 4 at ff_hot, **2 of 4 at tt and at ss_hot** (spec column_rw fails) |
 | fault cell_drain_stub | caught by lvs |
 
-The verdict is SIGNOFF FAIL on the ss_hot row alone; see "Writes at ss_hot" below. The two-column check (two
-instances at the 5.2 um pitch, Magic full rules) was made on the drawing before the falling-side write kick and not
-repeated; the shapes added since keep at least 0.8 um from the column's sides.
+The verdict is SIGNOFF FAIL on the tt and ss_hot rows: at both corners the two writes of a 1 do not complete (the
+reads return what the cells hold); see "Writes at tt and ss_hot" below. The two-column check (two instances at the
+5.2 um pitch, Magic full rules) was made on an earlier drawing and not repeated; the shapes added since keep at
+least 0.8 um from the column's sides, except the sink switch's poly contact in nyq_pre (0.035 um inside the left
+side, 0.42 um from the next column's poly).
 
 ## Column bench
 
@@ -40,25 +42,25 @@ bl_kicked_mv and dv_sae_min_mv (below).
 
 ## Areas
 
-Drawn at the same rules, with the same generator calls. Pitch areas (the cells abut on their rails); the figures in
-brackets are signoff's bounding boxes, which include the rails' and wells' overhang.
+Drawn at the same rules, with the same generator calls; sizes from build/layout/nyq_col.gds of the status run.
+Pitch areas (the cells abut on their rails); the figures in brackets are signoff's bounding boxes, which include the
+rails' and wells' overhang (nyq_col.area_um2 of the status run for the column).
 
 | drawn | pitch | area |
 |---|---|---|
 | 8T-SER cell nyq_cell8t | 5.2 x 6.0 um | 31.2 um2 (37.2) |
 | 6T reference ref_6t (drawn for the comparison, not part of the macro) | 4.4 x 3.6 um | 15.8 um2 (20.4) |
-| column nyq_col | 5.2 x 223.4 um | 1162 um2 (1252) |
+| column nyq_col | 5.2 x 222.05 um | 1155 um2 (1244) |
 | of which the 16 cells | 5.2 x 96.0 um | 499 um2 |
-| of which the periphery | 5.2 x 127.4 um | 662 um2 |
+| of which the periphery | 5.2 x 126.05 um | 655 um2 |
 | nyq_pre (eight strips 44.7 um, kick MIMs 11.3 um) | 5.2 x 56.0 um | 291 um2 |
 | nyq_wdrv | 5.2 x 18.7 um | 97 um2 |
-| nyq_sa | 5.2 x 43.6 um | 227 um2 |
+| nyq_sa | 5.2 x 42.3 um | 220 um2 |
 | write-kick MIMs (nyq_wdrv_caps) | 5.2 x 9.0 um | 47 um2 |
 
-The periphery grew from 89.1 to 126.9 um with the kick enable: nyq_pre from 18.6 to 56.0 um (the clamp bias
-alone, six 0.42/8 nfets and the 4/4 decoupling nfet with the pfet diode, takes 17.9 um), nyq_wdrv from 17.9 to
-18.3 um. The two write-kick NAND2s in place of the NAND3 made nyq_wdrv's top strip 0.49 um taller (18.7 um); the
-two 1.6 um MIMs fit the same 9.0 um as the two 1.3 um ones.
+The input-isolated latch made nyq_sa 1.3 um shorter than the pfet-input amplifier it replaced (43.6 um): eight
+strips instead of nine. The sink switch of the clamp bias fits at the end of the sink's folded diffusion, so
+nyq_pre keeps its height.
 
 The 8T cell takes 1.97 times the 6T's area at these rules. The 6T drawn here has its access nfets outside its
 inverters and the row line as a first-metal track; it is DRC clean and matches cells/ref_6t.spice without its
@@ -90,88 +92,117 @@ sa, wdrv_caps, column), so a changed schematic redraws one block.
   2. the precharge nfets at the bitlines, the release-charge dummies beside them and the equaliser on the axis,
      all joined to the bitlines on first metal, with the full-width track pre;
   3. the equaliser delay e1 to e5;
-  4. the be inverter, e6 and e7 (ce);
+  4. the be inverter, e6 and e7 (ce, up to the clamp gate only);
   5. the clamp gate: cz1 and cz2 to vss, cg1 and cg2 in series to vb;
   6. the two clamps, each two 4 um fingers that share their vss contact, bitline contacts outside;
   7. the 4/4 decoupling nfet on vb and the pfet diode;
-  8. the six series 0.42/8 nfets, one folded diffusion under one poly plate tied to vdd.
+  8. the six series 0.42/8 nfets, one folded diffusion under one poly plate tied to vdd, and at its vss end the
+     sink switch Xbsw, a 0.15 um poly line across the first stripe between its contact and the plate.
   Nets cross the strips on fixed second-metal lanes: pre under both bitlines (-2.22 and 2.22 um), kick at -0.75,
-  ce at 0.75 (away from both bitlines, as it falls after the equaliser lets go), be at 1.78 (static); kb rises to
+  eq at 0.75 from the equaliser's gate track down to the write driver (away from both bitlines, as it falls after
+  the equaliser lets go), be at 1.78 (static), and be again at -1.78 from the clamp gate's strip up through the
+  clamps and the bias to the sink switch; kb rises to
   the capacitors on two fourth-metal lines, one beside each bitline, joined between the capacitors. The 2.6 um kick
   MIMs sit 4.2 um apart, the bitlines on second metal beside them.
 - nyq_wdrv: at the top the two write-kick NAND2s, mirror images about the column's axis (wk2 = nand(dblb, be)
   on the left, wk1 = nand(dbl, be) on the right, be on the vss side of each series pair) with a full-width be
-  track; then the pre and kd inverters, the two NAND4 (series nfets joined by li), the drive inverters and the two
+  track; then the pre and kd inverters (kd from eq, which comes down nyq_pre's 0.75 um lane and crosses the top
+  strip to the 1.78 um lane), the two NAND4 (series nfets joined by li), the drive inverters and the two
   followers, each next to its bitline. dbl and dblb rise from the drive inverters on third metal at -1.0 and
   +1.0 um (between the second-metal lanes) and cross to the opposite NAND on two first-metal tracks, so that each
   output leaves on the side of the bitline it kicks: wk2 on fourth metal at -1.65 beside bl, wk1 at +1.65 beside
   blb. Both lines run down through nyq_sa to the two 1.6 um write-kick MIMs at the bottom of the column (cell
   nyq_wdrv_caps): wk1's above, onto blb, wk2's below, onto bl, each line to the bottom of the cell so that both
   have the same length beside their bitline.
-- nyq_sa: the input pair p1/p2 as four 2-finger units (w = 2 um a finger) in two rows, ABBA over BAAB (common
-  centroid), the tail in the middle of each unit; the cross-coupled pfets p3/p4 the same way, each unit above
-  its cross-coupled nfet unit (n5/n6, w = 0.5 um a finger), so the latch's nodes ob and obb each run one gate
-  column from nfet to pfet. Dummy poly lines close every matched row at both ends. xl and xr run the
-  amplifier's height on second metal under bl and blb; ob and obb on second metal at -1.78 and +1.78 um.
-  Then the resets, the sae buffer and tail, the output buffers and the NAND latch.
+- nyq_sa, eight strips from the write-kick MIMs up:
+  1. and 2. the cross-coupled pfets pa (drain a, gate b) and pb (drain b, gate a), each as four 2-finger units
+     (w = 2 um a finger, l = 0.3 um) in two rows, A B over B A (common centroid), the tail contact in the middle
+     of each unit, dummy poly lines at both ends of each row. The tracks that carry a and b are kept apart by the
+     tail track or the gate track in each row, so that a and b couple to each other through the crossing gates
+     only;
+  3. the s3 inverter and the 2.5 um tail pfet;
+  4. the cross-coupled nfets na and nb as two 2-finger units (0.5 um a finger) on the axis, and the 4 um foot as
+     one 2 um finger at each end, its drains joined to the units' sources under the pair on first metal;
+  5. the input switches il and ir at the bitlines (bitline contact outside, latch node inside) and the s1 and s2
+     inverters, with the full-width track sae;
+  6. the two NAND2 buffers, mirror images: sn = nand(b, s2) on the left, rn = nand(a, s2) on the right, s2 on
+     the vss side of each series pair;
+  7. and 8. the NAND SR latch, qr's half then dout's.
+  a and b run on second metal under bl and blb (-2.22 and 2.22 um) from the pair to the switches, where they step
+  to -1.78 and 1.78 um for the buffers; the tail on second metal at -1.0 and 1.0 um across the pair. s2 runs on two
+  third-metal lines at -1.2 and +1.2 um from the s3 inverter to the buffers, tapped on both sides in the foot's
+  strip, and each of its tracks lies between a track of a and one of b: s2 rises as the latch fires, and a lone
+  line beside b coupled 1.5 fF into b against 0.5 fF into a, which flipped the reads at ss_hot.
 
 ## Extracted bitlines
 
 From the extracted netlist of the status run above (build/signoff/column/netlists/nyq_col.spice, signoff 1.6c; the
-column bench's extracted runs use the same): total wiring capacitance 44.2 fF on bl and 45.8 fF on blb (44.0 and
-44.9 fF with the single write-kick net, 36.2 and 35.8 fF before the kick enable); 18.3 and 18.2 fF of it is to vss
-and 4.3 fF between the two. The write kick is now symmetric: wk2 to bl 2.39 fF and to blb 0.18 fF, wk1 to blb
-2.50 fF and to bl 0.07 fF; dbl to bl 0.92 fF, dblb to blb 0.89 fF. Couplings that still differ between the two
-sides are nyq_pre's: to be 0.07 and 0.64 fF and to vb 0.24 and 1.03 fF (both static), to kb 2.73 and 3.08 fF, to
-ce 0.03 and 0.20 fF. kb switches while the equaliser holds bl and blb together; ce falls after it lets go, and
-runs on the lane nearest the column's axis for that reason.
+column bench's extracted runs use the same): total wiring capacitance 42.4 fF on bl and 43.2 fF on blb (44.2 and
+45.8 fF on the drawing with the pfet-input amplifier); 17.1 and 16.6 fF of it is to vss and 3.6 fF between the
+two. wk2 to bl 2.28 fF and to blb 0.16 fF, wk1 to blb 2.38 fF and to bl 0.06 fF; dbl to bl 0.92 fF, dblb to blb
+0.89 fF; the sense amplifier's latch nodes a to bl and b to blb 1.07 fF each, s2 1.10 fF to each. Couplings that
+still differ between the two sides are nyq_pre's: to be 1.01 and 0.66 fF and to vb 0.21 and 1.02 fF (both
+static), to kb 2.73 and 3.08 fF, to eq 0.05 and 0.26 fF. kb switches while the equaliser holds bl and blb
+together; eq falls as it lets go, and runs on the lane nearest the column's axis for that reason.
+
+The latch nodes: a 13.35 fF and b 13.24 fF of wiring capacitance, 2.10 fF between them; s2 couples 1.42 and
+1.56 fF into them, the tail 2.33 and 2.19 fF, s1 0.20 and 0.09 fF (the s1 inverter stands on a's side).
 
 The column bench (the status run above for the extracted rows, `signoff sim signoff/column.toml column --corner C
 --schematic` for the schematic, both signoff 1.6c) prints the bitline level as the row line rises and the smallest
 bitline difference (the right way) at sae, 1.5 ns after the row line. The schematic column carries no wire
-capacitance:
+capacitance. be from nyq_kdet is low at tt and ss_hot as well as at ff_hot, so no corner kicks:
 
 | corner | bits correct, extracted | schematic | bl kicked, extracted | schematic | difference at sae, extracted | schematic |
 |---|---|---|---|---|---|---|
-| tt | 4 | 4 | -118 mV | -60 mV | 91 mV | 167 mV |
-| ss_hot | **3** | 4 | -104 mV | -111 mV | -37 mV (row 0's write failed) | 76 mV |
-| ff_hot | 4 | 4 | -4 mV | -1 mV | 202 mV | 319 mV |
+| tt | **2** | 4 | -8.5 mV | 3.3 mV | -80.8 mV (the writes of 1 failed) | 128.0 mV |
+| ss_hot | **2** | 4 | -6.6 mV | 0.1 mV | -32.9 mV (the writes of 1 failed) | 58.6 mV |
+| ff_hot | 4 | 4 | -2.2 mV | -0.4 mV | 186.2 mV | 296.1 mV |
 
-## Writes at ss_hot
+At tt and ss_hot every read returns what the cell holds (80.8 and 32.9 mV of bitline difference, the wrong way
+only because the cell kept its old value).
 
-With the falling-side write kick the drawn column writes row 15 both ways at ss_hot but not row 0 to 1 (the first
-write of the bench): the first read returns the old 0; the others pass. The numbers below are ngspice reruns of
-the status run's ss_hot deck (build/signoff/column/spec/column/ss_hot/run.sp and its cells.spice), against the
-schematic deck of `signoff sim signoff/column.toml column --corner ss_hot --schematic` (signoff 1.6c).
+## Writes at tt and ss_hot
 
-The write starts too late. Half-supply crossings, extracted against schematic: kick 2.32 and 2.31 ns, eq 2.97 and
-2.65 ns, ce 3.32 and 2.81 ns, kd 3.54 and 2.90 ns, gblb 3.74 and 3.03 ns, dblb 3.90 and 3.09 ns, wk2 4.13 and
-3.20 ns; the row line falls at 4.61 ns in both. Every gate of the enable path, from the equaliser delay in nyq_pre
-to the followers' gates, takes about twice its schematic delay at ss_hot with its wiring (1.9 to 4.5 fF on e1 to
-eq, 7.1 fF on ce, 3.3 fF on kd, 4.1 fF on gblb, 5.4 fF on dbl and dblb), so blb's follower turns on 0.8 ns later
-and the row pulse has 0.7 ns left instead of 1.5 ns. By the row line's fall the extracted write has blb at 0.68 V
-(0.85 V in the schematic), bl kicked to -0.03 V at its lowest (-0.08 V) and qb at 0.84 V (-0.09 V): qb stops at
-0.74 V and q falls back to 0.32 V, where the schematic cell flips and completes through q2 and q2b.
+At tt and ss_hot the drawn column writes 0 (row 15) but not 1 (row 0 in the first pair of writes, row 15 in the
+second). be is low at these corners, so neither kick acts: blb is driven up by its nfet follower while bl floats
+near 0 V. The numbers below are ngspice reruns of the status run's decks (build/signoff/column/spec/column/C/run.sp
+and its cells.spice), against the schematic decks of `signoff sim signoff/column.toml column --corner C
+--schematic` (signoff 1.6c).
 
-Reruns of that deck, each changing one thing:
+The drive starts after the row line. Half-supply crossings of the first write, extracted against schematic:
 
-| rerun of the extracted ss_hot deck | bits correct | difference at sae |
-|---|---|---|
-| as run | 3 | -37 mV |
-| write row pulses 0.8 ns longer | 4 | 32 mV |
-| no wiring capacitance on nyq_pre's enable path (kick, e1 to e6, eq, ce) | 4 | 56 mV |
-| no wiring capacitance on dbl and dblb | 4 | 33 mV |
-| wiring capacitance on dbl and dblb at 65 % and 75 % | 3 | -37 mV |
-| wiring capacitance on kd, gbl, gblb, dbl and dblb at 80 % | 4 | 33 mV |
-| the same at 85 % | 3 | -37 mV |
+| corner | row line wl0 rises | eq falls | dblb rises | qb of row 0 at 4.6 ns (row line falls at 4.5 ns) |
+|---|---|---|---|---|
+| tt | 2.58 and 2.58 ns | 2.75 and 2.51 ns | 3.16 and 2.70 ns | 0.88 and 0.41 V |
+| ss_hot | 2.61 and 2.60 ns | 2.98 and 2.65 ns | 3.62 and 2.97 ns | 1.19 and 0.75 V |
 
-So the write at ss_hot is decided by the delay from kick to the followers: it misses by 15 to 20 % of nyq_wdrv's
-own wiring on that path, and removing nyq_pre's part alone also restores it. Of the 5.4 fF on dbl an estimated
-2 fF is the third-metal run from the drive inverters up to the write-kick NAND2s at the top of nyq_wdrv; moving
-that run between the strips' lanes changed the total by less than 0.1 fF. Putting the NAND2s next to the
-followers would need nyq_wdrv's strips reordered (its top strip must keep the vss rail that nyq_pre's bottom strip
-shares), and the reruns above say that would be marginal on its own. The schematic's drive enable, derived from
-the equaliser's delay, has no margin for the drawn wiring at ss_hot.
+With the row line on and both bitlines still low, the cell settles part-way (q near 0.8 V, qb near 1.5 V at tt);
+a drive that starts 0.1 ns after the row line (schematic, tt) pulls qb down to 0.4 V and the cell completes
+as the row line falls, one that starts 0.6 ns after it (extracted, tt) leaves qb near 1.0 V and the cell falls
+back. The enable path's wiring: 1.8 to 3.9 fF on e1 to e4, 7.6 fF on eq, 3.3 fF on kd, 3.1 and 4.1 fF on gbl and
+gblb, 5.4 fF on dbl and dblb; each stage is a 0.42 um inverter or NAND.
+
+Reruns of the extracted decks, each changing one thing:
+
+| rerun | tt: bits | tt: qb at 4.6 ns | ss_hot: bits | ss_hot: qb at 4.6 ns |
+|---|---|---|---|---|
+| as run | 2 | 0.88 V | 2 | 1.19 V |
+| write row pulses 0.8 ns longer | 3 | | 2 | |
+| no wiring capacitance on the enable path (kick, e1 to e4, eq, kd, gbl, gblb, dbl, dblb) | 4 | 0.70 V | 2 | 1.02 V |
+| the enable path's wiring at 50 % | 2 | 0.81 V | | |
+| no wiring capacitance on the cells' qb (rows 0 and 15, 2.4 fF each) | 4 | 0.42 V | | |
+| no wiring capacitance on the cells' q, qb, q2, q2b | | | 2 | 1.10 V |
+| bl to blb and a to b coupling (3.6 and 2.1 fF) moved to ground | 4 | 0.76 V | | |
+| no wiring on the enable path and on qb | | | 2 | 0.72 V |
+| no wiring on the enable path, the cells, a, b, s2, bl, blb, wl0 and wl15 | | | 4 | 0.73 V |
+
+So at tt the write misses by about half of the enable path's wiring, or by the coupling that blb's rise puts onto
+the floating bl (directly, and through the latch nodes a and b while the input switches are on), or by qb's own
+wiring; at ss_hot it passes only with almost no wiring at all, and a longer row pulse does not help. The schematic
+itself writes at ss_hot with qb at 0.75 V when the row line falls. The drive enable, one inverter after the
+equaliser lets go, has no margin at tt and ss_hot for drawn wiring once the write kick is off; the previous
+drawing passed tt with the kick on (be high at tt then).
 
 ## Met while drawing
 
@@ -193,7 +224,7 @@ the equaliser's delay, has no margin for the drawn wiring at ss_hot.
 - The 2.6 um kick MIMs: with each bottom plate 1.34 um from the other capacitor's top plate (capm.11) the two
   centres sit 4.2 um apart, and the bitlines return to third metal 1.5 um above the upper capacitor. kb's
   fourth-metal lines keep 0.36 um from the bottom-plate contact bars (1.44 um from the axis at 2.6 um).
-- Nets cross from nyq_wdrv into nyq_pre and up through its strips (pre on two lanes, ce, be; kick's lane in
+- Nets cross from nyq_wdrv into nyq_pre and up through its strips (pre on two lanes, eq, be; kick's lane in
   nyq_pre still reaches its lower edge, and nyq_wdrv keeps second metal away from it); with slots 1 um apart a
   second-metal lane can only pass where the slot beside it has its source (li) on that side, so each inverter's
   output side is chosen for the lanes of its strip.
@@ -201,3 +232,12 @@ the equaliser's delay, has no margin for the drawn wiring at ss_hot.
   stripes joined alternately at the ends, under one poly plate (the kit's generator draws a single straight
   device). The poly plate's contact to vdd sits on a tab beyond the stripes with li only (a lone first-metal
   pad there is under the minimum area, met1.6).
+- The sink switch Xbsw is drawn by hand at the vss end of the sink's first stripe: its gate line keeps 0.055 um
+  from the stripe's contact (licon to poly) and 0.22 um from the l = 8 um plate (poly.2), and its poly contact
+  stands left of the stripe, the contact's poly stretched up to the gate line, whose corner keeps 0.22 um from
+  the plate.
+- In nyq_sa's switch strip the bitline contact (-2.22 um) and the latch node's lane (-1.78 um) sit 0.44 um apart:
+  both first-metal pads are drawn narrow (0.26 um across the column) to keep 0.14 um between them (met1.2).
+- s2 on one third-metal line beside b gave a 1.5 against 0.5 fF coupling into the latch nodes: at ss_hot, with
+  33 mV on the bitlines, row 0 holding 0 read as 1 once dout was 1. Two mirrored lines, taps on both sides and the s2 tracks between
+  those of a and b brought it to 1.42 and 1.56 fF, and the reads follow the cells at every corner.
