@@ -23,10 +23,8 @@ driver, the eight strips of nyq_pre and its kick capacitors, then the 16 cells.
 | fault cell_drain_stub | caught by lvs |
 
 The verdict is SIGNOFF FAIL on the tt and ss_hot rows: at both corners the two writes of a 1 do not complete (the
-reads return what the cells hold); see "Writes at tt and ss_hot" below. The two-column check (two instances at the
-5.2 um pitch, Magic full rules) was made on an earlier drawing and not repeated; the shapes added since keep at
-least 0.8 um from the column's sides, except the sink switch's poly contact in nyq_pre (0.035 um inside the left
-side, 0.42 um from the next column's poly).
+reads return what the cells hold); see "Writes at tt and ss_hot" below. Two instances of nyq_col side by side at
+the 5.2 um pitch, read by Magic from build/layout of the status run, show no error under Magic's full rules.
 
 ## Column bench
 
