@@ -9,8 +9,8 @@ Vpre pre_s 0 pwl(0 0 1u {vdd})
 Rpre pre_s pre 1k
 Vlow low_s 0 0
 Rlow low_s low 1k
-xkdet be vdd 0 nyq_kdet
-xcol bl blb low low low low low low low low low low low low low low low low pre low be low low low dout vdd vdda 0
+xkdet be bw vdd 0 nyq_kdet
+xcol bl blb low low low low low low low low low low low low low low low low pre low be bw low low low dout vdd vdda 0
 + nyq_col
 Cdout dout 0 10f
 .control

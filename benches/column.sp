@@ -35,9 +35,9 @@ xdidle iidle idle vdd 0 drv
 
 * kick enable from the macro's detector
 .include $ROOT/cells/nyq_kdet.spice
-xkdet be vdd 0 nyq_kdet
+xkdet be bw vdd 0 nyq_kdet
 
-xcol bl blb wl0 idle idle idle idle idle idle idle idle idle idle idle idle idle idle wl15 pre kick be we din
+xcol bl blb wl0 idle idle idle idle idle idle idle idle idle idle idle idle idle idle wl15 pre kick be bw we din
 + sae dout vdd vdda 0 nyq_col
 * output load (architecture, section 6)
 Cdout dout 0 10f

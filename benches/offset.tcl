@@ -184,7 +184,9 @@ Vshape shape 0 @SHAPE@
 Vq qamp 0 0
 Bqbl 0 bl i=v(qamp)*1e-15*v(shape)/0.35e-9
 Bqblb blb 0 i=v(qamp)*1e-15*v(shape)/0.35e-9
-xcol bl blb wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl pre kick we din sae dout vdd vdda 0 nyq_col
+* kick enables from the macro's detector
+xkdet be bw vdd 0 nyq_kdet
+xcol bl blb wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl pre kick be bw we din sae dout vdd vdda 0 nyq_col
 * output load (architecture, section 6)
 Cdout dout 0 10f
 @IC@

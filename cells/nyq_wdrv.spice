@@ -1,5 +1,5 @@
 * nyq_wdrv: write driver and write kick of one column
-.subckt nyq_wdrv bl blb we din pre be eq vdd vss
+.subckt nyq_wdrv bl blb we din pre bw eq vdd vss
 * local inverters
 Xipp preb pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xipn preb pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -39,15 +39,15 @@ Xdi2p dblb gblb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=
 Xdi2n dblb gblb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xdn2 vdd dblb blb vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* write kick of the falling side, wk1 = nand(dbl, be), wk2 = nand(dblb, be)
+* write kick of the falling side, wk1 = nand(dbl, bw), wk2 = nand(dblb, bw)
 Xw1p1 wk1 dbl vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xw1p2 wk1 be vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xw1p2 wk1 bw vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xw1n1 wk1 dbl w1m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xw1n2 w1m be vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xw1n2 w1m bw vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xw2p1 wk2 dblb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xw2p2 wk2 be vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xw2p2 wk2 bw vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xw2n1 wk2 dblb w2m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xw2n2 w2m be vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xwk1 wk1 blb sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-Xwk2 wk2 bl  sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
+Xw2n2 w2m bw vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xwk1 wk1 blb sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
+Xwk2 wk2 bl  sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3
 .ends nyq_wdrv

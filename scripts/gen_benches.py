@@ -353,8 +353,8 @@ def margins():
     L += ["Vsae sae 0 0",
           "xseq clk rst cs we sae pre kick wle wen vdd 0 nyq_seq",
           "xdec a0 a1 a2 a3 wle %s vdd 0 nyq_dec" % wls,
-          "xkdet be vdd 0 nyq_kdet",
-          "xcol bl blb %s pre kick be wen din sae dout vdd vdda 0 nyq_col" % wls,
+          "xkdet be bw vdd 0 nyq_kdet",
+          "xcol bl blb %s pre kick be bw wen din sae dout vdd vdda 0 nyq_col" % wls,
           "Cdout dout 0 10f",
           "* the other seven columns' cells and the row wire on each row line (estimate)"]
     L += ["Cwl%d wl%d 0 20f" % (i, i) for i in range(NROW)]

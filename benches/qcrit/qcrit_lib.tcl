@@ -487,8 +487,8 @@ proc qcrit::deck {ctx kind pairs} {
         }
         lappend L "Vwe we 0 0" "Vdin din 0 0" "Vsae sae 0 0"
         set wls [lmap i [Range $rows] {string cat wl $i}]
-        lappend L "Xkdet be vdd 0 nyq_kdet"
-        lappend L "Xcol bl blb [join $wls] pre kick be we din sae dout vdd vdda 0 nyq_col"
+        lappend L "Xkdet be bw vdd 0 nyq_kdet"
+        lappend L "Xcol bl blb [join $wls] pre kick be bw we din sae dout vdd vdda 0 nyq_col"
         lappend L "Xdec a0 a1 a2 a3 wle [join $wls] vdd 0 nyq_dec"
         foreach n {q qb q2 q2b} {
             lappend L "Is_$n 0 xcol.xc$r.$n EXP(0 {qc_i_$n} $td $tau)"
