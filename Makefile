@@ -78,7 +78,7 @@ seq-check: $(SEQ_NETLIST)
 	  echo '.lib "$(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice" $(SEQ_PROC)'; \
 	  echo ".temp $(SEQ_TEMP)"; echo ".param vdd=$(SEQ_VDD)"; tail -n +2 benches/seq_check.sp; } > build/seq_check/run.sp
 	ngspice -b build/seq_check/run.sp | tee build/seq_check/run.log | grep -E '^[a-z_0-9]+ *= '
-	grep -Eq '^fails *= *0(\.0*)?$$' build/seq_check/run.log
+	grep -Eq '^fails *= *0(\.0*)?(e[+-]?0+)?$$' build/seq_check/run.log
 
 # Kit numbers of doc/kit-numbers.md (read current, off current) at every corner.
 kit-numbers:

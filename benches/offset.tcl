@@ -329,7 +329,11 @@ proc offset::main {} {
     file mkdir $dir
     set deck [file join $dir offset.sp]
     set f [open $deck w]
-    puts -nonewline $f [deck_text [file normalize $v(SIGNOFF_HEADER)] [file normalize $v(SIGNOFF_NETLIST)]]
+    set text [deck_text [file normalize $v(SIGNOFF_HEADER)] [file normalize $v(SIGNOFF_NETLIST)]]
+    if {[spice::flat_col $v(SIGNOFF_NETLIST)]} {
+        set text [spice::col_names $text xcol]
+    }
+    puts -nonewline $f $text
     close $f
     puts "# offset of nyq_col's SA on floating bitlines at corner $corner, seed $seed: q in +-$offset::range_fc fC,\
           $offset::steps bisection steps, patterns $patterns"

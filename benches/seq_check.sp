@@ -24,19 +24,19 @@ Va1 a1 0 pwl(0 0 25n 0 25.05n {vdd} 45n {vdd} 45.05n 0 65n 0 65.05n {vdd} 85n {v
 Va2 a2 0 pwl(0 {vdd} 25n {vdd} 25.05n 0 45n 0 45.05n {vdd} 65n {vdd} 65.05n 0 85n 0 85.05n 0 105n 0 105.05n {vdd})
 Va3 a3 0 pwl(0 0 25n 0 25.05n {vdd} 45n {vdd} 45.05n 0)
 * sae: wle delayed by 1.5 ns in reads (XSPICE, transport delay), none in the 30 ns read (the timeout case), and
-* 0.5 ns after wle in the write, early enough to show that a write ignores it.
+* 0.1 ns after wle in the write, early enough to show that a write ignores it.
 Vsen sen 0 pwl(0 {vdd} 25n {vdd} 25.05n 0 65n 0 65.05n {vdd})
 Vsenw senw 0 pwl(0 0 45n 0 45.05n {vdd} 65n {vdd} 65.05n 0)
 Awa [wle sen senw] [dwle dsen dsenw] adcb
 Awd1 dwle dwl15 dbuf15
-Awd2 dwle dwl05 dbuf05
+Awd2 dwle dwl01 dbuf01
 Awn1 [dwl15 dsen] ds1 dand
-Awn2 [dwl05 dsenw] ds2 dand
+Awn2 [dwl01 dsenw] ds2 dand
 Awr [ds1 ds2] dsae dor
 Awo [dsae] [sae] dacb
 .model adcb adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)
 .model dbuf15 d_buffer(rise_delay=1.5n fall_delay=1.5n)
-.model dbuf05 d_buffer(rise_delay=0.5n fall_delay=0.5n)
+.model dbuf01 d_buffer(rise_delay=0.1n fall_delay=0.1n)
 .model dand d_and(rise_delay=1p fall_delay=1p)
 .model dor d_or(rise_delay=1p fall_delay=1p)
 .model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
@@ -83,7 +83,7 @@ Cw14 wl14 0 25f
 Cw15 wl15 0 25f
 .control
 set num_threads=1
-save clk rst sae pre kick wle wen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
+save clk rst sae pre kick wle wen xseq.wtmo wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 tran 5p 125n 0 10p
 let half = vdd/2
 let lo = 0.1*vdd
@@ -132,12 +132,14 @@ meas tran w3_pre_rise  trig v(clk) val=$&half rise=3 targ v(pre)  val=$&half ris
 meas tran w3_kick_fall trig v(clk) val=$&half rise=3 targ v(kick) val=$&half fall=3
 meas tran w3_wen_fall  trig v(clk) val=$&half rise=3 targ v(wen)  val=$&half fall=1
 meas tran w3_sae_rise  trig v(clk) val=$&half rise=3 targ v(sae)  val=$&saeth rise=2
+meas tran w3_wtmo_rise trig v(clk) val=$&half rise=3 targ v(xseq.wtmo) val=$&half rise=3
 let t_wr = w3_wle_fall - w3_wle_rise
 let t_pre = w3_pre_rise - w3_wle_fall
 let w3_wen_fall_after_pre = w3_wen_fall - w3_pre_rise
 let w3_kick_fall_after_pre = w3_kick_fall - w3_pre_rise
 * --- order of events (architecture, section 5; R2, R5, R6)
-let w3_wle_fall_after_sae = w3_wle_fall - w3_sae_rise
+* sae ignored in the write: wle ends after wtmo, later than an honoured sae would have ended it
+let w3_sae_ignored = (w3_wle_fall gt w3_wtmo_rise) & ((w3_sae_rise + r1_wle_fall_after_sae) lt w3_wle_fall)
 if (r1_kick_after_pre <= 0) | (r1_wle_after_kick <= 0) | (r1_wle_fall_after_sae <= 0) | (r1_wle_fall_after_sae > 1.5n)
   echo FAIL read start or sae did not end wle
   let nbad = nbad + 1
@@ -146,7 +148,7 @@ if (r2_wle_fall > 1n) | (r2_wle_fall <= 0) | (r2_pre_rise <= r2_wle_fall)
   echo FAIL clk fall did not end the read without sae
   let nbad = nbad + 1
 end
-if (t_pre <= 0) | (w3_wen_fall_after_pre <= 0) | (w3_kick_fall_after_pre <= 0) | (w3_wle_fall_after_sae < r1_wle_fall_after_sae + 0.5n)
+if (t_pre <= 0) | (w3_wen_fall_after_pre <= 0) | (w3_kick_fall_after_pre <= 0) | (w3_sae_ignored < 0.5)
   echo FAIL write order (wle fall, pre rise, wen and kick fall) or sae not ignored
   let nbad = nbad + 1
 end

@@ -42,3 +42,22 @@ proc spice::run {deck dir marker what missing} {
     }
     return $text
 }
+
+# spice::flat_col NETLIST: 1 when the file's nyq_col is the flat extracted netlist (no cell instance xc0), where an
+# inner net x1/n is named x1_n (signoff help drawn); 0 for the schematic.
+proc spice::flat_col {netlist} {
+    set text [slurp $netlist]
+    if {![regexp -nocase -line {^\s*\.subckt\s+nyq_col\s} $text]} {
+        error "$netlist holds no nyq_col"
+    }
+    return [expr {![regexp -nocase -line {^\s*xc0\s} $text]}]
+}
+
+# spice::col_names TEXT INST: in the deck text, v(INST.x.n) and the node of a current source on INST.x.n become
+# INST.x_n, the extracted column's names for the schematic's inner nets.
+proc spice::col_names {text inst} {
+    set i [string map {. \\.} $inst]
+    regsub -all "v\\(${i}\\.(x\[a-z0-9\]+)\\.(\[a-z0-9_\]+)\\)" $text "v($inst.\\1_\\2)" text
+    regsub -all -line "^(I\\S+ 0 )${i}\\.(x\[a-z0-9\]+)\\.(\[a-z0-9_\]+) " $text "\\1$inst.\\2_\\3 " text
+    return $text
+}

@@ -1,23 +1,6 @@
-* nyq_rep: the replica column that fires sae (architecture sections 1 and 5, design review R4 and R10).
-* A replica row line rwl, driven from wle through the same NAND3 and row driver as nyq_dec (it tracks the row
-* line's delay), lifts 8 strapped replica cells (a row's worth of load) that pull the replica bitline rbl up
-* from its kicked level, as a cell storing 1 pulls blb. rbl also carries 8 strapped dummies that tie their 0
-* node to it (as cells storing the other value do on a bitline), the bitline wire, a copy of the SA and the
-* write driver's drive transistor, so 8 cells pull a bitline's load: rbl moves several times as fast as a read
-* bitline, and a comparator fires sae when rbl crosses about 0 V from its kick. The slowest read (a 0 into a
-* bitline that 15 cells storing 1 load) then has a bitline difference of about 100 mV at ss, 1.62 V, -40 C
-* (access bench, dv_sae_min_mv; 6 cells gave 97 mV and 0.27 ns more read access there).
-* Strapped cells cannot flip (R4): the replica cell's q is tied to vdd and qb to vss, so its read pair
-* (MP4, MN3, MN4) works as in a real cell storing 1 and nothing can change its state.
-* The comparator is enabled by kick delayed through two inverters (after the bitline has been kicked below
-* its 0 V threshold) and switched off once sae has fired; sae is latched until kick's fall after pre resets it
-* (clk fall ends a read whose sae never came).
-* Ports: wle pre kick wen sae vdd vss (wen added to the plan's ports: the replica row stays low in a write, so
-* sae never fires in a write and the SAs keep the last read's data; firing them in writes cost some 30 uA of the
-* supply row at tt).
-* Schematic rule: ad = as = W x 0.29 um, pd = ps = 2 x (W + 0.29 um); C_w = 0.3 fF on each storage node.
+* nyq_rep: replica column, fires sae
 
-* Replica cell: nyq_cell8t's devices and sizes, q strapped to vdd and qb to vss.
+* replica cell: nyq_cell8t, q strapped to vdd, qb to vss
 .include nyq_sa.spice
 .include nyq_pre.spice
 
@@ -34,7 +17,7 @@ Cwq2  q2  vss 0.3f
 Cwq2b q2b vss 0.3f
 .ends nyq_rep_cell
 
-* Dummy: the bitline side of a cell storing 0 (q2b and qb strapped to vdd): MN4 ties q2 to rbl.
+* dummy: bitline side of a cell storing 0
 .subckt nyq_rep_dummy rbl vdd vss
 Xmn4 q2 vdd rbl vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 Xmp4 q2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -79,7 +62,8 @@ xpre rbl rref pre kick be eq vdd vss nyq_pre
 * rbl's other loads, as a bitline's
 xsal rbl vss vss sdum vdd vss nyq_sa
 Xwdl vdd vss rbl vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwrbl rbl vss 8f
+* bitline wire of the drawn column
+Cwrbl rbl vss 43f
 
 * rref, the same load without cells
 xe0 rref vdd vss nyq_rep_dummy
@@ -100,11 +84,11 @@ xe14 rref vdd vss nyq_rep_dummy
 xe15 rref vdd vss nyq_rep_dummy
 xsar rref vss vss sdumr vdd vss nyq_sa
 Xwdr vdd vss rref vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwrref rref vss 8f
+Cwrref rref vss 43f
 
 * trip offset, rref stepped up as the clamp lets go
 * The comparator fires when rbl has risen this step above rref, wherever the kick left the pair.
-* ceb rises three inverters after eq falls, one after the clamp lets go
+* ceb rises three inverters after eq falls
 Xs1p r1 eq vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xs1n r1 eq vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xs2p r2 r1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -117,17 +101,15 @@ Xcs ceb rref sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
 Xe2p enb ceb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xe2n enb ceb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* comparator: pfet pair (rbl against vss), nfet mirror load; tail 2/0.15 (with 1/0.5 the output took 1.2 ns
-* to cross after rbl crossed 0 V at ss, 1.62 V, -40 C). The tail is on only from the kick until sae has
-* fired (tg = nand(e1, not fired)): left on through the read, it drew current until clk fall.
-* pair 1/0.3: its offset (some 10 mV) is small against the 0.2 V step; its gate loads rbl by about 2 fF.
-Xct tail tg vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xci1 n1 rbl tail vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xci2 n2 rref tail vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcm1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xcm2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* n2 held low while disabled
-Xcr n2 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* comparator: pfet pair, rbl against rref, nfet mirror
+* pair 2/0.5, mirror 1/1: a 1/0.3 pair on a 0.84/0.3 mirror tripped with 48 mV of sigma at ss, -40 C
+Xct tail tg vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xci1 n1 rbl tail vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xci2 n2 rref tail vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xcm1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcm2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* n2 held low while disabled, against the tail's turn-on
+Xcr n2 enb vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * fired latch (NOR SR), set by n2 itself so that sae is two gates after n2: fb = nor(n2, f), f = nor(enb, fb);
 * cleared while enb (kick delayed) is high. fb drives sae's 6 um driver: 1 um nfets, 1.5 um series pfets.
 Xf1p fb1 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -138,11 +120,13 @@ Xg1p f1 enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 Xg2p f fb f1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xg1n f enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xg2n f fb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* tail gate tg = nand(e1, fb): on while enabled and not yet fired
+* tail gate tg = nand(ceb, fb, wenb): on while armed, not yet fired, not a write
 Xt1p tg ceb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xt2p tg fb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xt1n tg ceb tm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xt2n tm fb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xt3p tg wenb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xt1n tg ceb tm vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xt2n tm fb tm2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+Xt3n tm2 wenb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * sae = not fb: drives 8 SAs' sae buffers (3 um of gate each), the sequencer and wire, about 50 fF.
 Xo2p sae fb vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xo2n sae fb vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

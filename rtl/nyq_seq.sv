@@ -1,35 +1,9 @@
-// nyq_seq: the macro's sequencer (architecture, section 5; design review R2, R3, R5, R6), first cut.
-//
-// One cycle, started by clk rise with cs = 1 (we captured there: 0 read, 1 write):
-//   pre falls at clk rise (clock-to-q of act), kick follows T_KICK later, wle T_WLE after kick.
-//   Read:  wle ends at the first of sae rising or clk falling (clk fall is the timeout when sae never comes);
-//          pre rises at clk fall; kick falls T_KICK after pre. wen stays 0.
-//   Write: wen rises with kick. wle ends at the first of T_WR after it rose or clk fall; pre rises T_PRE after
-//          wle fell (the flip completes only after the row line falls, R2); kick and wen fall T_KICK later.
-//          sae is ignored. A write that clk fall times out drops wen at clk fall, before pre rises.
-//   While clk is low wle and wen are 0. rst (asynchronous) forces pre = 1, kick = wle = wen = 0 and clears
-//   the flops; hold it at least 5 ns (the longest chain, T_WR, is 3.7 ns at ss 1.62 V -40 C) so the chains
-//   are empty when it falls.
-// The cycle flop act is cleared by its own end signal fin, which removes itself once kick has fallen, so every
-// chain is back at 0 long before the next clk rise. Each output is a single AND (or an inverter) of signals that
-// change one at a time and monotonically within a cycle, so none of them glitches.
-//
-// Delays come from kit delay cells instantiated by name and kept (yosys must not remove or merge them); the
-// output drivers are instantiated too, so each output is one kit gate of the signals named in its comment.
-// Delays per cell at tt, 1.8 V, 27 C with a fanout of one (ngspice on the kit cells, rise/fall):
-//   dlymetal6s2s_1 0.09/0.12 ns, clkdlybuf4s15_1 0.15/0.13 ns, clkdlybuf4s25_1 0.21/0.18 ns,
-//   clkdlybuf4s50_1 0.42/0.34 ns.
-// Not dlygate4sd3_1: its pfet_01v8_hvt w=0.42 l=0.5 fails the kit's BSIM4 parameter check at the ss corner
-// (negative Dsub and Pclm in bin 46), so the netlist would not simulate there.
-// Output drivers (x4) are sized for about 50 fF of line each (the precharge, kick and write-driver gates of
-// 8 columns and the replica; on wle, 16 NAND3 inputs of nyq_dec).
+// nyq_seq: the macro's sequencer (architecture, section 5).
 module nyq_seq #(
-  parameter int N_KICK = 1,  // dlymetal6s2s_1:  kick (and wen) about 0.2 ns after pre, both edges
-  parameter int N_WLE  = 1,  // clkdlybuf4s15_1: wle rises about 0.3 ns after kick
-  parameter int N_WR   = 2,  // clkdlybuf4s50_1: T_WR, the self-timed write row pulse, about 0.85 ns at tt (1.5 ns at ss,
-                             // -40 C); column decks wrote with a 1.0 ns row pulse at fs and ss, 1.62 V, -40 C, and
-                             // 2.1 ns cost twice the half-select current of the supply row (doc/failures.md)
-  parameter int N_PRE  = 1   // clkdlybuf4s25_1: with act's reset path, T_PRE (wle fall to pre rise) about 0.5 ns
+  parameter int N_KICK = 1,  // dlymetal6s2s_1: kick's fall after pre's rise
+  parameter int N_WLE  = 1,  // dlymetal6s2s_1: kick to wle, for the equaliser and the write drive
+  parameter int N_WR   = 2,  // clkdlybuf4s50_1: T_WR, the write row pulse
+  parameter int N_PRE  = 1   // clkdlybuf4s25_1: T_PRE, write row pulse end to pre rise
 ) (
   input  logic clk,
   input  logic rst,
@@ -46,11 +20,19 @@ module nyq_seq #(
   logic wr;     // this cycle is a write (we at clk rise)
   logic sdone;  // sae has come in this cycle
   logic fin;    // end of the cycle: clears act
-  logic kick_d; // act delayed by T_KICK
-  logic wgo;    // kick_d delayed by T_WLE: the row pulse may start
-  logic wtmo;   // wgo delayed by T_WR: the write row pulse is over
+  logic cs_l;   // cs, latched while clk is low
+  logic we_l;   // we, latched while clk is low
+  logic rdl;    // read request, stable while clk is high
+  logic go_n;   // read start: clk gated by rdl, ahead of act's clock-to-q
+  logic act_n;
+  logic start;  // act or the read start
+  logic kick_d; // start, its fall delayed by N_KICK
+  logic rst_n;
+  logic wgo;    // the row pulse may start
+  logic wgo_w;  // wgo delayed once more: a write's row pulse starts here
+  logic wtmo;   // the write row pulse is over
   logic wended; // the write row pulse has ended (T_WR or clk fall)
-  logic pdone;  // wended delayed by T_PRE: the write may precharge
+  logic pdone;  // the write may precharge
   logic wstop;  // the row pulse ends (other than by clk fall)
 
   always_ff @(posedge clk or posedge rst) begin
@@ -59,6 +41,7 @@ module nyq_seq #(
   end
 
   logic act_clr, sd_clr;
+  assign rst_n   = ~rst;
   assign act_clr = rst | fin;
   assign sd_clr  = rst | ~act;
 
@@ -67,26 +50,35 @@ module nyq_seq #(
     else         act <= cs;
   end
 
-  // sae is a short pulse (it lasts until it ends wle): remember it until the cycle ends.
+  // sae is a short pulse: kept until the cycle ends
   always_ff @(posedge sae or posedge sd_clr) begin
     if (sd_clr) sdone <= 1'b0;
     else        sdone <= 1'b1;
   end
 
-  // Delay chains.
+  // read start
+  // latches cleared by rst: a rst that falls while clk is high starts nothing before the next clk rise
+  (* keep *) sky130_fd_sc_hd__dlrtn_1 u_csl (.D(cs), .GATE_N(clk), .RESET_B(rst_n), .Q(cs_l));
+  (* keep *) sky130_fd_sc_hd__dlrtn_1 u_wel (.D(we), .GATE_N(clk), .RESET_B(rst_n), .Q(we_l));
+  assign rdl   = cs_l & ~we_l & ~rst;
+  assign act_n = ~(act & ~rst);
+  (* keep *) sky130_fd_sc_hd__nand2_2 u_go    (.A(clk), .B(rdl), .Y(go_n));
+  (* keep *) sky130_fd_sc_hd__nand2_2 u_start (.A(go_n), .B(act_n), .Y(start));
+
+  // delay chains
   logic [N_KICK:0] c_kick;
   logic [N_WLE:0]  c_wle;
   logic [N_WR:0]   c_wr;
   logic [N_PRE:0]  c_pre;
-  assign c_kick[0] = act;
-  assign c_wle[0]  = c_kick[N_KICK];
-  assign c_wr[0]   = c_wle[N_WLE];
+  assign c_kick[0] = start;
+  assign c_wle[0]  = start;
+  assign c_wr[0]   = wgo_w;
   assign c_pre[0]  = wended;
   for (genvar i = 0; i < N_KICK; i++) begin : g_kick
     (* keep *) sky130_fd_sc_hd__dlymetal6s2s_1 u_dly (.A(c_kick[i]), .X(c_kick[i+1]));
   end
   for (genvar i = 0; i < N_WLE; i++) begin : g_wle
-    (* keep *) sky130_fd_sc_hd__clkdlybuf4s15_1 u_dly (.A(c_wle[i]), .X(c_wle[i+1]));
+    (* keep *) sky130_fd_sc_hd__dlymetal6s2s_1 u_dly (.A(c_wle[i]), .X(c_wle[i+1]));
   end
   for (genvar i = 0; i < N_WR; i++) begin : g_wr
     (* keep *) sky130_fd_sc_hd__clkdlybuf4s50_1 u_dly (.A(c_wr[i]), .X(c_wr[i+1]));
@@ -94,22 +86,22 @@ module nyq_seq #(
   for (genvar i = 0; i < N_PRE; i++) begin : g_pre
     (* keep *) sky130_fd_sc_hd__clkdlybuf4s25_1 u_dly (.A(c_pre[i]), .X(c_pre[i+1]));
   end
-  assign kick_d = c_kick[N_KICK];
+  assign kick_d = start | c_kick[N_KICK];
   assign wgo    = c_wle[N_WLE];
+  // writes keep the longer kick to row line of the earlier sequencer, for the write drive
+  (* keep *) sky130_fd_sc_hd__clkdlybuf4s15_1 u_wdly (.A(wgo), .X(wgo_w));
   assign wtmo   = c_wr[N_WR];
   assign pdone  = c_pre[N_PRE];
 
-  assign wstop  = wr ? wtmo : sdone;
-  assign wended = wgo & (wtmo | ~clk);
-  // Read: end at clk fall. Write: end T_PRE after the row pulse. Both wait for kick_d, so fin removes itself
-  // once act's 0 has run through the kick chain.
+  // we_l, not wr: wr still holds the last cycle's we until act's clock-to-q, after the read start
+  assign wstop  = we_l ? (wtmo | ~wgo_w) : sdone;
+  assign wended = wgo_w & (wtmo | ~clk);
   assign fin    = kick_d & (wr ? pdone : ~clk);
 
-  // Output drivers: pre = ~act, kick = kick_d & ~rst, wen = kick_d & wr & clk & ~rst,
-  // wle = wgo & clk & ~wstop & ~rst.
-  (* keep *) sky130_fd_sc_hd__inv_4    u_pre  (.A(act), .Y(pre));
-  (* keep *) sky130_fd_sc_hd__and2b_4  u_kick (.A_N(rst), .B(kick_d), .X(kick));
-  (* keep *) sky130_fd_sc_hd__and4b_4  u_wen  (.A_N(rst), .B(kick_d), .C(wr), .D(clk), .X(wen));
+  // output drivers
+  (* keep *) sky130_fd_sc_hd__and2_4   u_pre  (.A(go_n), .B(act_n), .X(pre));
+  (* keep *) sky130_fd_sc_hd__o21a_4   u_kick (.A1(start), .A2(c_kick[N_KICK]), .B1(rst_n), .X(kick));
+  (* keep *) sky130_fd_sc_hd__o2111a_4 u_wen  (.A1(start), .A2(c_kick[N_KICK]), .B1(we_l), .C1(clk), .D1(rst_n), .X(wen));
   (* keep *) sky130_fd_sc_hd__and4bb_4 u_wle  (.A_N(rst), .B_N(wstop), .C(wgo), .D(clk), .X(wle));
 
 endmodule

@@ -32,20 +32,23 @@ def lvl(b):
     return "{vdd}" if b else "0"
 
 
-def header(title, ops, rst_until=5.0, clocked=True):
-    """Supplies, macro, stimulus for ops = [(op, row, data), ...] with op in 'r', 'w', '-' (cs = 0)."""
+def header(title, ops, rst_until=5.0, clocked=True, rises=None, highs=None):
+    """Supplies, macro, stimulus for ops = [(op, row, data), ...] with op in 'r', 'w', '-' (cs = 0); clk rises
+    at T0 + k T and stays high T/2 unless rises and highs (ns, one a cycle) say otherwise."""
     n = len(ops)
+    rises = rises or [T0 + k * T for k in range(n)]
+    highs = highs or [T / 2] * n
     clk = [(0, "0")]
     if clocked:
         for k in range(n):
-            clk.append((T0 + k * T, "{vdd}"))
-            clk.append((T0 + k * T + T / 2, "0"))
+            clk.append((rises[k], "{vdd}"))
+            clk.append((rises[k] + highs[k], "0"))
     rst = [(0, "{vdd}"), (rst_until, "0")]
     cs, we = [(0, "0")], [(0, "0")]
     addr = [[(0, "0")] for _ in range(4)]
     din = [[(0, "0")] for _ in range(NCOL)]
     for k, (op, r, data) in enumerate(ops):
-        tset = T0 + k * T - SETUP
+        tset = rises[k] - SETUP
         cs.append((tset, lvl(op != "-")))
         we.append((tset, lvl(op == "w")))
         for i in range(4):
@@ -220,11 +223,22 @@ def access():
     # the slowest read: a 0 read into a bitline that 15 cells storing 1 load with their qb nodes
     words = [[0] * NCOL if r == 1 else [1] * NCOL for r in range(NROW)]
     ops = [("r", 0, words[0]), ("r", 1, words[1])]
-    L = header("* Nyaqore access bench: clk rise to dout, with its parts, in the slowest read, every bit toggling", ops)
+    # a short first cycle (clk high 7 ns, low 5 ns) keeps the run short for the mismatch samples
+    rises, highs = [6.0, 18.0], [7.0, 8.0]
+    L = header("* Nyaqore access bench: clk rise to dout, with its parts, in the slowest read, every bit toggling",
+               ops, rst_until=2.0, rises=rises, highs=highs)
+    # the second read's clk high time is a parameter: --at t_clk_high=... finds the shortest that still reads
+    fall = "%.3fn {vdd} %.3fn 0)" % (rises[1] + highs[1], rises[1] + highs[1] + 0.1)
+    for i, line in enumerate(L):
+        if line.startswith("Vclk ") and line.endswith(fall):
+            L[i] = line[:-len(fall)] + "{%.3fe-9+t_clk_high} {vdd} {%.3fe-9+t_clk_high} 0)" % (rises[1], rises[1] + 0.1)
+            L.insert(i, ".param t_clk_high=%.1fe-9" % highs[1])
+            break
+    else:
+        sys.exit("gen_benches: no clk fall at %.3f ns in the access deck" % (rises[1] + highs[1]))
     L += ic_cells(words)
-    k = 1
-    tclk = T0 + k * T
-    tend = T0 + len(ops) * T
+    tclk = rises[1]
+    tend = rises[1] + highs[1]
     L += [".control", "set num_threads=1",
           "save v(clk) v(xmac.wle) v(xmac.wl1) v(xmac.sae) v(xmac.xrep.rbl) v(vdd) "
           + " ".join("v(dout%d)" % c for c in range(NCOL)) + " " + " ".join("v(%s)" % b for b in bitlines()),
@@ -237,10 +251,15 @@ def access():
           "meas tran t_sae when v(xmac.sae)=half rise=1 from=%.3fn" % (tclk - 1),
           "meas tran rbl_wl find v(xmac.xrep.rbl) when v(xmac.wl1)=half rise=1 from=%.3fn" % (tclk - 1),
           "meas tran rbl_sae find v(xmac.xrep.rbl) when v(xmac.sae)=half rise=1 from=%.3fn" % (tclk - 1),
-          "let t_last = t_sae"]
+          "let t_last = t_sae",
+          "* data: word 0 (all ones) held on dout before the second clk rise, word 1 (all zeros) at its end",
+          "let nright = 0"]
     for c in range(NCOL):
         L.append("meas tran t_d%d when v(dout%d)=half cross=1 from=%.3fn" % (c, c, tclk - 1))
         L.append(vmax("t_last", "t_d%d" % c))
+        L.append("meas tran da%d find v(dout%d) at=%.3fn" % (c, c, tclk - 0.1))
+        L.append("meas tran db%d find v(dout%d) at=%.3fn" % (c, c, tend - 0.1))
+        L.append("let nright = nright + (da%d gt half) + (db%d lt half)" % (c, c))
     L.append("let dvmin = 10")
     L.append("let kick = 10")
     for c in range(NCOL):
@@ -258,7 +277,8 @@ def access():
           'echo "t_access_ns = $&ta"', 'echo "t_clk_wle_ns = $&tseq"', 'echo "t_wle_wl_ns = $&trow"',
           'echo "t_wl_sae_ns = $&tbl"', 'echo "t_sae_dout_ns = $&tsa"',
           "let kmv = kick*1e3", "let rkmv = rbl_wl*1e3",
-          'echo "replica_swing_mv = $&rsw"', 'echo "kick_bl_mv = $&kmv"', 'echo "kick_rbl_mv = $&rkmv"', 'echo "dv_sae_min_mv = $&dvm"', 'echo "vdev_max_v = $&vdev"',
+          'echo "replica_swing_mv = $&rsw"', 'echo "kick_bl_mv = $&kmv"', 'echo "kick_rbl_mv = $&rkmv"',
+          'echo "dv_sae_min_mv = $&dvm"', 'echo "bits_correct = $&nright"', 'echo "vdev_max_v = $&vdev"',
           ".endc", ".end"]
     return L
 

@@ -418,7 +418,8 @@ proc qcrit::context {dir header netlist vdd process {row 0}} {
     check_number "supply (V)" $vdd 0.5 3.0
     file mkdir $dir
     return [dict create dir [file normalize $dir] header [file normalize $header] \
-                netlist [file normalize $netlist] vdd $vdd row [check_row $row] process $process]
+                netlist [file normalize $netlist] vdd $vdd row [check_row $row] process $process \
+                flat [spice::flat_col $netlist]]
 }
 
 proc qcrit::ns {x} {
@@ -555,7 +556,11 @@ proc qcrit::deck {ctx kind pairs} {
         lappend L "destroy all"
     }
     lappend L ".endc" ".end"
-    return [join $L \n]\n
+    set text [join $L \n]\n
+    if {$kind ne "6t" && [dict get $ctx flat]} {
+        set text [spice::col_names $text xcol]
+    }
+    return $text
 }
 
 proc qcrit::Range {n} {

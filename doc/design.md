@@ -48,8 +48,10 @@ We keep the kick where it is needed and remove it where it only does harm, with 
 - A supply detector, nyq_kdet, one for the whole macro. Its output be is high where the die is cold and the
   supply low, and falls where a hot die or a high supply makes the kick unnecessary and dangerous. The threshold
   is a current comparison of an nfet diode against a pfet, so it tracks Vtn + |Vtp| and moves mostly with
-  temperature: about 1.95 V at -40 C, 1.7 V at 27 C and 1.3 V at 125 C. be gates the kick driver, the write
-  kick and the clamp.
+  temperature: about 1.95 V at -40 C, 1.7 V at 27 C and 1.3 V at 125 C. be gates the read kick and the clamp.
+  A second, weaker inverter on the same reference gives bw, the write kick's enable, with a higher threshold:
+  about 1.9 V at ss and 1.7 V at ff, 125 C, and above 2.1 V at 27 C. A write at ss, 1.62 V, 125 C still needs
+  its kick where the read no longer does; at 1.98 V the write kick is off too.
 - A clamp in each column's nyq_pre. Two 8 um nfets tie the bitlines to ground through the kick window with their
   gate at vb, one pfet threshold under the supply. Where the nfets are fast or the supply high, vb is well above
   their threshold and they take back most of the kick; at 1.62 V and -40 C vb sits near their threshold and the
@@ -57,9 +59,10 @@ We keep the kick where it is needed and remove it where it only does harm, with 
 
 Two details matter at 1.98 V, where only 20 mV is left under ground. The equaliser and the precharge release
 their channel charge into the bitlines when they turn off, which alone pulled them 29 mV under ground. A small
-dummy nfet on each bitline, gated by the opposite phase, takes that charge back. And the write drive starts only
-after the clamp has let go (D8 in doc/design_review.rst): eq falls, two inverters later ce ends the clamp, and
-nyq_wdrv's drive is enabled by ce's fall.
+dummy nfet on each bitline, gated by the opposite phase, takes that charge back. And the clamp and the
+equaliser let go together, from the same node of the equaliser's delay chain (ce = not e4), before the write
+drive starts: nyq_wdrv's drive is enabled by eq's fall itself (kd = not eq, D8 in doc/design_review.rst), so the
+order holds whatever the two blocks' loads. A clamp still on when the write kick lands takes that kick back.
 
 We chose this over a clamp alone because a clamp cannot follow the kick's edge at 1.98 V, and over a detector
 alone because a detector's threshold moves by 0.6 V over temperature: with the detector cutting the kick only
@@ -73,7 +76,7 @@ Q2b lifted by the row line) discharges Q2 into blb. When the row line falls, MN1
 completes the flip. The follower stops half-selected cells from being disturbed: their Qb rises only to about
 VDD - 2 Vtn, so MN1 stays off.
 
-The side that falls gets a write kick when the other side's follower turns on (wk1 = nand(dbl, be) couples blb
+The side that falls gets a write kick when the other side's follower turns on (wk1 = nand(dbl, bw) couples blb
 down). At fs_cold, where the nfets are slow, the write needs it: with the write kick shared between both
 bitlines inside the equaliser's window the write did not complete (doc/failures.md, section 10).
 
@@ -86,10 +89,19 @@ clamp lets go, a small capacitor steps rref up, and a comparator fires sae when 
 rref. The trip is therefore relative to wherever the kick left the pair, which is what lets the replica work
 with no kick at all at ff_hot.
 
+The comparator is a pfet pair (2/0.5 um) on an nfet mirror (1/1 um): at those areas its trip point has about
+14 mV of sigma, where a 1/0.3 pair on a 0.84/0.3 mirror had 48 mV, which made a one-sigma-late sae cost 0.7 ns
+of read access. Its tail is on from the comparator's arming until sae fires, and off in writes. rbl and rref
+carry the drawn column's bitline wire (43 fF each, from the extracted column), so the replica slows down
+with the real bitlines and the bitline difference at sae does not shrink unseen (D3).
+
 ## The sense amplifier
 
-nyq_sa is a PMOS-input StrongARM latch: its inputs sit between the kicked level and a few hundred millivolts.
-A static SR latch after it holds dout, so only the next sae changes it.
+nyq_sa is a pfet latch whose nodes a and b follow the bitlines through two minimum nfet switches while sae is
+low. sae opens the switches two stages before the latch's tail turns on, so the latch's own swing never reaches
+the floating bitlines: the kickback of a pfet input pair gave about +-50 mV of systematic offset that depended
+on the data (D2). The cross-coupled pfets (8/0.3 um) take the decision and set the offset. A static SR latch
+after it holds dout, so only the next sae changes it.
 
 ## Margins under mismatch
 

@@ -164,3 +164,43 @@ then stops with "the SA did not decide" (no row runs it there). In those runs (n
 bracket the systematic part within -3.2 to +0.7 mV in pattern a and +0.5 to +1.9 mV in pattern b (at ss, -40 C
 -10.4 to +1.5 mV, where undecided trials steered the search). A read is not near that threshold: its difference
 at sae is at least 65 mV.
+
+## 13. Writes of 1 lost on the drawn column where the kicks were off
+
+Seen: the first drawn column (the status run of doc/layout.md, layout of 5ee715e) wrote 0 but not 1 at tt and
+ss_hot, and a scratch rerun of its extracted netlist lost writes at ss and fs, 1.62 V, -40 C as well. The drive
+started 0.4 to 0.6 ns after the row line (eq's and dblb's extracted wiring), and with no write kick the falling
+bitline floated near 0 V, so the cell settled part-way and fell back when the row line dropped.
+Cause: one enable, be, served both kicks, and the read kick must be off at tt and whenever the die is hot; the
+write at 1.62 V still needs its kick there. Where be was on, the clamp was still holding the bitlines when the
+write kick landed (ce fell two inverters after eq) and took most of it back.
+Fix: a second detector stage gives the write kick its own enable bw (on up to about 1.9 V at ss, 125 C and
+above 2.1 V at 27 C, off at 1.98 V, 125 C; rows write_kick_on and write_kick_off_high on the bias bench); the
+clamp lets go with the equaliser (ce = not e4); write-kick capacitors 2.3 um (from 1.6) and kick capacitors
+3.0 um (from 2.6). A hand-edited copy of the extracted netlist with these changes wrote and read at all five
+corners, lowest bitline -0.244 V at fs_cold (scratch decks, column bench stimulus). The redrawn column's
+figures are in the README.
+
+## 14. Replica comparator offset of 48 mV sigma (design review D1)
+
+Seen: the comparator (pfet pair 1/0.3, nfet mirror 0.84/0.3) tripped with 48 mV of sigma at ss, 1.62 V, -40 C;
+one sigma late cost 0.7 ns of read access, and three sigma late never fired sae. A scratch deck of the comparator
+alone, rbl ramped through its trip at 100 mV/ns, gave 41 mV over 20 seeds.
+Cause: a small pair and mirror; the mirror's mismatch, referred to the input, dominated.
+Fix: pair 2/0.5 and mirror 1/1 (13 to 14 mV of sigma in the same scratch deck, 16 seeds), a 4 um tail, n2 held
+by a 2 um nfet until the comparator is armed (with 0.42 um the larger tail current lifted it), and the tail off in
+writes. The pair compares rbl with rref, so the tail's turn-on couples into both inputs alike. Rows
+access_mismatch and access_data_mismatch (20 fixed-seed samples at ss, 1.62 V, -40 C) judge it.
+
+## 15. Read start behind the cycle flop (design review D5)
+
+Seen: clk to wle 1.54 ns at ss, 1.62 V, -40 C (access bench) against the sequencer's 1.1 ns share of the read
+(architecture section 6): the cycle flop's clock-to-q 0.58 ns, a dlymetal6s2s_1 from pre to kick and a
+clkdlybuf4s15_1 from kick to wle.
+Cause: a read's pre, kick and wle waited for the flop and two delay cells in series.
+Fix: a read starts from clk itself, go_n = nand(clk, read request), the request from cs and we latched while clk
+is low (dlrtn_1, cleared by rst); pre falls two gates after clk and kick one gate after pre; one dlymetal6s2s_1
+keeps wle behind kick for the equaliser, and a write waits one clkdlybuf4s15_1 more for its drive. The flop still
+holds the cycle. wen and the row pulse's end take the latched we, not the flop's: in a read after a write the
+flop's output still holds the write until its clock-to-q. `make seq-check` passes at tt and at ss, 1.62 V, -40 C;
+clk to wle in the access bench is 0.80 ns at ss, 1.62 V, -40 C.
