@@ -342,8 +342,8 @@ proc bitline2 {x y1 y2} {
 
 # nyq_pre, strips from the write driver up, then the kick MIMs
 # Vertical second-metal lanes: pre -2.22 and 2.22, kick -0.75, eq 0.75 (from the equaliser's gate down to the
-# write driver), be 1.78 (static beside blb) and up to the sink's switch at -1.78; kb on fourth metal at -1.95
-# and 1.95.
+# write driver), be 1.78 (static beside blb) and up to the sink's switch at -1.78, e4 -0.78 from the chain to the
+# clamp gate; kb on fourth metal at -2.09 and 2.09.
 proc pre {} {
     global S P
     # kick NAND
@@ -355,12 +355,13 @@ proc pre {} {
         # kb to the capacitors
         via2 $xo $S(t,0)
         via3 $xo $S(t,0)
-        rect m4 -2.1 [expr {$S(t,0) - 0.4}] [expr {$xo + 0.165}] [expr {$S(t,0) + 0.4}]
-        rect m4 -2.1 [expr {$S(t,0) - 0.4}] -1.8 $S(h)
-        rect m4 1.8 [expr {$S(t,0) - 0.4}] 2.1 $S(h)
+        rect m4 -2.24 [expr {$S(t,0) - 0.4}] [expr {$xo + 0.165}] [expr {$S(t,0) + 0.4}]
+        rect m4 -2.24 [expr {$S(t,0) - 0.4}] -1.94 $S(h)
+        rect m4 1.94 [expr {$S(t,0) - 0.4}] 2.24 $S(h)
         via1 -0.75 $S(t,0)
         via1 1.78 $S(t,1)
-        foreach x {-2.22 -0.75 0.75 1.78 2.22} {vline $x 0 $S(h)}
+        vline 1.78 $S(t,1) $S(h)
+        foreach x {-2.22 -0.75 0.75 2.22} {vline $x 0 $S(h)}
     }]
     set t0kick $S(t,0)
     set t0be $S(t,1)
@@ -418,29 +419,30 @@ proc pre {} {
         track 4 -1.22 1.0
         vline -1.22 0 [npad 0.42]
         inverter 1.0 0.42 0.84 4
-        foreach x {1.22 1.78} {vline $x 0 $S(h)}
+        # e4 up to the clamp enable
+        via1 -0.78 $S(t,4)
+        vline -0.78 $S(t,4) $S(h)
+        vline 1.22 0 [npad 0.42]
+        vline 1.78 0 $S(h)
     }]
-    # be inverter, e6, e7 (ce, up to the clamp gate only)
-    set h3 [strip nyq_pre_ctrl 0.42 3 0.84 {
-        # T0 be, T1 eq, T2 e6
+    # be inverter, e7 (ce, up to the clamp gate only)
+    set h3 [strip nyq_pre_ctrl 0.42 2 0.84 {
+        # T0 be, T1 e4
         inverter -2.0 0.42 0.42 0
         vline -1.78 0 [npad 0.42]
         via1 1.78 $S(t,0)
         track 0 -2.0 1.78
         vline 1.78 0 $S(h)
-        inverter -1.0 0.42 0.42 1
-        vline -0.78 0 [npad 0.42]
-        via1 1.22 $S(t,1)
-        vline 1.22 $S(t,1) $S(h)
-        track 1 -1.0 1.22
-        via1 -0.78 $S(t,2)
-        track 2 -0.78 1.0
-        inverter 1.0 0.42 0.84 2 1
+        # e4 on through to cz1
+        via1 -0.78 $S(t,1)
+        vline -0.78 0 $S(h)
+        track 1 -0.78 1.0
+        inverter 1.0 0.42 0.84 1 1
         vline 0.78 0 [npad 0.42]
     }]
     # clamp gate: cz2, cz1 to vss, cg1 and cg2 to vb
     set h4 [strip nyq_pre_gate 0.84 5 0.42 {
-        # T0 e6, T1 beb, T2 ce, T3 be, T4 vb
+        # T0 e4, T1 beb, T2 ce, T3 be, T4 vb
         set yc [expr {$S(yn) - 0.21}]
         foreach {x i xd xs} {-2.0 1 -1.78 -2.22 -1.0 0 -1.22 -0.78} {
             nfet $x 0.42 0.15
@@ -561,17 +563,18 @@ proc pre {} {
     }
     set y0 $y
     # kick capacitors, kb between
-    mim 0 [expr {$y0 + 3.8}] 2.6 90 2.22
-    mim 0 [expr {$y0 + 8.0}] 2.6 270 -2.22
-    rect m4 -2.1 $h0 -1.8 [expr {$y0 + 6.1}]
-    rect m4 1.8 $h0 2.1 [expr {$y0 + 6.1}]
-    rect m4 -2.1 [expr {$y0 + 5.7}] 2.1 [expr {$y0 + 6.1}]
-    rect m4 -0.3 [expr {$y0 + 3.8}] 0.3 [expr {$y0 + 8.0}]
-    set P(pre) [expr {$y0 + 11.3}]
+    # Their 3.4 um bottom plates are wide third metal: the bitlines keep 0.4 um from them (met3.3d).
+    mim 0 [expr {$y0 + 3.86}] 3.0 90 2.22
+    mim 0 [expr {$y0 + 8.42}] 3.0 270 -2.22
+    rect m4 -2.24 $h0 -1.94 [expr {$y0 + 6.34}]
+    rect m4 1.94 $h0 2.24 [expr {$y0 + 6.34}]
+    rect m4 -2.24 [expr {$y0 + 5.94}] 2.24 [expr {$y0 + 6.34}]
+    rect m4 -0.3 [expr {$y0 + 3.86}] 0.3 [expr {$y0 + 8.42}]
+    set P(pre) [expr {$y0 + 12.35}]
     foreach {name x} {bl -2.22 blb 2.22} {
-        rect m3 [expr {$x - 0.19}] 0 [expr {$x + 0.19}] [expr {$y0 + 0.8}]
-        bitline2 $x [expr {$y0 + 0.8}] [expr {$y0 + 10.8}]
-        rect m3 [expr {$x - 0.19}] [expr {$y0 + 10.8}] [expr {$x + 0.19}] $P(pre)
+        rect m3 [expr {$x - 0.19}] 0 [expr {$x + 0.19}] [expr {$y0 + 0.13}]
+        bitline2 $x [expr {$y0 + 0.13}] [expr {$y0 + 12.15}]
+        rect m3 [expr {$x - 0.19}] [expr {$y0 + 12.15}] [expr {$x + 0.19}] $P(pre)
         label_at $name m3 $x 0.5
     }
     # array vss
@@ -625,9 +628,9 @@ proc vline {x y1 y2} {
 proc wdrv {} {
     global S W
     set h1 [strip nyq_wdrv_kick 0.84 4 0.42 {
-        # T0 be, T1 dbl, T2 dblb, T3 eq
+        # T0 bw, T1 dbl, T2 dblb, T3 eq
         track 0 -2.6 2.6
-        # wk2 = nand(dblb, be) left, wk1 = nand(dbl, be) right
+        # wk2 = nand(dblb, bw) left, wk1 = nand(dbl, bw) right
         set xl [nand4 {-1.55 -0.55} {0 2} 0.84]
         set xr [nand4 {1.55 0.55} {0 1} 0.84]
         # dbl and dblb up from the followers on third metal
@@ -650,9 +653,7 @@ proc wdrv {} {
             rect m3 [expr {min($x, $xm) - 0.165}] [expr {$yw - 0.165}] [expr {max($x, $xm) + 0.165}] [expr {$yw + 0.165}]
             rect m4 [expr {min($xm, $s * 1.8)}] [expr {$yw - 0.4}] [expr {max($xm, $s * 1.8)}] [expr {$yw + 0.4}]
         }
-        # be and eq from nyq_pre
-        via1 1.78 $S(t,0)
-        vline 1.78 0 $S(t,0)
+        # eq from nyq_pre
         via1 0.75 $S(t,3)
         vline 0.75 0 $S(t,3)
         track 3 0.75 1.78
@@ -660,7 +661,7 @@ proc wdrv {} {
         vline 1.78 $S(t,3) $S(h)
         foreach x {-2.22 2.22} {vline $x 0 $S(h)}
     }]
-    set t1be $S(t,0)
+    set t1bw $S(t,0)
     set t1wk [npad 0.84]
     set h2 [strip nyq_wdrv_inv 0.42 2 0.42 {
         # T0 pre, T1 eq
@@ -748,7 +749,7 @@ proc wdrv {} {
     set y [expr {$h1 + $h2 + $h3 + $h4 + $h5}]
     set W(h) $y
     getcell nyq_wdrv_kick v child 0 0 parent 0 $y
-    set W(be) [expr {$y - $t1be}]
+    set W(bw) [expr {$y - $t1bw}]
     set W(wk) [expr {$y - $t1wk}]
     set y [expr {$y - $h1 - $h2}]
     getcell nyq_wdrv_inv child 0 0 parent 0 $y
@@ -774,7 +775,7 @@ proc wdrv {} {
     label_at pre m1 -2.4 $W(pre)
     label_at din m1 -2.4 $W(din)
     label_at we m1 -2.4 $W(we)
-    label_at be m1 -2.4 $W(be)
+    label_at bw m1 -2.4 $W(bw)
     label_at eq m2 0.75 [expr {$W(h) - 0.5}]
     # wk2 beside bl, wk1 beside blb, down to the write-kick MIMs
     foreach x {-1.65 1.65} {rect m4 [expr {$x - 0.15}] $W(gnd) [expr {$x + 0.15}] $W(wk)}
@@ -1048,21 +1049,23 @@ proc sa {} {
 proc wdrv_caps {} {
     global C
     begin nyq_wdrv_caps
-    set yu -3.2
-    set yl -6.4
-    mim 0 $yu 1.6 270 2.22
-    mim 0 $yl 1.6 90 -2.22
+    set yu -3.5
+    set yl -7.4
+    mim 0 $yu 2.3 270 2.22
+    mim 0 $yl 2.3 90 -2.22
+    # lines step out by 0.09 past the upper contact bar
     foreach {s y} [list 1 $yu -1 $yl] {
-        rect m4 [expr {min($s * 1.5, $s * 1.8)}] [expr {$yl - 0.2}] [expr {max($s * 1.5, $s * 1.8)}] 0
-        rect m4 [expr {min(0, $s * 1.8)}] [expr {$y - 0.2}] [expr {max(0, $s * 1.8)}] [expr {$y + 0.2}]
+        rect m4 [expr {min($s * 1.5, $s * 1.89)}] -0.4 [expr {max($s * 1.5, $s * 1.89)}] 0
+        rect m4 [expr {min($s * 1.59, $s * 1.89)}] [expr {$yl - 0.2}] [expr {max($s * 1.59, $s * 1.89)}] -0.4
+        rect m4 [expr {min(0, $s * 1.89)}] [expr {$y - 0.2}] [expr {max(0, $s * 1.89)}] [expr {$y + 0.2}]
     }
     # bitlines, equal length
     foreach x {-2.22 2.22} {
         rect m3 [expr {$x - 0.19}] -0.2 [expr {$x + 0.19}] 0
         via2 $x -0.2
-        rect m2 [expr {$x - 0.14}] -7.8 [expr {$x + 0.14}] -0.2
+        rect m2 [expr {$x - 0.14}] -9.15 [expr {$x + 0.14}] -0.2
     }
-    set C(h) 9.0
+    set C(h) 10.35
     finish
 }
 
@@ -1098,6 +1101,7 @@ proc column {} {
     label_at pre m1 -2.4 [expr {$yp + $P(y,pre)}]
     label_at kick m1 -2.4 [expr {$yp + $P(y,kick)}]
     label_at be m1 -2.4 [expr {$yp + $P(y,be)}]
+    label_at bw m1 -2.4 [expr {$yw + $W(bw)}]
     label_at we m1 -2.4 [expr {$yw + $W(we)}]
     label_at din m1 -2.4 [expr {$yw + $W(din)}]
     label_at sae m1 -2.4 [expr {$ysa + $A(y,sae)}]
