@@ -566,8 +566,9 @@ proc pre {} {
     # Their 3.4 um bottom plates are wide third metal: the bitlines keep 0.4 um from them (met3.3d).
     mim 0 [expr {$y0 + 3.86}] 3.0 90 2.22
     mim 0 [expr {$y0 + 8.42}] 3.0 270 -2.22
-    rect m4 -2.24 $h0 -1.94 [expr {$y0 + 6.34}]
-    rect m4 1.94 $h0 2.24 [expr {$y0 + 6.34}]
+    # kb past both capacitors, so that it passes both bottom plates alike
+    rect m4 -2.24 $h0 -1.94 [expr {$y0 + 11.55}]
+    rect m4 1.94 $h0 2.24 [expr {$y0 + 11.55}]
     rect m4 -2.24 [expr {$y0 + 5.94}] 2.24 [expr {$y0 + 6.34}]
     rect m4 -0.3 [expr {$y0 + 3.86}] 0.3 [expr {$y0 + 8.42}]
     set P(pre) [expr {$y0 + 12.35}]
@@ -1045,7 +1046,7 @@ proc sa {} {
 }
 
 # write-kick MIMs below nyq_sa
-# wk1 (right line) onto blb above, wk2 (left line) onto bl below; both lines run the whole height.
+# wk1 (right line) onto blb above, wk2 (left line) onto bl below; both lines pass both capacitors.
 proc wdrv_caps {} {
     global C
     begin nyq_wdrv_caps
@@ -1056,7 +1057,7 @@ proc wdrv_caps {} {
     # lines step out by 0.09 past the upper contact bar
     foreach {s y} [list 1 $yu -1 $yl] {
         rect m4 [expr {min($s * 1.5, $s * 1.89)}] -0.4 [expr {max($s * 1.5, $s * 1.89)}] 0
-        rect m4 [expr {min($s * 1.59, $s * 1.89)}] [expr {$yl - 0.2}] [expr {max($s * 1.59, $s * 1.89)}] -0.4
+        rect m4 [expr {min($s * 1.59, $s * 1.89)}] [expr {$yl - 2.8}] [expr {max($s * 1.59, $s * 1.89)}] -0.4
         rect m4 [expr {min(0, $s * 1.89)}] [expr {$y - 0.2}] [expr {max(0, $s * 1.89)}] [expr {$y + 0.2}]
     }
     # bitlines, equal length
