@@ -164,3 +164,16 @@ then stops with "the SA did not decide" (no row runs it there). In those runs (n
 bracket the systematic part within -3.2 to +0.7 mV in pattern a and +0.5 to +1.9 mV in pattern b (at ss, -40 C
 -10.4 to +1.5 mV, where undecided trials steered the search). A read is not near that threshold: its difference
 at sae is at least 65 mV.
+
+## 13. The drawn column did not write 1 at tt and ss_hot
+
+Seen: the column bench on the extracted column (layout of 5ee715e, `signoff run signoff/column.toml -j 2`) read 2
+of 4 bits at tt and ss_hot: both writes of 1 left qb at 0.88 V (tt) and 1.19 V (ss_hot) as the row line fell, and
+the cells fell back. The schematic wrote at every corner.
+Cause: be was low at tt and ss_hot, so there was no write kick, and the drive, one inverter after the equaliser
+lets go, started 0.6 ns after the row line through the enable path's drawn wiring (0.1 ns on the schematic).
+Reruns without that wiring, or without qb's, wrote at tt; ss_hot wrote only with almost no wiring at all.
+Fix (383827e): the write kick has its own enable bw from a second detector stage, on at 1.62 V hot where be is
+off, and the clamp lets go with the equaliser (ce = not e4) so that it does not take the write kick back; kick
+capacitors 3.0 um, write kick 2.3 um. The redrawn column (layout of 0bd68d9, same run) reads 4 of 4 bits at tt,
+ss_hot and ff_hot, with qb at 0.25 V (tt) and 0.65 V (ss_hot) as the row line falls (doc/layout.md, Writes).

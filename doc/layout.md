@@ -12,25 +12,26 @@ The picture is made by `klayout -zz -r layout/column_png.py -rd gds=build/layout
 png=doc/column_layout.png`. From the bottom (left): the write-kick capacitors, the sense amplifier, the write
 driver, the eight strips of nyq_pre and its kick capacitors, then the 16 cells.
 
-## Status (layout of 5ee715e; make layout, signoff run signoff/column.toml -j 2, clean build, signoff 1.6c)
+## Status (layout of 0bd68d9; make layout, signoff run signoff/column.toml -j 2, clean build, signoff 1.6c)
 
 | check | result |
 |---|---|
 | drc, Magic full rules and KLayout deck | 0 errors (nyq_col) |
-| lvs | match (238 devices and 28 ports) |
-| pex | 406.7 fF of wiring capacitance (nyq_col.wiring_fF) |
-| column bench, extracted | bits_correct 4 of 4 at ff_hot, **2 of 4 at tt and at ss_hot** (spec column_rw fails) |
+| lvs | match (236 devices and 29 ports) |
+| pex | 407.9 fF of wiring capacitance (nyq_col.wiring_fF) |
+| column bench, extracted | bits_correct 4 of 4 at tt, ss_hot and ff_hot (spec column_rw met) |
 | fault cell_drain_stub | caught by lvs |
 
-The verdict is SIGNOFF FAIL on the tt and ss_hot rows: at both corners the two writes of a 1 do not complete (the
-reads return what the cells hold); see "Writes at tt and ss_hot" below. Two instances of nyq_col side by side at
-the 5.2 um pitch, read by Magic from build/layout of the status run, show no error under Magic's full rules.
+The verdict is SIGNOFF PASS. Two instances of nyq_col side by side at the 5.2 um pitch, read by Magic from
+build/layout of the status run, show no error under Magic's full rules (the same two 0.3 um closer show 87).
+The drawing of 5ee715e (schematic before 383827e) wrote 0 but not 1 at tt and ss_hot; see "Writes" below and
+doc/failures.md, 13.
 
 ## Column bench
 
 benches/column.sp drives pre, kick, we, din, sae and the row lines through two kit inverters each (real edges from
-a real driver), takes be from the macro's supply detector nyq_kdet, loads dout with 10 fF (architecture, section
-6) and sets every cell by .ic (row r holds r mod 2).
+a real driver), takes be and bw from the macro's supply detector nyq_kdet, loads dout with 10 fF (architecture,
+section 6) and sets every cell by .ic (row r holds r mod 2).
 Cycle k starts at 2 + 8k ns: pre falls, kick and we follow 0.2 ns later, the row line 0.5 ns later; a write's row
 pulse lasts 2 ns, a read's ends 0.1 ns after sae, which rises 1.5 ns after the row line; pre rises 4.5 ns into
 the cycle. Cycles: write row 0 = 1, write row 15 = 0, read both, write row 0 = 0, write row 15 = 1, read both;
@@ -48,13 +49,16 @@ rails' and wells' overhang (nyq_col.area_um2 of the status run for the column).
 |---|---|---|
 | 8T-SER cell nyq_cell8t | 5.2 x 6.0 um | 31.2 um2 (37.2) |
 | 6T reference ref_6t (drawn for the comparison, not part of the macro) | 4.4 x 3.6 um | 15.8 um2 (20.4) |
-| column nyq_col | 5.2 x 222.05 um | 1155 um2 (1244) |
+| column nyq_col | 5.2 x 224.05 um | 1165 um2 (1255) |
 | of which the 16 cells | 5.2 x 96.0 um | 499 um2 |
-| of which the periphery | 5.2 x 126.05 um | 655 um2 |
-| nyq_pre (eight strips 44.7 um, kick MIMs 11.3 um) | 5.2 x 56.0 um | 291 um2 |
-| nyq_wdrv | 5.2 x 18.7 um | 97 um2 |
-| nyq_sa | 5.2 x 42.3 um | 220 um2 |
-| write-kick MIMs (nyq_wdrv_caps) | 5.2 x 9.0 um | 47 um2 |
+| of which the periphery | 5.2 x 128.05 um | 666 um2 |
+| nyq_pre (eight strips 44.32 um, kick MIMs 12.35 um) | 5.2 x 56.67 um | 295 um2 |
+| nyq_wdrv | 5.2 x 18.75 um | 97 um2 |
+| nyq_sa | 5.2 x 42.28 um | 220 um2 |
+| write-kick MIMs (nyq_wdrv_caps) | 5.2 x 10.35 um | 54 um2 |
+
+The column is 2.0 um taller than the drawing of 5ee715e (222.05 um): the 3.0 um kick MIMs take 1.05 um more and
+the 2.3 um write-kick MIMs 1.35 um more, and the clamp-enable strip is 0.4 um shorter without e6.
 
 The input-isolated latch made nyq_sa 1.3 um shorter than the pfet-input amplifier it replaced (43.6 um): eight
 strips instead of nine. The sink switch of the clamp bias fits at the end of the sink's folded diffusion, so
@@ -90,7 +94,7 @@ sa, wdrv_caps, column), so a changed schematic redraws one block.
   2. the precharge nfets at the bitlines, the release-charge dummies beside them and the equaliser on the axis,
      all joined to the bitlines on first metal, with the full-width track pre;
   3. the equaliser delay e1 to e5;
-  4. the be inverter, e6 and e7 (ce, up to the clamp gate only);
+  4. the be inverter and e7 (ce = not e4, up to the clamp gate only);
   5. the clamp gate: cz1 and cz2 to vss, cg1 and cg2 in series to vb;
   6. the two clamps, each two 4 um fingers that share their vss contact, bitline contacts outside;
   7. the 4/4 decoupling nfet on vb and the pfet diode;
@@ -98,20 +102,23 @@ sa, wdrv_caps, column), so a changed schematic redraws one block.
      sink switch Xbsw, a 0.15 um poly line across the first stripe between its contact and the plate.
   Nets cross the strips on fixed second-metal lanes: pre under both bitlines (-2.22 and 2.22 um), kick at -0.75,
   eq at 0.75 from the equaliser's gate track down to the write driver (away from both bitlines, as it falls after
-  the equaliser lets go), be at 1.78 (static), and be again at -1.78 from the clamp gate's strip up through the
-  clamps and the bias to the sink switch; kb rises to
-  the capacitors on two fourth-metal lines, one beside each bitline, joined between the capacitors. The 2.6 um kick
-  MIMs sit 4.2 um apart, the bitlines on second metal beside them.
-- nyq_wdrv: at the top the two write-kick NAND2s, mirror images about the column's axis (wk2 = nand(dblb, be)
-  on the left, wk1 = nand(dbl, be) on the right, be on the vss side of each series pair) with a full-width be
-  track; then the pre and kd inverters (kd from eq, which comes down nyq_pre's 0.75 um lane and crosses the top
-  strip to the 1.78 um lane), the two NAND4 (series nfets joined by li), the drive inverters and the two
-  followers, each next to its bitline. dbl and dblb rise from the drive inverters on third metal at -1.0 and
-  +1.0 um (between the second-metal lanes) and cross to the opposite NAND on two first-metal tracks, so that each
-  output leaves on the side of the bitline it kicks: wk2 on fourth metal at -1.65 beside bl, wk1 at +1.65 beside
-  blb. Both lines run down through nyq_sa to the two 1.6 um write-kick MIMs at the bottom of the column (cell
-  nyq_wdrv_caps): wk1's above, onto blb, wk2's below, onto bl, each line to the bottom of the cell so that both
-  have the same length beside their bitline.
+  the equaliser lets go), be at 1.78 (static) from its track in the kick strip up, and be again at -1.78 from
+  the clamp gate's strip up through the clamps and the bias to the sink switch, e4 at -0.78 from the delay's last
+  track through the e7 strip to cz1's track; kb rises to the capacitors on two fourth-metal lines at -2.09 and
+  +2.09 um, one beside each bitline, joined between the capacitors and running on to the top of the upper one, so
+  that each line passes both bottom plates (bl's above, blb's below). The 3.0 um kick MIMs sit 4.56 um apart, the
+  bitlines on second metal beside them.
+- nyq_wdrv: at the top the two write-kick NAND2s, mirror images about the column's axis (wk2 = nand(dblb, bw) on
+  the left, wk1 = nand(dbl, bw) on the right, bw on the vss side of each series pair) with the full-width track
+  bw, the column's port (nyq_pre's be stops at its own track); then the pre and kd inverters (kd from eq, which
+  comes down nyq_pre's 0.75 um lane and crosses the top strip to the 1.78 um lane), the two NAND4 (series nfets
+  joined by li), the drive inverters and the two followers, each next to its bitline. dbl and dblb rise from the
+  drive inverters on third metal at -1.0 and +1.0 um (between the second-metal lanes) and cross to the opposite
+  NAND on two first-metal tracks, so that each output leaves on the side of the bitline it kicks: wk2 on fourth
+  metal at -1.65 beside bl, wk1 at +1.65 beside blb. Both lines run down through nyq_sa to the two 2.3 um
+  write-kick MIMs at the bottom of the column (cell nyq_wdrv_caps): wk1's above, onto blb, wk2's below, onto bl,
+  each line past both capacitors to the bottom of the cell, so that both have the same length beside their bitline
+  and each passes both bottom plates.
 - nyq_sa, eight strips from the write-kick MIMs up:
   1. and 2. the cross-coupled pfets pa (drain a, gate b) and pb (drain b, gate a), each as four 2-finger units
      (w = 2 um a finger, l = 0.3 um) in two rows, A B over B A (common centroid), the tail contact in the middle
@@ -135,82 +142,68 @@ sa, wdrv_caps, column), so a changed schematic redraws one block.
 ## Extracted bitlines
 
 From the extracted netlist of the status run above (build/signoff/column/netlists/nyq_col.spice, signoff 1.6c; the
-column bench's extracted runs use the same): total wiring capacitance 42.4 fF on bl and 43.2 fF on blb (44.2 and
-45.8 fF on the drawing with the pfet-input amplifier); 17.1 and 16.6 fF of it is to vss and 3.6 fF between the
-two. wk2 to bl 2.28 fF and to blb 0.16 fF, wk1 to blb 2.38 fF and to bl 0.06 fF; dbl to bl 0.92 fF, dblb to blb
-0.89 fF; the sense amplifier's latch nodes a to bl and b to blb 1.07 fF each, s2 1.10 fF to each. Couplings that
-still differ between the two sides are nyq_pre's: to be 1.01 and 0.66 fF and to vb 0.21 and 1.02 fF (both
-static), to kb 2.73 and 3.08 fF, to eq 0.05 and 0.26 fF. kb switches while the equaliser holds bl and blb
-together; eq falls as it lets go, and runs on the lane nearest the column's axis for that reason.
+column bench's extracted runs use the same): total wiring capacitance 44.3 fF on bl and 44.5 fF on blb (42.4 and
+43.2 fF on the drawing of 5ee715e, with 2.6 and 1.6 um MIMs); 17.5 and 17.1 fF of it is to vss and 3.8 fF between
+the two. wk2 to bl 2.78 fF and to blb 0.24 fF, wk1 to blb 2.78 fF and to bl 0.24 fF; kb 3.31 fF to bl and 3.25 fF
+to blb; dbl to bl 0.92 fF, dblb to blb 0.89 fF; the sense amplifier's latch nodes a to bl 1.07 fF and b to blb
+1.08 fF, s2 1.10 fF to each. Couplings that still differ between the two sides are nyq_pre's: to be 0.98 and
+0.54 fF and to vb 0.21 and 1.02 fF (both static), to eq 0.04 and 0.23 fF, to e4 0.23 and 0.07 fF. eq falls and e4
+rises as the equaliser lets go; eq runs on the lane nearest the column's axis for that reason.
 
-The latch nodes: a 13.35 fF and b 13.24 fF of wiring capacitance, 2.10 fF between them; s2 couples 1.42 and
+The kb and write-kick lines pass both capacitors of their pair: with the lines stopping at the capacitor they feed
+(the first drawing of 383827e), kb coupled 2.83 and 3.23 fF into bl and blb, wk2 2.61 fF into bl against wk1's
+2.77 fF into blb (`signoff run signoff/column.toml -j 2`, layout of fe8688c).
+
+The latch nodes: a 13.36 fF and b 13.24 fF of wiring capacitance, 2.10 fF between them; s2 couples 1.42 and
 1.56 fF into them, the tail 2.33 and 2.19 fF, s1 0.20 and 0.09 fF (the s1 inverter stands on a's side).
 
-The column bench (the status run above for the extracted rows, `signoff sim signoff/column.toml column --corner C
---schematic` for the schematic, both signoff 1.6c) prints the bitline level as the row line rises and the smallest
-bitline difference (the right way) at sae, 1.5 ns after the row line. The schematic column carries no wire
-capacitance. be from nyq_kdet is low at tt and ss_hot as well as at ff_hot, so no corner kicks:
+The column bench (the status run above for the extracted rows, `signoff sim signoff/column.toml column --corner
+tt,ss_hot,ff_hot --schematic -j 2` for the schematic, both signoff 1.6c) prints the bitline level as the row line
+rises and the smallest bitline difference (the right way) at sae, 1.5 ns after the row line. The schematic column
+carries no wire capacitance. be from nyq_kdet is low at all three corners, so no read is kicked; bw is high at tt
+and ss_hot and low at ff_hot (below):
 
 | corner | bits correct, extracted | schematic | bl kicked, extracted | schematic | difference at sae, extracted | schematic |
 |---|---|---|---|---|---|---|
-| tt | **2** | 4 | -8.5 mV | 3.3 mV | -80.8 mV (the writes of 1 failed) | 128.0 mV |
-| ss_hot | **2** | 4 | -6.6 mV | 0.1 mV | -32.9 mV (the writes of 1 failed) | 58.6 mV |
-| ff_hot | 4 | 4 | -2.2 mV | -0.4 mV | 186.2 mV | 296.1 mV |
+| tt | 4 | 4 | -7.9 mV | 3.7 mV | 66.2 mV | 119.3 mV |
+| ss_hot | 4 | 4 | -5.6 mV | -0.6 mV | 25.8 mV | 54.4 mV |
+| ff_hot | 4 | 4 | -3.7 mV | -2.1 mV | 177.3 mV | 279.1 mV |
 
-At tt and ss_hot every read returns what the cell holds (80.8 and 32.9 mV of bitline difference, the wrong way
-only because the cell kept its old value).
+The drawn column's difference at sae is about half the schematic's: the cell's read current charges 44 fF more
+on each bitline. At ss_hot 25.8 mV is close to the sense amplifier's 21.3 mV of |systematic| + 4 sigma (offset
+bench at tt, doc/failures.md, 12); the offset bench has not been run on this drawing.
 
-## Writes at tt and ss_hot
+## Writes
 
-At tt and ss_hot the drawn column writes 0 (row 15) but not 1 (row 0 in the first pair of writes, row 15 in the
-second). be is low at these corners, so neither kick acts: blb is driven up by its nfet follower while bl floats
-near 0 V. The numbers below are ngspice reruns of the status run's decks (build/signoff/column/spec/column/C/run.sp
-and its cells.spice), against the schematic decks of `signoff sim signoff/column.toml column --corner C
---schematic` (signoff 1.6c).
+The numbers below are ngspice reruns of the status run's decks (build/signoff/column/spec/column/C/run.sp and its
+cells.spice) with more measures, against the schematic decks of the `signoff sim` run above. Half-supply
+crossings of the first write (row 0 = 1: blb driven up, bl kicked down by wk2), extracted and schematic:
 
-The drive starts after the row line. Half-supply crossings of the first write, extracted against schematic:
+| corner | bw | row line wl0 rises | eq falls | dblb rises | lowest bl | qb of row 0 at 4.6 ns (row line falls at 4.5 ns) |
+|---|---|---|---|---|---|---|
+| tt | 1.80 V | 2.58 and 2.58 ns | 2.81 and 2.53 ns | 3.20 and 2.73 ns | -21 and -88 mV | 0.25 and -0.15 V |
+| ss_hot | 1.62 V | 2.61 and 2.60 ns | 3.07 and 2.68 ns | 3.71 and 2.99 ns | -41 and -100 mV | 0.65 and -0.11 V |
+| ff_hot | 0 V | 2.57 and 2.57 ns | 2.64 and 2.46 ns | 2.91 and 2.59 ns | -17 and -15 mV | 0.43 and 0.02 V |
 
-| corner | row line wl0 rises | eq falls | dblb rises | qb of row 0 at 4.6 ns (row line falls at 4.5 ns) |
-|---|---|---|---|---|
-| tt | 2.58 and 2.58 ns | 2.75 and 2.51 ns | 3.16 and 2.70 ns | 0.88 and 0.41 V |
-| ss_hot | 2.61 and 2.60 ns | 2.98 and 2.65 ns | 3.62 and 2.97 ns | 1.19 and 0.75 V |
-
-With the row line on and both bitlines still low, the cell settles part-way (q near 0.8 V, qb near 1.5 V at tt);
-a drive that starts 0.1 ns after the row line (schematic, tt) pulls qb down to 0.4 V and the cell completes
-as the row line falls, one that starts 0.6 ns after it (extracted, tt) leaves qb near 1.0 V and the cell falls
-back. The enable path's wiring: 1.8 to 3.9 fF on e1 to e4, 7.6 fF on eq, 3.3 fF on kd, 3.1 and 4.1 fF on gbl and
-gblb, 5.4 fF on dbl and dblb; each stage is a 0.42 um inverter or NAND.
-
-Reruns of the extracted decks, each changing one thing:
-
-| rerun | tt: bits | tt: qb at 4.6 ns | ss_hot: bits | ss_hot: qb at 4.6 ns |
-|---|---|---|---|---|
-| as run | 2 | 0.88 V | 2 | 1.19 V |
-| write row pulses 0.8 ns longer | 3 | | 2 | |
-| no wiring capacitance on the enable path (kick, e1 to e4, eq, kd, gbl, gblb, dbl, dblb) | 4 | 0.70 V | 2 | 1.02 V |
-| the enable path's wiring at 50 % | 2 | 0.81 V | | |
-| no wiring capacitance on the cells' qb (rows 0 and 15, 2.4 fF each) | 4 | 0.42 V | | |
-| no wiring capacitance on the cells' q, qb, q2, q2b | | | 2 | 1.10 V |
-| bl to blb and a to b coupling (3.6 and 2.1 fF) moved to ground | 4 | 0.76 V | | |
-| no wiring on the enable path and on qb | | | 2 | 0.72 V |
-| no wiring on the enable path, the cells, a, b, s2, bl, blb, wl0 and wl15 | | | 4 | 0.73 V |
-
-So at tt the write misses by about half of the enable path's wiring, or by the coupling that blb's rise puts onto
-the floating bl (directly, and through the latch nodes a and b while the input switches are on), or by qb's own
-wiring; at ss_hot it passes only with almost no wiring at all, and a longer row pulse does not help. The schematic
-itself writes at ss_hot with qb at 0.75 V when the row line falls. The drive enable, one inverter after the
-equaliser lets go, has no margin at tt and ss_hot for drawn wiring once the write kick is off; the previous
-drawing passed tt with the kick on (be high at tt then).
+The second write of 1 (row 15) leaves qb at 0.25, 0.65 and 0.46 V 0.1 ns after its row line falls (extracted).
+The drive still starts 0.6 ns (tt) and 1.1 ns (ss_hot) after the row line in the drawn column; the write kick,
+on at both corners now, pulls the floating bl down as dblb rises, and the cell completes as the row line falls.
+On the drawing of 5ee715e, with the write kick off at these corners, qb stood at 0.88 V (tt) and 1.19 V (ss_hot)
+and both writes of 1 failed (doc/failures.md, 13). The lowest bl of the drawn column is a quarter (tt) and two
+fifths (ss_hot) of the schematic's, and comes 0.7 ns (tt) and 0.9 ns (ss_hot) later; these reruns do not say how
+much of that is the bitlines' wiring and how much the late drive.
 
 ## Met while drawing
 
 - A MIM capacitor must keep 1.34 um from any third metal that is not its own bottom plate (capm.11). The
-  bitlines run on third metal 4.06 um apart, too close for a 2.6 um MIM between them: beside the capacitors the
+  bitlines run on third metal 4.06 um apart, too close for a MIM between them: beside the capacitors the
   bitlines change to second metal, and each bottom plate reaches its bitline through a via2 on the plate between
   the top plate and the generator's contact bar, and a second-metal jog.
-- The generator's bottom plate reaches 2.46 um past a 1.6 um MIM's centre on its contact side, with the
-  fourth-metal contact bar to 2.44 um: the upper write-kick MIM sits 3.2 um below nyq_sa, else its plate and bar
-  meet nyq_sa's strap landing (blb shorted to vss). The two face away from each other, 3.2 um apart.
+- The generator's bottom plate reaches 2.81 um past a 2.3 um MIM's centre on its contact side, with the
+  fourth-metal contact bar to 2.79 um: the upper write-kick MIM sits 3.5 um below nyq_sa, else its plate and bar
+  meet nyq_sa's strap landing (blb shorted to vss). The two face away from each other, 3.9 um apart (capm.11).
+- The 2.3 um MIM's contact bar reaches 1.29 um either side of the axis: in nyq_wdrv_caps the write-kick lines
+  step out from 1.5 to 1.8 um to 1.59 to 1.89 um, 0.3 um from the upper capacitor's bar (met4.2).
 - The two NAND2 outputs in nyq_wdrv's top strip are 0.66 um apart: their via2s carry 0.33 um third-metal pads
   (0.085 um past the cut along the column, via2.5) rather than the usual 0.38 um, to keep 0.3 um between them.
 - The kit's MIM generator always draws its bottom-plate contact at one end; the capacitors are turned so that the
@@ -219,10 +212,12 @@ drawing passed tt with the kick on (be high at tt then).
   of two fingers is drawn as two single fingers that share the middle contact.
 - A poly contact on the track next to a pfet row left a 0.045 um notch under a wide gate (poly.2); the contact's
   poly is extended to the gate.
-- The 2.6 um kick MIMs: with each bottom plate 1.34 um from the other capacitor's top plate (capm.11) the two
-  centres sit 4.2 um apart, and the bitlines return to third metal 1.5 um above the upper capacitor. kb's
-  fourth-metal lines keep 0.36 um from the bottom-plate contact bars (1.44 um from the axis at 2.6 um).
-- Nets cross from nyq_wdrv into nyq_pre and up through its strips (pre on two lanes, eq, be; kick's lane in
+- The 3.0 um kick MIMs: with each bottom plate 1.34 um from the other capacitor's top plate (capm.11) the two
+  centres sit 4.56 um apart. Their bottom plates are 3.4 um wide, which makes them wide third metal: the bitlines
+  keep 0.4 um from them (met3.3d in Magic, m3.3cd in the KLayout deck), leaving third metal 0.4 um below the lower
+  plate and returning 0.4 um above the upper one. kb's fourth-metal lines stand at 1.94 to 2.24 um, 0.3 um from
+  the bottom-plate contact bars (1.64 um from the axis at 3.0 um).
+- Nets cross from nyq_wdrv into nyq_pre and up through its strips (pre on two lanes, eq; kick's lane in
   nyq_pre still reaches its lower edge, and nyq_wdrv keeps second metal away from it); with slots 1 um apart a
   second-metal lane can only pass where the slot beside it has its source (li) on that side, so each inverter's
   output side is chosen for the lanes of its strip.
