@@ -178,8 +178,9 @@ Fix: a second detector stage gives the write kick its own enable bw (on up to ab
 above 2.1 V at 27 C, off at 1.98 V, 125 C; rows write_kick_on and write_kick_off_high on the bias bench); the
 clamp lets go with the equaliser (ce = not e4); write-kick capacitors 2.3 um (from 1.6) and kick capacitors
 3.0 um (from 2.6). A hand-edited copy of the extracted netlist with these changes wrote and read at all five
-corners, lowest bitline -0.244 V at fs_cold (scratch decks, column bench stimulus). The redrawn column's
-figures are in the README.
+corners, lowest bitline -0.244 V at fs_cold (scratch decks, column bench stimulus). The redrawn column (layout
+of 0bd68d9, `signoff run signoff/column.toml -j 2`) reads 4 of 4 bits at tt, ss_hot and ff_hot, with qb at
+0.25 V (tt) and 0.65 V (ss_hot) as the row line falls.
 
 ## 14. Replica comparator offset of 48 mV sigma (design review D1)
 
