@@ -88,10 +88,13 @@ test-tcl:
 	tclsh tests/all.tcl
 
 # Both configurations run even when the first fails; the target fails if either does.
+# JOBS=N caps the parallel simulations (each ngspice with the kit's models takes about 2 GB).
+JOBS ?=
+signoff_jobs = $(if $(JOBS),-j $(JOBS))
 signoff: $(SEQ_NETLIST) $(DECKS) $(LAYOUT_GDS)
 	status=0; \
-	$(SIGNOFF) run $(CONFIG) || status=1; \
-	$(SIGNOFF) run signoff/column.toml || status=1; \
+	$(SIGNOFF) run $(CONFIG) $(signoff_jobs) || status=1; \
+	$(SIGNOFF) run signoff/column.toml $(signoff_jobs) || status=1; \
 	exit $$status
 
 # The README's test command.

@@ -13,8 +13,9 @@ Xmn1 vdd vss rwl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 Xmn3 q2b q2 rwl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmn2 vss vdd vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
 Xmn4 q2 q2b rbl vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
-Cwq2  q2  vss 0.3f
-Cwq2b q2b vss 0.3f
+* storage-node wire of the drawn cell
+Cwq2  q2  vss 2.1f
+Cwq2b q2b vss 2.5f
 .ends nyq_rep_cell
 
 * dummy: bitline side of a cell storing 0
@@ -23,7 +24,7 @@ Xmn4 q2 vdd rbl vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.
 Xmp4 q2 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmp2 vdd q2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xmn3 vdd q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Cwq2 q2 vss 0.3f
+Cwq2 q2 vss 2.1f
 .ends nyq_rep_dummy
 
 .subckt nyq_rep wle pre kick be wen sae vdd vss
@@ -62,8 +63,8 @@ xpre rbl rref pre kick be eq vdd vss nyq_pre
 * rbl's other loads, as a bitline's
 xsal rbl vss vss sdum vdd vss nyq_sa
 Xwdl vdd vss rbl vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* bitline wire of the drawn column
-Cwrbl rbl vss 43f
+* the drawn column's bitline wire, 44 fF, and its SA latch node's, 13 fF, behind the input switch
+Cwrbl rbl vss 57f
 
 * rref, the same load without cells
 xe0 rref vdd vss nyq_rep_dummy
@@ -84,7 +85,7 @@ xe14 rref vdd vss nyq_rep_dummy
 xe15 rref vdd vss nyq_rep_dummy
 xsar rref vss vss sdumr vdd vss nyq_sa
 Xwdr vdd vss rref vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Cwrref rref vss 43f
+Cwrref rref vss 57f
 
 * trip offset, rref stepped up as the clamp lets go
 * The comparator fires when rbl has risen this step above rref, wherever the kick left the pair.
@@ -95,7 +96,13 @@ Xs2p r2 r1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 Xs2n r2 r1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsip ceb r2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xsin ceb r2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcs ceb rref sky130_fd_pr__cap_mim_m3_1 w=3.0 l=3.0
+Xcs ceb rref sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+* ch = ceb where the kick is off (be = 0): a larger step, as the bitlines part more slowly without the kick
+Xh1p h1 be vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xh2p ch r2 h1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xh1n ch be vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xh2n ch r2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xcs2 ch rref sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
 
 * comparator enable, e1 = ceb
 Xe2p enb ceb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -25,7 +25,7 @@ Plan review
      - high
      - Cell rewired: row line on the nfet sources of Q and Q2b, bitlines on the other two, read path nfets
        only, negative-bitline kick as read assist.
-     - ``access`` at ss_hot, -40 and 125 C; ``pattern`` at sf_cold and fs_cold; doc/kit-numbers.md.
+     - ``access`` at ss_hot, -40 and 125 C; ``pattern`` at sf_cold and fs_cold; "Kit numbers".
    * - R2
      - Precharge rising as the row line falls reverts a write.
      - high
@@ -66,7 +66,7 @@ Plan review
      - Minimum-length pfets leak 4.5 uA in the array at ff_hot.
      - high
      - Off current measured per length; every cell pfet at L of 0.3 um or more.
-     - ``standby`` at ff_hot; doc/kit-numbers.md.
+     - ``standby`` at ff_hot; "Kit numbers".
    * - R10
      - A large SA input pair loads the floating bitline.
      - medium
@@ -115,7 +115,7 @@ Second review of the plan
      - high
      - nyq_wdrv drives the rising side and kicks the floating falling side down.
      - ``pattern`` at every corner; ``margins`` write margin with mismatch; the whole macro at ss, 1.62 V,
-       -40 C is a crossing run (doc/crossings.md).
+       -40 C is a crossing run ("Crossing runs").
    * - S3
      - A bisection to 1 % of a 12x bound can round 1.41 up to 1.5.
      - high
@@ -149,19 +149,22 @@ Review of the first landing
    * - D1
      - The replica comparator's trip has 48 mV sigma at ss, -40 C; one sigma late gives 5.25 ns.
      - high
-     - See doc/failures.md (replica comparator).
-     - Rows on ``access`` at ss_hot, -40 C, with fixed-seed mismatch samples.
+     - Comparator pair 2/0.5 um on a 1/1 um mirror, rbl against rref (Design failures, "Replica comparator
+       offset of 48 mV sigma").
+     - Rows access_mismatch and access_data_mismatch: ``access`` at ss_hot, -40 C, 20 fixed-seed samples.
    * - D2
      - With floating bitlines, the SA's kickback gives about 50 mV of systematic offset against the slowest
        read.
      - high
-     - See doc/failures.md (sense amplifier kickback).
+     - Input-isolated pfet latch (Design failures, "The SA's kickback set its offset on floating bitlines").
      - ``offset`` on the column's own bitlines, both data patterns; a row on the offset's magnitude.
    * - D3
      - Nothing judges the bitline difference at sae; the replica keeps its own estimated load.
      - high
-     - The replica's pair is the column's own nyq_pre with the same loads; row dv_sae_min_mv.
-     - ``access`` at all five corners.
+     - The replica's pair is the column's own nyq_pre; rbl and rref carry the drawn column's bitline and SA-node
+       wire (57 fF) and the drawn cell's storage-node wire; the trip step is larger where the kick is off.
+     - Rows dv_sae_min_mv (``access`` at all five corners) and dv_sae_min_mv_cold (ss, 1.62 V, -40 C), on
+       the extracted column.
    * - D4
      - The kick grows with the supply: -0.39 V on the bitlines and 2.37 V across a device at ff_hot.
      - high
@@ -172,21 +175,24 @@ Review of the first landing
    * - D5
      - Read access 4.55 ns of 5 on the schematic; extraction adds wire.
      - medium
-     - See doc/failures.md (read access).
-     - ``access`` parts at ss_hot, -40 C.
+     - Reads start from clk itself, not from the cycle flop (Design failures, "Read start behind the cycle
+       flop"); the read is judged on the extracted column.
+     - ``access`` parts at ss_hot, -40 and 125 C; row read_access.
    * - D6
      - CI takes 108 CPU-minutes on 8 cores and may run on 2.
      - medium
-     - KLU solver; the budget of 150 CPU-minutes is printed by ``.ci/run``.
+     - KLU solver; the parallel runs are capped by free memory; the CPU-minutes are printed by ``.ci/run``
+       against the budget of 150, and a miss is listed in ``signoff/pending`` (ci_compute).
      - ``.ci/run``.
    * - D7
      - A short clk high phase ends a read before sae and keeps the previous word silently.
      - medium
      - The minimum clk high time is given in the README's timing table.
-     - Scratch run at ss, 1.62 V, -40 C (README); the sequencer's own bench is not built.
+     - ``access`` with its clk high time swept (``--at t_clk_high=...``) at ss, 1.62 V, -40 C on the
+       extracted column (README, Timing); the sequencer's own bench is not built.
    * - D8
      - The equaliser's release and the write drive's start are one inverter apart, in two blocks.
      - medium
-     - Ordered by one signal: eq releases, two inverters later ce ends the clamp, and the write drive starts
-       from ce's fall (nyq_pre, nyq_wdrv).
+     - Ordered by one signal: the write drive's enable is eq's own fall (kd = not eq in nyq_wdrv), and the
+       clamp lets go from the node that drives eq (ce = not e4 in nyq_pre).
      - ``pattern`` write hammer and ``margins`` at every corner.

@@ -43,13 +43,14 @@ def split_deck(text):
 
 def config(text):
     """The project's configuration with only its library, spice options and the split bench, at its corners."""
-    lib = re.search(r"^\[library\]\n(.*?)(?=^\[)", text, re.M | re.S).group(0)
+    lib = re.search(r"^\[library\]\n(.*?)(?=^\[spice\])", text, re.M | re.S).group(0)
     spice = re.search(r"^\[spice\]\n(.*?)(?=^\[)", text, re.M | re.S).group(0)
     lim = open(os.path.join(ROOT, "signoff", "nyaqore.limits.toml")).read()
     corners = "".join(m.group(0) for m in re.finditer(r"^\[\[corner\]\]\n(?:[^\[\n].*\n)*", lim, re.M))
     return ('# written by scripts/supply_split.py\nkind = "models"\nkit = "sky130"\n\n[models]\n'
             'no_liberty = "a split of the supply bench by block, outside sign-off"\n\n' + corners + "\n" + lib
-            + spice + '[[bench]]\nname = "supply_split"\ndeck = "build/supply_split/supply_split.sp"\nminutes = 20\n')
+            + spice + '[[bench]]\nname = "supply_split"\ncommand = "tclsh benches/deck.tcl build/supply_split/supply_split.sp"\n'
+            'cell = ["nyq_col", "nyq_dec", "nyq_rep", "nyq_kdet"]\nminutes = 20\n')
 
 
 def main(argv):

@@ -1,0 +1,2 @@
+.subckt nyq_dec a y vss
+.ends nyq_dec

@@ -4,7 +4,7 @@ Nyaqore is a 128-bit (16 words x 8 bits) soft-error-robust SRAM macro on SKY130 
 -40 to 125 C), for register files and small caches at ground level. Each bit is an 8T-SER cell that spreads its
 value over four storage nodes (Q, Qb, Q2, Q2b), sized so that no node and no stored value flips below 1.5 times
 the critical charge of a plain 6T cell in the same kit. The macro is hand-written SPICE on nfet_01v8 and
-pfet_01v8, with a SystemVerilog sequencer mapped onto sky130_fd_sc_hd. doc/design.md explains how it works.
+pfet_01v8, with a SystemVerilog sequencer mapped onto sky130_fd_sc_hd. "How Nyaqore works" (doc/) explains it.
 
 ## Block diagram
 
@@ -16,21 +16,22 @@ pfet_01v8, with a SystemVerilog sequencer mapped onto sky130_fd_sc_hd. doc/desig
  din[7:0] -------> 8 x nyq_col: 16 x nyq_cell8t (on vdda), nyq_pre (precharge, kick, clamp, equaliser),
  dout[7:0] <------           nyq_wdrv (drives the rising side, kicks the falling side), nyq_sa
                    nyq_rep: replica row and bitline pair on its own nyq_pre, comparator --> sae
-                   nyq_kdet: kick enable be, low where a hot or high supply needs no kick
+                   nyq_kdet: kick enables be (read) and bw (write), low where a hot or high supply needs no kick
 ```
 
 Blocks, one file each under `cells/`: nyq_cell8t, nyq_pre, nyq_wdrv, nyq_sa, nyq_col, nyq_dec, nyq_rep,
 nyq_kdet, nyq_macro, and ref_6t (the fixed 6T reference). The sequencer is `rtl/nyq_seq.sv`. The column is drawn
-by `layout/column.tcl` (doc/layout.md).
+by `layout/column.tcl` ("The drawn column").
 
-Ports beyond the plan's: nyq_col and nyq_rep take `be` from nyq_kdet; nyq_pre outputs `ce` (the end of its
-clamp window), from which nyq_wdrv starts its drive; nyq_wdrv takes pre; nyq_rep takes wen.
+Ports beyond the plan's: nyq_kdet gives `be` (read kick and clamp) and `bw` (write kick); nyq_col takes both,
+nyq_rep takes `be`; nyq_pre outputs `eq` (its equaliser's gate), from whose fall nyq_wdrv starts its drive;
+nyq_wdrv takes pre; nyq_rep takes wen.
 
 ## The kick and the device limits
 
 The read path is two nfets deep, so at 1.62 V and -40 C the bitlines are kicked about 0.2 V under ground to get
 read current. A capacitive kick grows with the supply, and at 1.98 V it put 2.37 V across the unselected cells'
-read devices. We keep the kick where it is needed with a supply detector and a clamp (doc/design.md, "Keeping
+read devices. We keep the kick where it is needed with a supply detector and a clamp ("How Nyaqore works", "Keeping
 the kick inside the device limits"): nyq_kdet cuts the read and write kicks where the die is warm or the supply
 high, and a clamp biased one pfet threshold under the supply grades what is left. A clamp alone could not follow
 the kick's edge at 1.98 V, and a detector alone moves its threshold by 0.6 V over temperature, so we use both.

@@ -16,10 +16,10 @@ blb are the sources of MN2 and MN4. In hold all three sit at ground. The cell is
 Q2, bl with blb), so the devices come in mirrored pairs of equal size.
 
 We sized the cell for three things at once. MP1/MP3 (1.68/0.3) restore Q and Q2b after a strike; at 0.84 um the
-cell's lowest Qcrit case fell under 1.5 times the 6T's (doc/failures.md, section 5). MP2/MP4 (0.42/0.5) must lose
+cell's lowest Qcrit case fell under 1.5 times the 6T's ("Design failures", "Qcrit ratio under the limit with the first-cut pull-ups"). MP2/MP4 (0.42/0.5) must lose
 to MN2/MN4 in a write, so they are long. MN2/MN4 (1.2/0.15) carry the read current and pull down in a write, both
 with a gate lifted only to VDD - Vtn, so they are wide. Every pfet has L of 0.3 um or more because a 0.15 um pfet
-leaks four orders of magnitude more at ff_hot (doc/kit-numbers.md).
+leaks four orders of magnitude more at ff_hot ("Kit numbers").
 
 ## A read
 
@@ -28,7 +28,7 @@ enable. For a cell storing 1, the row line lifts Q2b through MN3 to about VDD - 
 flows from Q2 into blb. A cell storing 0 does the same into bl. dout is 1 when blb ends above bl.
 
 The read path is two nfets deep, so at 1.62 V and -40 C a slow nfet barely conducts: about 1.7 uA with the
-bitline at 0 V against 9.8 uA with it 0.2 V below ground (doc/kit-numbers.md). The kick supplies that 0.2 V. Two
+bitline at 0 V against 9.8 uA with it 0.2 V below ground ("Kit numbers"). The kick supplies that 0.2 V. Two
 MIM capacitors in nyq_pre couple both bitlines down when the kick driver's output falls. An equaliser shorts bl to
 blb through the kick and lets go before the row line rises, so both bitlines start the read at the same level
 whatever the column stores.
@@ -61,7 +61,7 @@ Two details matter at 1.98 V, where only 20 mV is left under ground. The equalis
 their channel charge into the bitlines when they turn off, which alone pulled them 29 mV under ground. A small
 dummy nfet on each bitline, gated by the opposite phase, takes that charge back. And the clamp and the
 equaliser let go together, from the same node of the equaliser's delay chain (ce = not e4), before the write
-drive starts: nyq_wdrv's drive is enabled by eq's fall itself (kd = not eq, D8 in doc/design_review.rst), so the
+drive starts: nyq_wdrv's drive is enabled by eq's fall itself (kd = not eq, D8 in "Design review"), so the
 order holds whatever the two blocks' loads. A clamp still on when the write kick lands takes that kick back.
 
 We chose this over a clamp alone because a clamp cannot follow the kick's edge at 1.98 V, and over a detector
@@ -78,7 +78,7 @@ VDD - 2 Vtn, so MN1 stays off.
 
 The side that falls gets a write kick when the other side's follower turns on (wk1 = nand(dbl, bw) couples blb
 down). At fs_cold, where the nfets are slow, the write needs it: with the write kick shared between both
-bitlines inside the equaliser's window the write did not complete (doc/failures.md, section 10).
+bitlines inside the equaliser's window the write did not complete ("Design failures", "Both-sides write kick failed the write at fs_cold").
 
 ## The replica and sae
 
@@ -135,4 +135,4 @@ extracted column and the schematic with its estimated wire loads, and reports th
 ## Power and the supply row
 
 The supply row is judged at tt with reads and writes alternating at 50 MHz and every write flipping all 8 bits.
-doc/supply.md tabulates the charge a cycle by block.
+"Supply current by block" tabulates the charge a cycle by block.

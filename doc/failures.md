@@ -44,8 +44,8 @@ Seen: the kick is capacitive, so its depth grows with the supply: at ff_hot (1.9
 read nfet's source.
 Cause: no circuit limits the kick against the supply; a kick that shrinks as the supply rises needs a reference
 that the macro does not have yet.
-Status: open. The pattern and access benches print the largest such voltage (vdev_max_v); the item stays in
-signoff/pending until a supply-tracking kick or clamp is designed; see section 9.
+Status: answered by the supply detector and the clamp ("Kick inside the device limits (design review D4): three
+attempts"); the pattern bench's rows device_stress and bitline_floor judge every device of a column.
 
 ## 5. Qcrit ratio under the limit with the first-cut pull-ups
 
@@ -167,7 +167,7 @@ at sae is at least 65 mV.
 
 ## 13. Writes of 1 lost on the drawn column where the kicks were off
 
-Seen: the first drawn column (the status run of doc/layout.md, layout of 5ee715e) wrote 0 but not 1 at tt and
+Seen: the first drawn column (the status run of "The drawn column", layout of 5ee715e) wrote 0 but not 1 at tt and
 ss_hot, and a scratch rerun of its extracted netlist lost writes at ss and fs, 1.62 V, -40 C as well. The drive
 started 0.4 to 0.6 ns after the row line (eq's and dblb's extracted wiring), and with no write kick the falling
 bitline floated near 0 V, so the cell settled part-way and fell back when the row line dropped.

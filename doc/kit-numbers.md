@@ -26,8 +26,8 @@ What they set:
 - The 0 node q2 dips while the bitline is held low (0.99 V at sf_cold, -0.2 V): a read is a weak write.
 - The kick that the access budget needs at ss, 1.62 V, -40 C (about 9 uA into some 70 fF for 65 mV in under
   1 ns) is -0.2 V, which at 1.62 V keeps VDD plus the kick within the 2.0 V stress rule (1.82 V). At 1.98 V the
-  same capacitive kick grows with the supply and breaks the rule: see doc/failures.md and signoff/pending.
-- The cell was resized afterwards for the write at fs_cold and for Qcrit (doc/failures.md); its numbers follow.
+  same capacitive kick grows with the supply and breaks the rule: see "Design failures" and signoff/pending.
+- The cell was resized afterwards for the write at fs_cold and for Qcrit ("Design failures"); its numbers follow.
 
 The same run on the resized cell (MN2/MN4 1.2/0.15, MP2/MP4 0.42/0.5, MP1/MP3 1.68/0.3, MN1/MN3 0.42/0.15):
 `scripts/kit_numbers.sh` on the cell of commit 98f6245 (its devices unchanged up to commit 6452957, which added these numbers). Current into blb, and q2b / q2 (the lifted 0 node and the node

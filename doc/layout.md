@@ -25,7 +25,7 @@ driver, the eight strips of nyq_pre and its kick capacitors, then the 16 cells.
 The verdict is SIGNOFF PASS. Two instances of nyq_col side by side at the 5.2 um pitch, read by Magic from
 build/layout of the status run, show no error under Magic's full rules (the same two 0.3 um closer show 87).
 The drawing of 5ee715e (schematic before 383827e) wrote 0 but not 1 at tt and ss_hot; see "Writes" below and
-doc/failures.md, 13.
+"Design failures", "Writes of 1 lost on the drawn column where the kicks were off".
 
 ## Column bench
 
@@ -171,7 +171,7 @@ and ss_hot and low at ff_hot (below):
 
 The drawn column's difference at sae is about half the schematic's: the cell's read current charges 44 fF more
 on each bitline. At ss_hot 25.8 mV is close to the sense amplifier's 21.3 mV of |systematic| + 4 sigma (offset
-bench at tt, doc/failures.md, 12); the offset bench has not been run on this drawing.
+bench at tt, "Design failures", "The SA's kickback set its offset on floating bitlines (design review D2)"); the offset bench has not been run on this drawing.
 
 ## Writes
 
@@ -189,7 +189,7 @@ The second write of 1 (row 15) leaves qb at 0.25, 0.65 and 0.46 V 0.1 ns after i
 The drive still starts 0.6 ns (tt) and 1.1 ns (ss_hot) after the row line in the drawn column; the write kick,
 on at both corners now, pulls the floating bl down as dblb rises, and the cell completes as the row line falls.
 On the drawing of 5ee715e, with the write kick off at these corners, qb stood at 0.88 V (tt) and 1.19 V (ss_hot)
-and both writes of 1 failed (doc/failures.md, 13). The lowest bl of the drawn column is a quarter (tt) and two
+and both writes of 1 failed ("Design failures", "Writes of 1 lost on the drawn column where the kicks were off"). The lowest bl of the drawn column is a quarter (tt) and two
 fifths (ss_hot) of the schematic's, and comes 0.7 ns (tt) and 0.9 ns (ss_hot) later; these reruns do not say how
 much of that is the bitlines' wiring and how much the late drive.
 
