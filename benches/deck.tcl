@@ -29,7 +29,21 @@ proc main {argv} {
             error "cannot read $path"
         }
     }
-    set lines [split [spice::slurp $src] \n]
+    # a parameter that the header sets (--at NAME=...) overrides the deck's own default
+    set given {}
+    foreach line [split [spice::slurp $header] \n] {
+        if {[regexp -nocase {^\s*\.param\s+([a-z_][a-z_0-9]*)\s*=} $line -> name]} {
+            lappend given [string tolower $name]
+        }
+    }
+    set lines {}
+    foreach line [split [spice::slurp $src] \n] {
+        if {[regexp -nocase {^\s*\.param\s+([a-z_][a-z_0-9]*)\s*=} $line -> name]
+            && [string tolower $name] in $given} {
+            set line "* $line (set by the run)"
+        }
+        lappend lines $line
+    }
     set text [lindex $lines 0]\n
     append text ".include \"$header\"\n.include \"$netlist\"\n"
     append text [join [lrange $lines 1 end] \n]

@@ -102,7 +102,7 @@ Xh1p h1 be vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=
 Xh2p ch r2 h1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xh1n ch be vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xh2n ch r2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcs2 ch rref sky130_fd_pr__cap_mim_m3_1 w=1.85 l=1.85
+Xcs2 ch rref sky130_fd_pr__cap_mim_m3_1 w=1.65 l=1.65
 
 * comparator enable, e1 = ceb
 Xe2p enb ceb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -27,6 +27,21 @@ Ports beyond the plan's: nyq_kdet gives `be` (read kick and clamp) and `bw` (wri
 nyq_rep takes `be`; nyq_pre outputs `eq` (its equaliser's gate), from whose fall nyq_wdrv starts its drive;
 nyq_wdrv takes pre; nyq_rep takes wen.
 
+## Area
+
+Drawn by `layout/column.tcl` with the kit's device generators, the 6T reference with the same calls and rules
+(`make layout`, layout of 0bd68d9; "The drawn column", "Areas"). Pitch areas; signoff's bounding boxes, which
+include the rails' and wells' overhang, in brackets.
+
+| drawn | pitch | area |
+|---|---|---|
+| 8T-SER cell nyq_cell8t | 5.2 x 6.0 um | 31.2 um2 (37.2) |
+| 6T reference ref_6t, same rules | 4.4 x 3.6 um | 15.8 um2 (20.4) |
+| column nyq_col: 16 cells, precharge and kick, write driver, SA | 5.2 x 224.05 um | 1165 um2 (1255) |
+
+The 8T-SER cell takes 1.97 times the 6T's area. Two columns placed side by side at the 5.2 um pitch show no error
+in Magic's full rules, so eight columns and a replica column of the same pitch abut; the replica is not drawn.
+
 ## The kick and the device limits
 
 The read path is two nfets deep, so at 1.62 V and -40 C the bitlines are kicked about 0.2 V under ground to get
