@@ -205,3 +205,38 @@ keeps wle behind kick for the equaliser, and a write waits one clkdlybuf4s15_1 m
 holds the cycle. wen and the row pulse's end take the latched we, not the flop's: in a read after a write the
 flop's output still holds the write until its clock-to-q. `make seq-check` passes at tt and at ss, 1.62 V, -40 C;
 clk to wle in the access bench is 0.80 ns at ss, 1.62 V, -40 C.
+
+## 16. Writes lost in the macro on the drawn column: the row pulse too short
+
+Seen: with the column judged extracted, the pattern bench read 224 of 256 bits and 100 of 128 in the
+hammer at tt, and 128 of 256 at ss_hot (`signoff sim signoff/nyaqore.toml pattern --corner C`); the lost bits were
+all writes of one value. The margins bench on the extracted column left 0.11 ns (ff_hot) and 0.18 ns (tt) of write
+margin, where the schematic had left 0.44 ns or more. The column bench, whose row pulse is 2 ns, wrote.
+Cause: the drawn bitlines carry about twice the schematic's capacitance (wire, the SA's latch nodes behind their
+switches, the cells' storage-node wire), so the write drive and the write kick move them more slowly, and the
+sequencer's row pulse of two clkdlybuf4s50_1 (0.85 ns at tt) ended before the pair had crossed.
+Fix: four clkdlybuf4s50_1 (about 1.7 ns at tt). Write margins on the extracted column 1.06 ns (tt), 1.02 ns
+(ss_hot), 0.65 ns (ff_hot), no mismatch (`signoff sim signoff/nyaqore.toml margins --samples 0`).
+
+## 17. Read access against the bitline difference at sae on the drawn column: three attempts
+
+The rows: read access at most 5 ns at ss, 1.62 V, -40 and 125 C (locked) and the smallest bitline difference at sae
+at least 65 mV at every corner (dv_sae_min_mv, dv_sae_min_mv_cold; architecture section 6). Runs: `signoff sim
+signoff/nyaqore.toml access --samples 0` on the extracted column, nominal.
+
+Attempt 1, the replica's bitlines given the drawn column's bitline wire (44 fF) and a trip step of 3.2 um, 1.2 um
+more where the kick is off: 4.66 ns and 47 mV at ss, -40 C; 4.92 ns and 51 mV at ss, 125 C; 39 and 37 mV at fs and
+sf cold. The replica ran ahead of the drawn bitlines.
+Attempt 2, the replica also given the drawn column's SA latch-node wire (13 fF behind the input switch) and the
+drawn cell's storage-node wire (2.1 to 2.5 fF against 0.3 fF estimated), so it tracks the drawn column: with a
+3.5 um step, 5.84 ns and 73 mV at ss, -40 C; with 3.8 um, 6.99 ns and 94 mV. The difference at sae costs about
+50 ps a millivolt there.
+Attempt 3, the tracking replica with the step set for read access: 3.1 um, and 1.65 um more where the kick is off.
+Figures in the README's results table.
+Cause: the drawn bitline carries about twice the schematic's load (44 fF of wire through the 128 um of
+periphery, 13 fF of the SA's latch node, 15 storage nodes of 2.4 fF on the side that a read of 0 pulls), and at
+ss, 1.62 V the cells part such a bitline at some 20 mV/ns.
+Status: read access is kept inside its locked limit; dv_sae_min_mv and dv_sae_min_mv_cold stay missed, in
+signoff/pending. The difference left is still above the SA's floating-bitline offset (|systematic| + 4 sigma,
+rows sense_margin_*). The next step is the layout's: shorter SA latch-node and cell storage-node tracks, and
+a shorter periphery, through which the bitlines run for 128 um of their 224 um.
