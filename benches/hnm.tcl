@@ -100,7 +100,71 @@ set here [file dirname [file normalize [info script]]]
 set f [open [file join $here hnm.sp.in] r]
 set template [read $f]
 close $f
-set cell [join [split_gates [cell_text $netlist nyq_cell8t]] \n]
+# The drawn cell of row 0 carved from the extracted column: its eight transistors (the only devices gated by its
+# storage nodes) and every capacitor on those nodes, the far end of one to another cell's net taken to vss.
+proc carve_cell {netlist} {
+    set f [open $netlist r]
+    set lines [split [read $f] \n]
+    close $f
+    set ports {bl bl blb blb wl0 wl vdda vdda vss vss}
+    set body [list ".subckt nyq_cell8t bl blb wl vdda vss" "* row 0's cell carved from the extracted column (benches/hnm.tcl)"]
+    set in 0
+    foreach l $lines {
+        set w [regexp -all -inline {\S+} $l]
+        set key [string tolower [lindex $w 0]]
+        if {$key eq ".subckt" && [string tolower [lindex $w 1]] eq "nyq_col"} {
+            set in 1
+            continue
+        }
+        if {!$in} {
+            continue
+        }
+        if {$key eq ".ends"} {
+            break
+        }
+        if {[string index $key 0] eq "x" && [regexp {sky130_fd_pr__[np]fet} $l]} {
+            if {[regexp {^xc0_(q|qb|q2|q2b)$} [lindex $w 2]]} {
+                set out [list [lindex $w 0]]
+                foreach n [lrange $w 1 4] {
+                    if {[regexp {^xc0_(q|qb|q2|q2b)$} $n -> m]} {
+                        lappend out $m
+                    } elseif {[dict exists $ports $n]} {
+                        lappend out [dict get $ports $n]
+                    } else {
+                        fail "row 0's device [lindex $w 0] reaches '$n', not a port of the cell"
+                    }
+                }
+                lappend body [join [concat $out [lrange $w 5 end]] " "]
+            }
+        } elseif {[string index $key 0] eq "c" && [llength $w] >= 4} {
+            set a [lindex $w 1]
+            set b [lindex $w 2]
+            if {[regexp {^xc0_} $a] || [regexp {^xc0_} $b]} {
+                set ends {}
+                foreach n [list $a $b] {
+                    if {[regexp {^xc0_(q|qb|q2|q2b)$} $n -> m]} {
+                        lappend ends $m
+                    } elseif {[dict exists $ports $n]} {
+                        lappend ends [dict get $ports $n]
+                    } elseif {[regexp {^xc0_} $n]} {
+                        fail "row 0's cell has an inner net '$n' besides its storage nodes"
+                    } else {
+                        lappend ends vss
+                    }
+                }
+                lappend body "[lindex $w 0] [join $ends " "] [lindex $w 3]"
+            }
+        }
+    }
+    lappend body ".ends nyq_cell8t"
+    return $body
+}
+
+set f [open $netlist r]
+set has_cell [regexp -nocase -line {^\s*\.subckt\s+nyq_cell8t\s} [read $f]]
+close $f
+set body [expr {$has_cell ? [cell_text $netlist nyq_cell8t] : [carve_cell $netlist]}]
+set cell [join [split_gates $body] \n]
 set lines [split $template \n]
 set at [lsearch -exact $lines "@CELL@"]
 if {$at < 0 || [lsearch -exact [lrange $lines [expr {$at + 1}] end] "@CELL@"] >= 0} {

@@ -1,0 +1,96 @@
+#!/usr/bin/env python3
+"""Writes the README's results table from a signoff run: python3 scripts/readme_results.py RUN_NAME."""
+import csv
+import os
+import re
+import sys
+import tomllib
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+START = "<!-- results: written by scripts/readme_results.py from build/signoff; do not edit -->"
+END = "<!-- end of results -->"
+CONFIGS = [("signoff/nyaqore.toml", "build/signoff/nyaqore"), ("signoff/column.toml", "build/signoff/column")]
+
+
+def rows_of(cfg_path):
+    """name -> (about, limit text, unit) for every [[spec]] of a configuration and its includes."""
+    with open(os.path.join(ROOT, cfg_path), "rb") as f:
+        cfg = tomllib.load(f)
+    specs = list(cfg.get("spec", []))
+    inc = cfg.get("include")
+    for p in ([inc] if isinstance(inc, str) else inc or []):
+        with open(os.path.join(ROOT, p), "rb") as f:
+            specs += tomllib.load(f).get("spec", [])
+    out = {}
+    for s in specs:
+        lim = []
+        if "min" in s:
+            lim.append("at least %g" % s["min"])
+        if "max" in s:
+            lim.append("at most %g" % s["max"])
+        stat = s.get("statistic")
+        out[s["name"]] = (s.get("about", s["name"]), ", ".join(lim) + (" (%s)" % stat if stat else ""),
+                          s.get("unit", ""))
+    return out
+
+
+def table_status(run_dir):
+    """about -> (worst, where, status) from the run's spec/table.md."""
+    path = os.path.join(ROOT, run_dir, "spec", "table.md")
+    out = {}
+    with open(path) as f:
+        for line in f:
+            cells = [c.strip() for c in line.strip().strip("|").split("|")]
+            if len(cells) == 8 and cells[0] not in ("Row", "---"):
+                out[cells[0]] = (cells[2], cells[4], cells[7])
+    return out
+
+
+def views(run_dir):
+    """row -> the netlists its figures came from (layout is the extracted column)."""
+    out = {}
+    with open(os.path.join(ROOT, run_dir, "spec", "values.csv")) as f:
+        for r in csv.DictReader(f):
+            out.setdefault(r["row"], set()).add(r["netlist"])
+    return out
+
+
+def main(argv):
+    if len(argv) != 1:
+        sys.exit("usage: scripts/readme_results.py RUN_NAME (how the run is named in the README)")
+    lines = [START, "", "From %s. Netlist: extracted is the drawn column's extracted netlist (with the other blocks'"
+             " schematics); the qcrit rows take the lower of the extracted column and the schematic with its"
+             " estimated wire; hnm copies the schematic cell." % argv[0], "",
+             "| configuration | row | limit | worst | unit | where | status | netlist |",
+             "|---|---|---|---|---|---|---|---|"]
+    for cfg, run in CONFIGS:
+        rows = rows_of(cfg)
+        status = table_status(run)
+        view = views(run)
+        for name, (about, lim, unit) in rows.items():
+            if about not in status:
+                worst, where, st = "", "", "not run"
+            else:
+                worst, where, st = status[about]
+            v = view.get(name, set())
+            net = "extracted" if v == {"layout"} else "schematic" if v == {"schematic"} else \
+                "both" if v else ""
+            lines.append("| %s | %s | %s | %s | %s | %s | %s | %s |" % (os.path.basename(cfg), name, lim, worst,
+                                                                       unit, where, st, net))
+    lines += ["", END]
+    readme = os.path.join(ROOT, "README.md")
+    with open(readme) as f:
+        text = f.read()
+    block = "\n".join(lines)
+    if START in text and END in text:
+        text = text[:text.index(START)] + block + text[text.index(END) + len(END):]
+    elif "RESULTS_TABLE" in text:
+        text = text.replace("RESULTS_TABLE", block, 1)
+    else:
+        sys.exit("readme_results: README.md has no results block")
+    with open(readme, "w") as f:
+        f.write(text)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -240,3 +240,20 @@ Status: read access is kept inside its locked limit; dv_sae_min_mv and dv_sae_mi
 signoff/pending. The difference left is still above the SA's floating-bitline offset (|systematic| + 4 sigma,
 rows sense_margin_*). The next step is the layout's: shorter SA latch-node and cell storage-node tracks, and
 a shorter periphery, through which the bitlines run for 128 um of their 224 um.
+
+## 18. Supply current: three attempts
+
+The row: at most 150 uA at tt, reads and writes alternating at 50 MHz, every write flipping 8 bits (locked).
+Figures by block are in "Supply current by block".
+Attempt 1, the half-select crowbar ("Supply current twice the limit: half-select crowbar"): the follower write
+drive and the replica held in writes; 199.4 uA on the schematic.
+Attempt 2, the kick off at tt: the supply detector retargeted so that be is low at 1.8 V, 27 C, where the clamp
+took most of the kick back anyway; 181.1 uA on the schematic (from 209.0 uA with the kick on).
+Attempt 3, the clamp's bias switched off with be (nyq_pre, Xbsw): about 10 uA less on the schematic.
+Seen on the drawn column: 301.4 uA (`python3 scripts/supply_split.py`, tt), 164.7 uA of it in the columns'
+periphery against 87 uA on the schematic.
+Cause: each drawn bitline carries about twice the schematic's capacitance, and the write drive lifts one bitline
+a column to vdd - Vtn on every write, which the precharge then returns to ground; the SAs' latch nodes (13 fF
+each) swing on every read; the longer write row pulse adds half-select current.
+Status: missed, in signoff/pending. The next steps are the layout's (shorter bitlines and latch-node tracks, as
+for the read) and a write drive that swings a bitline only as far as the write needs.

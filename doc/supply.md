@@ -1,24 +1,45 @@
 # Supply current by block
 
 The supply row is judged at tt (1.8 V, 27 C) with reads and writes alternating at 50 MHz, every write flipping
-all 8 bits of a word (the supply bench). To see where the charge goes we ran the same bench on a copy of the
-macro whose blocks each have their own supply source, and averaged each source's current over the same four
-cycles. One microampere is 20 fC a cycle.
+all 8 bits of a word (the supply bench). The split below runs the same bench on a copy of the macro whose blocks
+each have their own supply source, and averages each source's current over the same four cycles. One
+microampere is 20 fC a cycle.
 
-The split runs are scratch copies of benches/supply.sp (ngspice by hand at tt, the same models and stimulus),
-not the signoff run, so their totals differ from the supply row's figure by a few microamperes.
+On the schematic (columns without wire), the split runs were scratch copies of benches/supply.sp run by hand
+with ngspice at tt, the same models and stimulus, not the signoff run, so their totals differ from the supply
+row's figure by a few microamperes:
 
-| block | first landing (cells of commit b0558e1) | supply detector and clamp, kick on at tt | kick off at tt | CI run |
-|---|---|---|---|---|
-| sequencer (nyq_seq) | 34.3 uA | 34.1 uA | 32.6 uA | SEQ_CI |
-| row decoder (nyq_dec) | 6.2 uA | 6.3 uA | 6.7 uA | DEC_CI |
-| replica (nyq_rep) | 16.0 uA | 15.9 uA | 17.4 uA | REP_CI |
-| kick enable (nyq_kdet) | | 1.6 uA | 1.8 uA | KDET_CI |
-| precharge, kick, clamp (8 x nyq_pre) | 98.3 uA (whole column periphery) | 55.9 uA | 25.5 uA | PRE_CI |
-| write drivers (8 x nyq_wdrv) | | 32.8 uA | 32.9 uA | WD_CI |
-| sense amplifiers (8 x nyq_sa) | | 27.8 uA | 28.6 uA | SA_CI |
-| array (vdda, 128 cells) | 44.6 uA | 34.5 uA | 35.7 uA | ARRAY_CI |
-| total | 199.4 uA | 209.0 uA | 181.1 uA | TOTAL_CI |
+| block | first landing (cells of commit b0558e1) | supply detector and clamp, kick on at tt | kick off at tt |
+|---|---|---|---|
+| sequencer (nyq_seq) | 34.3 uA | 34.1 uA | 32.6 uA |
+| row decoder (nyq_dec) | 6.2 uA | 6.3 uA | 6.7 uA |
+| replica (nyq_rep) | 16.0 uA | 15.9 uA | 17.4 uA |
+| kick enable (nyq_kdet) | | 1.6 uA | 1.8 uA |
+| precharge, kick, clamp (8 x nyq_pre) | 98.3 uA (whole column periphery) | 55.9 uA | 25.5 uA |
+| write drivers (8 x nyq_wdrv) | | 32.8 uA | 32.9 uA |
+| sense amplifiers (8 x nyq_sa) | | 27.8 uA | 28.6 uA |
+| array (vdda, 128 cells) | 44.6 uA | 34.5 uA | 35.7 uA |
+| total | 199.4 uA | 209.0 uA | 181.1 uA |
+
+On the drawn column (extracted, the macro's other blocks on the schematic), by `python3 scripts/supply_split.py`
+at tt, which writes build/supply_split and runs it through signoff (one run, circuits of commit 28da065; both
+writes seen). It splits the column's periphery from its array only:
+
+| block | drawn column |
+|---|---|
+| sequencer (nyq_seq) | 56.4 uA |
+| row decoder (nyq_dec) | 8.3 uA |
+| replica (nyq_rep) | 20.6 uA |
+| kick enable (nyq_kdet) | 2.0 uA |
+| precharge, kick, clamp, write drivers and SAs (8 columns) | 164.7 uA |
+| array (vdda, 128 cells) | 49.5 uA |
+| total | 301.4 uA |
+
+The drawn column doubles the periphery's share: its bitlines carry about twice the schematic's capacitance
+(44 fF of wire, the SAs' latch nodes behind their input switches, the cells' storage-node wire), and the write
+drive lifts one of them to vdd - Vtn on every write, after which the precharge returns it to ground. The
+sequencer's longer write row pulse (four clkdlybuf4s50_1) adds half-select current in the array and the
+sequencer's own. The supply row stays missed (signoff/pending).
 
 What moved it:
 
