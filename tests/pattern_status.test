@@ -5,7 +5,19 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-set cases [file join $here cases pattern]
+# the cases are written here, as the runs would leave them (run logs are not committed)
+set cases [file join [::tcltest::temporaryDirectory] pattern_status_cases]
+proc put {path text} {
+    file mkdir [file dirname $path]
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+}
+put [file join $cases good tt run.log] "bits_correct = 256\nbits_read = 256\nhammer_bits_correct = 128\nhammer_bits_read = 128\n"
+put [file join $cases bad ss_hot run.log] "bits_correct = 255\nbits_read = 256\nhammer_bits_correct = 128\nhammer_bits_read = 128\n"
+put [file join $cases missing tt run.log] "bits_correct = 256\nbits_read = 256\nhammer_bits_correct = garbled\nhammer_bits_read = 128\n"
+put [file join $cases sim.log] "row pattern, met: 256 bits (at least 256) at tt\nrow device_stress, missed: 2.1 V (at most 2) at tt\nrow bitline_floor, missed: -0.31 V (at least -0.3) at tt\n"
+file copy -force [file join $here cases pattern pending] [file join $cases pending]
 
 proc status {args} {
     set script [file join $::root scripts pattern_status.tcl]

@@ -419,7 +419,7 @@ proc qcrit::context {dir header netlist vdd process {row 0}} {
     file mkdir $dir
     return [dict create dir [file normalize $dir] header [file normalize $header] \
                 netlist [file normalize $netlist] vdd $vdd row [check_row $row] process $process \
-                flat [spice::flat_col $netlist]]
+                flat [expr {[catch {spice::flat_col $netlist} flat] ? 0 : $flat}]]
 }
 
 proc qcrit::ns {x} {
