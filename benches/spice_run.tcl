@@ -46,7 +46,7 @@ proc spice::run {deck dir marker what missing} {
 # spice::flat_col NETLIST: 1 when the file's nyq_col is the flat extracted netlist (no cell instance xc0), where an
 # inner net x1/n is named x1_n (signoff help drawn); 0 for the schematic.
 proc spice::flat_col {netlist} {
-    set text [slurp $netlist]
+    set text [netlist_text $netlist 4]
     if {![regexp -nocase -line {^\s*\.subckt\s+nyq_col\s} $text]} {
         error "$netlist holds no nyq_col"
     }
@@ -60,4 +60,20 @@ proc spice::col_names {text inst} {
     regsub -all "v\\(${i}\\.(x\[a-z0-9\]+)\\.(\[a-z0-9_\]+)\\)" $text "v($inst.\\1_\\2)" text
     regsub -all -line "^(I\\S+ 0 )${i}\\.(x\[a-z0-9\]+)\\.(\[a-z0-9_\]+) " $text "\\1$inst.\\2_\\3 " text
     return $text
+}
+
+# spice::netlist_text PATH DEPTH: the file's text with its .include files in place, DEPTH levels deep.
+proc spice::netlist_text {path depth} {
+    set out {}
+    foreach line [split [slurp $path] \n] {
+        if {$depth > 0 && [regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> inc]} {
+            if {[file pathtype $inc] ne "absolute"} {
+                set inc [file join [file dirname $path] $inc]
+            }
+            append out [netlist_text $inc [expr {$depth - 1}]] \n
+        } else {
+            append out $line \n
+        }
+    }
+    return $out
 }

@@ -58,11 +58,14 @@ the kick's edge at 1.98 V, and a detector alone moves its threshold by 0.6 V ove
 | clock | 50 MHz, one access a cycle | | supply bench |
 | address, data, we, cs setup to clk rise | 5 ns | as the benches drive them | all benches |
 | read access, clk rise to dout | see the results table | ss, 1.62 V, -40 and 125 C | access bench |
-| minimum clk high time for a read | MIN_CLK_HIGH | ss, 1.62 V, -40 C | MIN_CLK_HIGH_RUN |
+| minimum clk high time for a read | 2.8 ns | ss, 1.62 V, -40 C, extracted column | access bench, `--at t_clk_high=1.6e-9,...,4e-9` |
 | power-up to first access | 500 ns after the supply is up | every corner | bias bench |
 
 A read whose clk high phase is shorter than the minimum ends before sae fires; dout then keeps the previous
-word and nothing flags it.
+word and nothing flags it. The sweep (`signoff sim signoff/nyaqore.toml access --corner ss_hot --at temp=-40 --at
+t_clk_high=...`, circuits of commit 28da065): at 2.0 ns and less the second read returns the first word's data in
+all 8 bits; at 2.4 ns it reads right with 38 mV at sae; from 2.8 ns on the difference at sae is the long-clock
+48 mV. The minimum is set at 2.8 ns.
 
 ## Results
 

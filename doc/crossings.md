@@ -13,23 +13,36 @@ corners, no rows):
 | ss_lowcap_cold | ss | 1.62 V | -40 C | low (opposite to the slow transistors) |
 | ff_highcap_hot | ff | 1.98 V | 125 C | high (opposite to the fast transistors) |
 
-Every run below is on the schematic (the column's wire estimate left out), one nominal sample.
+Every run below is one nominal sample (no mismatch) on the drawn column's extracted netlist with the other
+blocks' schematics, as CI judges them, on the circuits of commit 28da065 (layout of 0bd68d9), except the hold
+margin, rerun after its bench learned to carve the drawn cell out of the extracted column.
 
-## Column, cell margins and hold margin
+## Column, cell margins, kick enables, read path and hold margin
 
-Run: `signoff sim benches/crossings/crossings.toml column margins bias hnm --samples 0 -j 3`, on the circuits
-of commit c8815d6.
+Runs: `signoff sim benches/crossings/crossings.toml column margins bias hnm access offset -j 4` and, for the hold
+margin, `signoff sim benches/crossings/crossings.toml hnm -j 3`.
 
-| crossing | column bench bits | dv at sae (column bench) | kicked bitline | read-disturb margin | write margin | hold margin |
-|---|---|---|---|---|---|---|
-| ss_cold | 4 of 4 | 84.7 mV | -223 mV | 1279 mV | 1.19 ns | 809 mV |
-| ff_low_hot | 4 of 4 | 142.0 mV | 0.6 mV | 1117 mV | 0.58 ns | 742 mV |
-| ss_lowcap_hot | 4 of 4 | 62.1 mV | -0.9 mV | 1178 mV | 0.56 ns | 762 mV |
-| ss_lowcap_cold | 4 of 4 | 78.0 mV | -194 mV | 1404 mV | 1.05 ns | 809 mV |
-| ff_highcap_hot | 4 of 4 | 280.2 mV | 0.8 mV | 629 mV | 0.44 ns | 801 mV |
+| crossing | column bench bits | kicked bitline | read-disturb margin | write margin | be, bw | read access | dv at sae | hold margin |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | 4 of 4 | -161 mV | 1492 mV | 1.81 ns | on, on | 4.46 ns | 39.5 mV | 809 mV |
+| ff_low_hot | 4 of 4 | -7 mV | 1204 mV | 1.09 ns | off, on | 2.29 ns | 34.0 mV | 742 mV |
+| ss_lowcap_hot | 4 of 4 | -6 mV | 1430 mV | 0.82 ns | off, on | 3.57 ns | 23.0 mV | 762 mV |
+| ss_lowcap_cold | 4 of 4 | -154 mV | 1560 mV | 1.68 ns | on, on | 4.25 ns | 29.9 mV | 809 mV |
+| ff_highcap_hot | 4 of 4 | -3 mV | 845 mV | 0.63 ns | off, off | 1.64 ns | 55.4 mV | 801 mV |
 
-Every block worked at every crossing. The column bench's difference at sae is taken at a fixed sae time (its
-own stimulus), not the replica's, so it shows the bitlines' speed rather than a sensing margin; the sensing
-margin is the access bench's dv_sae_min_mv below.
+The access bench read all 16 bits at every crossing, and its largest voltage across a device stayed at or under
+1.99 V. The bias bench settled before the supply ramp ended at every crossing. The column bench's kicked
+bitline is taken at its own fixed stimulus.
 
-BIAS_AND_LATER
+The bitline difference at sae is under the project's 65 mV at every crossing (as at the locked corners:
+signoff/pending, dv_sae_min_mv), and least, 23 mV, with slow transistors and low MIM capacitors at 125 C: the
+replica's trip step is a MIM capacitor, and at the low MIM corner it is smaller while the bitlines' wire is not.
+The SA's floating-bitline offset with no mismatch was +8.7 and +9.0 mV (the two data patterns) at that crossing,
++8.7 and +8.8 mV at ff_low_hot and +10.6 and +10.8 mV at ff_highcap_hot: the drawn SA has a systematic offset of
+about +9 to +11 mV of the same sign for both data, a layout asymmetry. At the cold crossings the offset search
+stopped: the SA did not decide within the bench's window at 1.62 V, -40 C ("Design failures", "The SA's
+kickback set its offset on floating bitlines"), which the bench reports as a failed run.
+
+## Whole macro at ss, 1.62 V, -40 C
+
+PATTERN_SS_COLD
