@@ -45,4 +45,8 @@ kickback set its offset on floating bitlines"), which the bench reports as a fai
 
 ## Whole macro at ss, 1.62 V, -40 C
 
-PATTERN_SS_COLD
+Run: `signoff sim benches/crossings/crossings.toml pattern --corner ss_cold -j 1`, the whole macro with the
+extracted column, circuits of commit 28da065: the checkerboard and its inverse read back 256 of 256 bits and the
+write hammer 128 of 128; the largest voltage across any device of column 0 was 1.995 V and the lowest bitline
+-0.296 V, both inside their limits (2.0 V, -0.3 V) with little to spare: the read kick and the write kick both
+act at -40 C.
