@@ -32,7 +32,14 @@ proc spice::run {deck dir marker what missing} {
     if {$failed} {
         error "ngspice failed on $deck ([string trim $msg]; its stderr is in $log.err); see $log"
     }
-    foreach line [split "[slurp $log.err]\n$text" \n] {
+    set lines [split "[slurp $log.err]\n$text" \n]
+    for {set i 0} {$i < [llength $lines]} {incr i} {
+        set line [lindex $lines $i]
+        if {[regexp {(?i)dynamic gmin stepping failed} $line]
+            && [regexp {(?i)^note: (true gmin|source) stepping completed} [lindex $lines [expr {$i + 2}]]]} {
+            # the operating point found by the next method ngspice tries
+            continue
+        }
         if {[regexp $bad_line $line]} {
             error "ngspice printed '[string trim $line]' on $deck; see $log"
         }

@@ -96,7 +96,7 @@ Xs2p r2 r1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 Xs2n r2 r1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xsip ceb r2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xsin ceb r2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xcs ceb rref sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+Xcs ceb rref sky130_fd_pr__cap_mim_m3_1 w=2.9 l=2.9
 * ch = ceb where the kick is off (be = 0): a larger step, as the bitlines part more slowly without the kick
 Xh1p h1 be vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xh2p ch r2 h1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -70,13 +70,13 @@ Plan review
    * - R10
      - A large SA input pair loads the floating bitline.
      - medium
-     - Offset target 6.5 mV on the schematic; the replica carries a copy of the SA as load.
+     - Input-isolated SA latch; the replica carries a copy of the SA and the drawn latch node's wire as load.
      - ``offset``; ``access`` (dv_sae_min_mv).
    * - R11
      - A kit flop and buffer take 1.15 ns against the sequencer's 0.8 ns share.
      - medium
-     - Budget re-split to 1.1 ns.
-     - ``access`` prints clk to wle (``signoff/pending``, ``seq_budget``, while over).
+     - Budget re-split to 1.1 ns; reads start from clk itself (D5).
+     - ``access`` prints clk to wle: 0.92 ns at ss, 1.62 V, -40 C on the extracted column (README).
    * - R12
      - vdda called a retention supply.
      - low
@@ -127,7 +127,9 @@ Second review of the plan
      - high
      - ``margins`` bench: the selected cell with the real sequencer, row driver, precharge, kick, clamp and
        write driver; the read row pulse held to clk fall (the longest a read can have).
-     - Rows read_disturb_margin and write_margin, fixed-seed mismatch, every corner.
+     - Rows read_disturb_margin and write_margin (mean - 3 sigma above zero) and their _4sigma rows (sigma
+       over mean at most 0.25, so mean - 4 sigma above zero), 10 fixed-seed samples, every corner, extracted
+       column.
    * - S5
      - The kick at 1.98 V breaks the 2.0 V device limit.
      - high
@@ -168,10 +170,12 @@ Review of the first landing
    * - D4
      - The kick grows with the supply: -0.39 V on the bitlines and 2.37 V across a device at ff_hot.
      - high
-     - A supply detector (nyq_kdet) cuts both kicks where a hot, high supply would stress the devices, and a
-       clamp biased one pfet threshold under the supply grades the kick in between; release-charge dummies
-       take back the switches' channel charge.
-     - Rows device_stress (every device of column 0 in the pattern bench) and bitline_floor, every corner.
+     - A supply detector (nyq_kdet) cuts the read kick (be) and, at a higher threshold, the write kick (bw)
+       where a hot, high supply would stress the devices, and a clamp biased one pfet threshold under the
+       supply grades the read kick in between; release-charge dummies take back the switches' channel charge.
+     - Rows device_stress (every device of column 0 in the pattern bench) and bitline_floor, every corner,
+       extracted column; bias bench rows bias_startup, kick_on_cold, kick_off_high, write_kick_on and
+       write_kick_off_high; the whole macro at ss, 1.62 V, -40 C ("Crossing runs").
    * - D5
      - Read access 4.55 ns of 5 on the schematic; extraction adds wire.
      - medium

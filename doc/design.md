@@ -91,9 +91,15 @@ with no kick at all at ff_hot.
 
 The comparator is a pfet pair (2/0.5 um) on an nfet mirror (1/1 um): at those areas its trip point has about
 14 mV of sigma, where a 1/0.3 pair on a 0.84/0.3 mirror had 48 mV, which made a one-sigma-late sae cost 0.7 ns
-of read access. Its tail is on from the comparator's arming until sae fires, and off in writes. rbl and rref
-carry the drawn column's bitline wire (43 fF each, from the extracted column), so the replica slows down
-with the real bitlines and the bitline difference at sae does not shrink unseen (D3).
+of read access. Its tail is on from the comparator's arming until sae fires, and off in writes.
+
+rbl and rref carry what the drawn column's bitlines carry: 44 fF of wire and the 13 fF of the SA's latch node
+behind its input switch (57 fF each), and the replica cells and dummies have the drawn cell's storage-node wire
+(2.1 to 2.5 fF), so the replica slows down with the real bitlines (D3). The step is 2.9 um of MIM, and 1.65 um
+more where the kick is off (be = 0), because without the kick the bitlines part more slowly against rbl. The
+step sets the trade between read access and the bitline difference at sae; on the drawn column the locked read
+access is kept and the difference stays under the project's 65 mV ("Design failures", "Read access against the
+bitline difference at sae on the drawn column: three attempts").
 
 ## The sense amplifier
 

@@ -231,8 +231,10 @@ Attempt 2, the replica also given the drawn column's SA latch-node wire (13 fF b
 drawn cell's storage-node wire (2.1 to 2.5 fF against 0.3 fF estimated), so it tracks the drawn column: with a
 3.5 um step, 5.84 ns and 73 mV at ss, -40 C; with 3.8 um, 6.99 ns and 94 mV. The difference at sae costs about
 50 ps a millivolt there.
-Attempt 3, the tracking replica with the step set for read access: 3.1 um, and 1.65 um more where the kick is off.
-Figures in the README's results table.
+Attempt 3, the tracking replica with the step set for read access: 3.1 um, and 1.65 um more where the kick is off:
+4.75 and 4.73 ns with 48 and 46 mV at ss, 1.62 V, -40 and 125 C (a CI run of the drawn column). Read access under
+mismatch (20 samples, row access_mismatch) needs room above the nominal figure, so the step is now 2.9 um; its
+figures are in the README's results table.
 Cause: the drawn bitline carries about twice the schematic's load (44 fF of wire through the 128 um of
 periphery, 13 fF of the SA's latch node, 15 storage nodes of 2.4 fF on the side that a read of 0 pulls), and at
 ss, 1.62 V the cells part such a bitline at some 20 mV/ns.
@@ -257,3 +259,19 @@ a column to vdd - Vtn on every write, which the precharge then returns to ground
 each) swing on every read; the longer write row pulse adds half-select current.
 Status: missed, in signoff/pending. The next steps are the layout's (shorter bitlines and latch-node tracks, as
 for the read) and a write drive that swings a bitline only as far as the write needs.
+
+## 19. Device stress at ff_hot with both kicks off
+
+Seen: the pattern bench at ff_hot (1.98 V, 125 C) reads every bit, and its lowest bitline is -0.02 V, but the
+largest voltage across two terminals of a device of column 0 is 2.19 V on the extracted column (CI run) and 2.18 V
+on the schematic. A rerun of the schematic deck that prints every terminal pair: the SA's input switches, gate s1
+at the supply against latch nodes a and b pulled 0.2 V under ground as the latch fires (2.18 and 2.17 V); the write
+followers' gates dbl and dblb against vdd (2.15 V: the gates pulled under ground as their bitline is precharged);
+the equaliser's gate against the bitlines (2.14 V); cells' storage nodes against the row line and the bitlines
+(2.08 to 2.09 V).
+Cause: with the kicks off, fast edges at 1.98 V and the fast corner couple internal nodes a fifth of a volt past the
+rails through the devices' own gate-drain and gate-source capacitance; none of them is a kick.
+Status: missed at ff_hot, in signoff/pending. The three attempts of "Kick inside the device limits (design review
+D4): three attempts" took the kicks out of it; this coupling was seen only once the stress figure covered every
+terminal pair of the column, and no attempt on it has been made yet. Slower edges on the SA's latch (a smaller
+tail), on the precharge and on the followers' gate drivers at the fast corner are the next to try.
