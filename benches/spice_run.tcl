@@ -35,10 +35,23 @@ proc spice::run {deck dir marker what missing} {
     set lines [split "[slurp $log.err]\n$text" \n]
     for {set i 0} {$i < [llength $lines]} {incr i} {
         set line [lindex $lines $i]
-        if {[regexp {(?i)dynamic gmin stepping failed} $line]
-            && [regexp {(?i)^note: (true gmin|source) stepping completed} [lindex $lines [expr {$i + 2}]]]} {
-            # the operating point found by the next method ngspice tries
-            continue
+        if {[regexp {(?i)(dynamic|true) gmin stepping failed} $line]} {
+            # accepted where a later method of the same operating-point search completes (ngspice tries
+            # dynamic gmin, true gmin, then source stepping); a new search or the end first means it failed
+            set found 0
+            for {set j [expr {$i + 1}]} {$j < [llength $lines]} {incr j} {
+                set next [lindex $lines $j]
+                if {[regexp {(?i)stepping completed} $next]} {
+                    set found 1
+                    break
+                }
+                if {[regexp {(?i)starting dynamic gmin stepping|source stepping failed} $next]} {
+                    break
+                }
+            }
+            if {$found} {
+                continue
+            }
         }
         if {[regexp $bad_line $line]} {
             error "ngspice printed '[string trim $line]' on $deck; see $log"

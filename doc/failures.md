@@ -275,3 +275,17 @@ Status: missed at ff_hot, in signoff/pending. The three attempts of "Kick inside
 D4): three attempts" took the kicks out of it; this coupling was seen only once the stress figure covered every
 terminal pair of the column, and no attempt on it has been made yet. Slower edges on the SA's latch (a smaller
 tail), on the precharge and on the followers' gate drivers at the fast corner are the next to try.
+
+## 20. Lowest bitline at sf_cold on the drawn column
+
+Seen: in the CI run of the drawn column the pattern bench at sf_cold (slow nfets, fast pfets, 1.62 V, -40 C) read
+every bit, with the lowest bitline at -0.310 V and 2.05 V across a device; -0.291 V and 1.98 V at fs_cold, and no
+lower than -0.12 V at the other corners (ss, 1.62 V, -40 C: -0.296 V, "Crossing runs").
+Cause: at -40 C both enables are on, and the write kick lands on a bitline that the read kick's clamp has just
+let go; the write-kick capacitors (2.3 um) were sized on a hand-edited extracted netlist of the earlier drawing,
+where fs_cold was the deepest corner at -0.244 V.
+Status: missed by 10 mV at sf_cold, in signoff/pending. The attempts of "Kick inside the device limits (design
+review D4): three attempts" and "Writes of 1 lost on the drawn column where the kicks were off" set the kicks;
+no attempt on the drawn column's sf_cold has been made yet. A write-kick capacitor of about 2.1 um (with its
+redrawing) or a write kick clamped as the read kick is are the next to try; the write margin at the cold corners
+(0.89 ns at fs_cold, 2.05 ns at sf_cold, margins bench, no mismatch) leaves room for a smaller write kick.
