@@ -7,7 +7,7 @@ import sys
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-START = "<!-- results: written by scripts/readme_results.py from build/signoff; do not edit -->"
+START = "<!-- results -->"
 END = "<!-- end of results -->"
 CONFIGS = [("signoff/nyaqore.toml", "build/signoff/nyaqore"), ("signoff/column.toml", "build/signoff/column")]
 
@@ -58,7 +58,8 @@ def views(run_dir):
 def main(argv):
     if len(argv) != 1:
         sys.exit("usage: scripts/readme_results.py RUN_NAME (how the run is named in the README)")
-    lines = [START, "", "From %s. Netlist: extracted is the drawn column's extracted netlist (with the other blocks'"
+    lines = [START, "", "Written by scripts/readme_results.py from build/signoff; do not edit.", "",
+             "From %s. Netlist: extracted is the drawn column's extracted netlist (with the other blocks'"
              " schematics); the qcrit rows take the lower of the extracted column and the schematic with its"
              " estimated wire; hnm copies the schematic cell." % argv[0], "",
              "| configuration | row | limit | worst | unit | where | status | netlist |",

@@ -69,7 +69,28 @@ all 8 bits; at 2.4 ns it reads right with 38 mV at sae; from 2.8 ns on the diffe
 
 ## Results
 
-RESULTS_TABLE
+<!-- results -->
+
+A complete `signoff run` is turned into this section by `python3 scripts/readme_results.py RUN_NAME` (from its
+spec/table.md and values.csv under build/signoff). The CI run of commit b8138c4 (`.ci/run` on a clean clone on an
+8-core machine) had not ended when this section was written by hand from the logs of the runs it had finished,
+every one on the drawn column's extracted netlist with the other blocks' schematics (qcrit: the lower of
+that and the schematic with its estimated wire). Rows not listed had not run yet; what is not met is in
+signoff/pending.
+
+| row | limit | figure | where |
+|---|---|---|---|
+| pattern (checkerboard and inverse) | at least 256 bits | 256 | tt, ss_hot, ff_hot, fs_cold (sf_cold still running) |
+| hammer | at least 128 bits | 128 | tt, ss_hot, ff_hot, fs_cold |
+| device_stress | at most 2.0 V | 1.99, 1.83, **2.18**, 1.98 V | tt, ss_hot, ff_hot, fs_cold (2.05 V at sf_cold in the CI run of commit 1563324, stopped early) |
+| bitline_floor | at least -0.3 V | -0.12, -0.12, -0.02, -0.29 V | tt, ss_hot, ff_hot, fs_cold (**-0.310 V** at sf_cold, same run as above) |
+| qcrit ratio | at least 1.5 | 2.19 (tt), 1.85 (ss_hot) | lower of the two views; extracted alone 1.90 to 2.48 at the five corners |
+| read_access | at most 5 ns | 4.24 ns, 4.31 ns | ss, 1.62 V, -40 C and 125 C |
+| dv_sae_min_mv_cold | at least 65 mV | **34.6 mV** | ss, 1.62 V, -40 C |
+
+Read access by part at ss, 1.62 V, -40 C (same run): clk to wle 0.91 ns, sae to dout 1.41 ns.
+
+<!-- end of results -->
 
 ## Commands
 
