@@ -289,3 +289,16 @@ review D4): three attempts" and "Writes of 1 lost on the drawn column where the 
 no attempt on the drawn column's sf_cold has been made yet. A write-kick capacitor of about 2.1 um (with its
 redrawing) or a write kick clamped as the read kick is are the next to try; the write margin at the cold corners
 (0.89 ns at fs_cold, 2.05 ns at sf_cold, margins bench, no mismatch) leaves room for a smaller write kick.
+
+## 21. CI compute with the extracted column
+
+Seen: with nyq_col judged on its extracted netlist, a clean-clone `.ci/run` on an 8-core machine (seven parallel
+simulations, capped by memory: each ngspice with the kit's models holds about 2.2 GB) ran for more than 100
+minutes without ending. Per run, read from its logs: a whole-macro pattern run 25 to 50 CPU-minutes (12.5 on the
+schematic), an offset sample about 7 (0.6 on the schematic), an access run 3 to 10, a qcrit corner about 20 for
+both views.
+Cause: the flat extracted column adds some 400 capacitors and its inner nets to every column of the macro, and
+the offset bench's 22 bisection transients a sample each solve the whole extracted column.
+Status: ci_compute in signoff/pending; no attempt on it yet. The next steps: the pattern deck with fewer
+cycles per word (the same bits), the offset bench on one column with coarser steps near the threshold, fewer
+saved nodes, and the schematic column where a row does not need the drawn one.
