@@ -80,13 +80,14 @@ signoff/pending.
 
 | row | limit | figure | where |
 |---|---|---|---|
-| pattern (checkerboard and inverse) | at least 256 bits | 256 | tt, ss_hot, ff_hot, fs_cold (sf_cold still running) |
-| hammer | at least 128 bits | 128 | tt, ss_hot, ff_hot, fs_cold |
-| device_stress | at most 2.0 V | 1.99, 1.83, **2.18**, 1.98 V | tt, ss_hot, ff_hot, fs_cold (2.05 V at sf_cold in the CI run of commit 1563324, stopped early) |
-| bitline_floor | at least -0.3 V | -0.12, -0.12, -0.02, -0.29 V | tt, ss_hot, ff_hot, fs_cold (**-0.310 V** at sf_cold, same run as above) |
-| qcrit ratio | at least 1.5 | 2.19 (tt), 1.85 (ss_hot) | lower of the two views; extracted alone 1.90 to 2.48 at the five corners |
+| pattern (checkerboard and inverse) | at least 256 bits | 256 | every corner |
+| hammer | at least 128 bits | 128 | every corner |
+| device_stress | at most 2.0 V | 1.99, 1.83, **2.18**, **2.05**, 1.98 V | tt, ss_hot, ff_hot, sf_cold, fs_cold |
+| bitline_floor | at least -0.3 V | -0.12, -0.12, -0.02, **-0.310**, -0.29 V | tt, ss_hot, ff_hot, sf_cold, fs_cold |
+| qcrit ratio | at least 1.5 | 2.19, 1.85, 1.78, 2.10, 1.86 | tt, ss_hot, ff_hot, sf_cold, fs_cold; the lower of the two views (extracted alone 1.90 to 2.48) |
 | read_access | at most 5 ns | 4.24 ns, 4.31 ns | ss, 1.62 V, -40 C and 125 C |
 | dv_sae_min_mv_cold | at least 65 mV | **34.6 mV** | ss, 1.62 V, -40 C |
+| SA offset on floating bitlines (sa_offset's figure) | sigma at most 8 mV | first 10 of 40 samples: mean +12.1 mV, sigma 4.3 mV | tt, pattern a |
 
 Read access by part at ss, 1.62 V, -40 C (same run): clk to wle 0.91 ns, sae to dout 1.41 ns.
 
