@@ -302,3 +302,18 @@ the offset bench's 22 bisection transients a sample each solve the whole extract
 Status: ci_compute in signoff/pending; no attempt on it yet. The next steps: the pattern deck with fewer
 cycles per word (the same bits), the offset bench on one column with coarser steps near the threshold, fewer
 saved nodes, and the schematic column where a row does not need the drawn one.
+
+## 22. Cell margins under mismatch on the drawn column
+
+Seen (margins bench, 10 fixed-seed samples a corner, CI run of commit b8138c4, extracted column): read-disturb
+margin at sf_cold mean 486 mV, sigma 275 mV (one sample 84 mV), so mean - 3 sigma is -338 mV; at the other corners
+mean - 3 sigma is 499 mV or more. Write margin: at fs_cold one sample's write did not complete (the bench reports
+it and the sample gives no figure), the other nine 0.80 to 1.13 ns; at ss_hot mean 0.98 ns, sigma 0.25 ns (sigma
+over mean 0.26 against 0.25 for mean - 4 sigma); tt, ff_hot and sf_cold hold both rows.
+Cause, as far as read: at sf_cold the fast pfets and slow nfets leave the read path weak against the pull-ups only
+on average; the bench holds the read row pulse until clk falls (the longest a read can last, about 10 ns), so a
+mismatched cell's Q2 - Qb pair is pulled for the whole pulse. The write at fs_cold (slow pfets, fast nfets) with
+mismatch and the ss_hot spread come from the drawn bitlines' slower write drive ("Writes lost in the macro on the drawn column: the row pulse too short").
+Status: missed, in signoff/pending; no attempt yet. Next: the read margin with the replica's sae, not clk fall,
+ending the row pulse where the replica works, and a longer write row pulse or stronger write kick at the cold
+corners, traded against the bitline floor ("Lowest bitline at sf_cold on the drawn column").
