@@ -87,6 +87,7 @@ signoff/pending.
 | qcrit ratio | at least 1.5 | 2.19, 1.85, 1.78, 2.10, 1.86 | tt, ss_hot, ff_hot, sf_cold, fs_cold; the lower of the two views (extracted alone 1.90 to 2.48) |
 | read_access | at most 5 ns | 4.24 ns, 4.31 ns | ss, 1.62 V, -40 C and 125 C |
 | dv_sae_min_mv_cold | at least 65 mV | **34.6 mV** | ss, 1.62 V, -40 C |
+| access_mismatch | every sample at most 5 ns | 4.17 to **5.41 ns** (first 10 of 20 samples, all 16 bits right) | ss, 1.62 V, -40 C |
 | supply | at most 150 uA | **289.7 uA** | tt |
 | standby | at most 2.0 uA | 0.05 uA | ff_hot |
 | hold margin | mean - 3 sigma at least 200 mV | 680 mV or more in each of its 150 runs | five corners, 1.62 V, 30 samples each |

@@ -317,3 +317,13 @@ mismatch and the ss_hot spread come from the drawn bitlines' slower write drive 
 Status: missed, in signoff/pending; no attempt yet. Next: the read margin with the replica's sae, not clk fall,
 ending the row pulse where the replica works, and a longer write row pulse or stronger write kick at the cold
 corners, traded against the bitline floor ("Lowest bitline at sf_cold on the drawn column").
+
+## 23. Read access under mismatch on the drawn column
+
+Seen: the access bench's mismatch samples at ss, 1.62 V, -40 C (CI run of commit b8138c4, first 10 of 20 read):
+4.17 to 5.41 ns, one over the 5 ns of row access_mismatch; all read 16 of 16 bits. Nominal 4.24 ns.
+Cause: with 34.6 mV at sae the SA's decision time and the replica's trip both spread with mismatch; the spread is
+about 0.35 ns, against 0.23 ns on the schematic with twice the difference at sae.
+Status: missed, in signoff/pending; the step was cut from 3.1 to 2.9 um for this row ("Read access against the
+bitline difference at sae on the drawn column: three attempts"), no further attempt yet. It shares its cause with
+dv_sae_min_mv: the drawn bitlines' load.
