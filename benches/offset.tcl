@@ -21,6 +21,8 @@ namespace eval offset {
     variable t_held 9.0
     variable t_stop 9.1
     variable edge 0.1
+    # largest internal step, ps: 25 ps moved the offset of one sample by 0.1 mV against 10 ps (50 ps: 0.5 mV)
+    variable tmax_ps 25
 }
 
 source [file join [file dirname [file normalize [info script]]] spice_run.tcl]
@@ -116,7 +118,8 @@ proc offset::deck_text {header netlist} {
         }
         set first 0
         append loop [string map [list @PAT@ $pattern @TRIALS@ [expr {$steps + 2}] @RANGE@ $range_fc \
-            @TSAE@ ${t_sae}n @TDEC@ ${t_decided}n @THELD@ ${t_held}n @TSTOP@ ${t_stop}n @STEP@ 10p] {
+            @TSAE@ ${t_sae}n @TDEC@ ${t_decided}n @THELD@ ${t_held}n @TSTOP@ ${t_stop}n @STEP@ 10p \
+            @TMAX@ ${offset::tmax_ps}p] {
 let lo = -@RANGE@
 let hi = @RANGE@
 let k = 0
@@ -132,7 +135,7 @@ repeat @TRIALS@
     end
   end
   alter vq dc = $&qtry
-  tran @STEP@ @TSTOP@
+  tran @STEP@ @TSTOP@ 0 @TMAX@
   let half = v(vdd)[0]/2
   let dbits = v(bl) - v(blb)
   let dsae = 99
@@ -190,6 +193,9 @@ xcol bl blb wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl pre kick be bw we di
 * output load (architecture, section 6)
 Cdout dout 0 10f
 @IC@
+* the SA's output latch set (dout low): left to the operating point, this bistable pair made every method of
+* ngspice's operating-point search fail in some mismatch samples; each trial's sae sets it again
+.ic v(xcol.xsa.qr)={vdd} v(dout)=0
 .control
 set num_threads=1
 save v(vdd) v(bl) v(blb) v(sae) v(dout) v(xcol.xsa.sn) v(xcol.xsa.rn) v(xcol.xc0.q) v(xcol.xc1.q)

@@ -26,8 +26,9 @@ modeling in commercial bulk 65 nm CMOS SRAMs and flip-flops", RADECS 2009}
         check2 10.3 stop8 10.4 stop6 5.3
     }
     variable tstep_ps 5               ;# print step of tran
-    variable tmax_ps 10               ;# largest internal step: resolves the 50 ps rise (6T at tt: 2 and 10 ps
-                                      ;# gave the same Qcrit, 40 ps moved one case by 0.2 %)
+    variable tmax_ps 25               ;# largest internal step: the 50 ps rise is resolved by ngspice's own step
+                                      ;# control (6T at tt: 2 and 10 ps gave the same Qcrit, 40 ps moved one case
+                                      ;# by 0.2 %, under the 1 % search resolution); 25 ps takes a third of 10 ps's time
     variable decks 0                  ;# count of decks written in this process (names the files)
 }
 

@@ -294,14 +294,33 @@ redrawing) or a write kick clamped as the read kick is are the next to try; the 
 
 Seen: with nyq_col judged on its extracted netlist, a clean-clone `.ci/run` on an 8-core machine (seven parallel
 simulations, capped by memory: each ngspice with the kit's models holds about 2.2 GB) ran for more than 100
-minutes without ending. Per run, read from its logs: a whole-macro pattern run 25 to 50 CPU-minutes (12.5 on the
-schematic), an offset sample about 7 (0.6 on the schematic), an access run 3 to 10, a qcrit corner about 20 for
-both views.
-Cause: the flat extracted column adds some 400 capacitors and its inner nets to every column of the macro, and
-the offset bench's 22 bisection transients a sample each solve the whole extracted column.
-Status: ci_compute in signoff/pending; no attempt on it yet. The next steps: the pattern deck with fewer
-cycles per word (the same bits), the offset bench on one column with coarser steps near the threshold, fewer
-saved nodes, and the schematic column where a row does not need the drawn one.
+minutes without ending; the CI run of the commit after it ended in 93 minutes and printed 626 CPU-minutes against
+the budget of 150. Wall times per run, read from the logs of the 8-core run (seven runs side by side, so each
+is slowed by the others): a whole-macro pattern run 25 to 41 minutes, an offset sample 5.5 on average, an access
+run 3 to 6.5, a qcrit corner 20 to 25 for both views.
+Cause, from ngspice's own statistics (`rusage all`) of single runs with signoff's start-up (compatibility mode hs
+with all models, as its .spiceinit sets it for sky130):
+- Every whole-macro deck set all four nodes of all 128 cells with `.ic`. ngspice clears each .ic node's row against
+  every node of the circuit in each operating-point iteration; on the macro (15 404 equations) that took 75 to
+  100 s of each run, three quarters of an access run.
+- The offset deck's operating point failed its direct solve in every trial and went through dynamic and true gmin
+  stepping (about 1 500 iterations a trial, two thirds of the sample's time), and failed every method in 6 of 40
+  samples ("Offset bench: the SA's output latch left to the operating point").
+- The qcrit and offset decks capped the internal step at 10 ps for the whole transient (about 1 000 points a
+  trial where the step control needs a third of that).
+- The pattern deck itself: 104 cycles of 20 ns on some 2 450 transistors, about 90 accepted points and 7 Newton
+  iterations a cycle's point, 19 ms an iteration: about 18 CPU-minutes a corner alone. Input edges of 0.2 or 0.3 ns
+  in place of 0.1 ns left the count of points as it was (888 and 915 against 913 over the first 200 ns), and so did
+  a larger step cap, gear integration or looser tolerances within 20 %; none of those was kept.
+Attempt 1 (kept): `.ic` on q and q2 of each cell (qb and q2b are then driven only by devices whose gates those two
+are, so the cell's operating point has one solution); q alone had left all 512 nodes at their levels at tt but,
+in access sample 3 at ss, 1.62 V, -40 C, one cell's q2 - q2b pair between its states, and that sample's read
+failed. The SA's output latch set in the
+offset deck (direct or dynamic-gmin operating point in the samples that had failed); the step cap 25 ps in the
+qcrit and offset decks (qcrit: the same flip or survive outcome in every case of one step at tt; offset: 0.1 mV
+on one sample against 10 ps, 0.5 mV at 50 ps).
+Status: ci_compute in signoff/pending with the figure of the CI run after attempt 1. What is left is mostly the
+pattern deck at five corners, about 90 CPU-minutes of the budget's 150 by itself.
 
 ## 22. Cell margins under mismatch on the drawn column
 
@@ -320,10 +339,33 @@ corners, traded against the bitline floor ("Lowest bitline at sf_cold on the dra
 
 ## 23. Read access under mismatch on the drawn column
 
-Seen: the access bench's mismatch samples at ss, 1.62 V, -40 C (CI run of commit b8138c4, first 10 of 20 read):
-4.17 to 5.41 ns, one over the 5 ns of row access_mismatch; all read 16 of 16 bits. Nominal 4.24 ns.
-Cause: with 34.6 mV at sae the SA's decision time and the replica's trip both spread with mismatch; the spread is
-about 0.35 ns, against 0.23 ns on the schematic with twice the difference at sae.
-Status: missed, in signoff/pending; the step was cut from 3.1 to 2.9 um for this row ("Read access against the
-bitline difference at sae on the drawn column: three attempts"), no further attempt yet. It shares its cause with
-dv_sae_min_mv: the drawn bitlines' load.
+Seen: the access bench's 20 mismatch samples at ss, 1.62 V, -40 C on the extracted column (`signoff sim
+signoff/nyaqore.toml access --corner ss_hot --at temp=-40`, after the cells' `.ic` of "CI compute with the
+extracted column"): 18 samples read 16 of 16 bits in 3.87 to 5.35 ns (sample 2 over the 5 ns of access_mismatch);
+sample 7 read 15 of 16 bits and its slowest output settled at 7.94 ns; in sample 17 dout6 never switched in the
+second read, so the bench's measure found no edge and the run gave no figure. The bitline difference at sae
+spread from 18 to 42 mV (nominal 34.6 mV). Nominal read access 4.24 ns. The CI run of commit 93536a1 failed its
+spec check without naming the row in the part of its output kept; access_data_mismatch was not listed then, and by
+this run it misses.
+Cause: with 34.6 mV at sae the replica's trip and the cells' read current both spread with mismatch, and the
+difference left at sae in the worst samples is within the SA's offset at this corner; the spread of read access
+is about 0.35 ns, against 0.23 ns on the schematic with twice the difference at sae.
+Status: access_mismatch and access_data_mismatch missed, in signoff/pending; the step was cut from 3.1 to 2.9 um for
+this row ("Read access against the bitline difference at sae on the drawn column: three attempts"), no further
+attempt yet. It shares its cause with dv_sae_min_mv: the drawn bitlines' load.
+
+## 24. Offset bench: the SA's output latch left to the operating point
+
+Seen: in the CI run of commit b8138c4, 6 of the offset bench's 40 samples at tt (samples 9, 10, 14, 23, 25 and 28)
+stopped with "Dynamic gmin stepping failed" followed by failed true gmin and source stepping: ngspice found no
+operating point and the bench refused the sample, so sa_offset and the four sense_margin rows had 34 samples
+against their 40 and failed.
+Cause, as far as read: the deck set the cells with `.ic` but left the SA's output latch (a NAND pair, dout and qr)
+to the operating point, where the pair has two stable solutions and one between them; with it set, the same
+samples' operating points converge (below).
+Fix: `.ic` on the output latch (dout low, qr high); every trial's sae sets the latch again before dout is read, so
+the figures do not depend on it. With it (and the 25 ps step cap of "CI compute with the extracted column"),
+`signoff sim signoff/nyaqore.toml offset --corner tt --samples 10` completed all ten samples, 9 and 10 among them,
+sample 1's offsets within 0.11 mV of the CI run's; the first two trials of sample 14 found their operating point
+by dynamic gmin stepping. The other failed samples run in the next CI run.
+
