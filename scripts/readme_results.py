@@ -40,7 +40,8 @@ def table_status(run_dir):
     out = {}
     with open(path) as f:
         for line in f:
-            cells = [c.strip() for c in line.strip().strip("|").split("|")]
+            # a cell may hold an escaped pipe (\|)
+            cells = [c.strip().replace("\\|", "|") for c in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
             if len(cells) == 8 and cells[0] not in ("Row", "---"):
                 out[cells[0]] = (cells[2], cells[4], cells[7])
     return out
@@ -59,9 +60,13 @@ def main(argv):
     if len(argv) != 1:
         sys.exit("usage: scripts/readme_results.py RUN_NAME (how the run is named in the README)")
     lines = [START, "", "Written by scripts/readme_results.py from build/signoff; do not edit.", "",
-             "From %s. Netlist: extracted is the drawn column's extracted netlist (with the other blocks'"
-             " schematics); the qcrit rows take the lower of the extracted column and the schematic with its"
-             " estimated wire; hnm copies the schematic cell." % argv[0], "",
+             "From %s. Netlist is signoff's label of each row's figures: extracted where every listed block"
+             " was its layout's extracted netlist, schematic where any was a schematic, configured where a"
+             " command bench chose its own. In signoff/nyaqore.toml the column nyq_col is its extracted"
+             " netlist in every bench (its [[cell]] layout) and the other blocks are schematics, so those rows"
+             " read schematic; qcrit takes the lower of the extracted column and the schematic column with its"
+             " estimated wire; hnm carves row 0's cell from the extracted column. A row not measured had a"
+             " run that gave no figure; signoff/pending gives its figures and reason." % argv[0], "",
              "| configuration | row | limit | worst | unit | where | status | netlist |",
              "|---|---|---|---|---|---|---|---|"]
     for cfg, run in CONFIGS:
@@ -74,8 +79,7 @@ def main(argv):
             else:
                 worst, where, st = status[about]
             v = view.get(name, set())
-            net = "extracted" if v == {"layout"} else "schematic" if v == {"schematic"} else \
-                "both" if v else ""
+            net = "extracted" if v == {"layout"} else " and ".join(sorted(v))
             lines.append("| %s | %s | %s | %s | %s | %s | %s | %s |" % (os.path.basename(cfg), name, lim, worst,
                                                                        unit, where, st, net))
     lines += ["", END]

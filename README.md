@@ -71,33 +71,48 @@ all 8 bits; at 2.4 ns it reads right with 38 mV at sae; from 2.8 ns on the diffe
 
 <!-- results -->
 
-A complete `signoff run` is turned into this section by `python3 scripts/readme_results.py RUN_NAME` (from its
-spec/table.md and values.csv under build/signoff). The CI run of commit b8138c4 (`.ci/run` on a clean clone on an
-8-core machine) had not ended when this section was written by hand from the logs of the runs it had finished,
-every one on the drawn column's extracted netlist with the other blocks' schematics (qcrit: the lower of
-that and the schematic with its estimated wire). Rows not listed had not run yet; what is not met is in
-signoff/pending.
+Written by scripts/readme_results.py from build/signoff; do not edit.
 
-| row | limit | figure | where |
-|---|---|---|---|
-| pattern (checkerboard and inverse) | at least 256 bits | 256 | every corner |
-| hammer | at least 128 bits | 128 | every corner |
-| device_stress | at most 2.0 V | 1.99, 1.83, **2.18**, **2.05**, 1.98 V | tt, ss_hot, ff_hot, sf_cold, fs_cold |
-| bitline_floor | at least -0.3 V | -0.12, -0.12, -0.02, **-0.310**, -0.29 V | tt, ss_hot, ff_hot, sf_cold, fs_cold |
-| qcrit ratio | at least 1.5 | 2.19, 1.85, 1.78, 2.10, 1.86 | tt, ss_hot, ff_hot, sf_cold, fs_cold; the lower of the two views (extracted alone 1.90 to 2.48) |
-| read_access | at most 5 ns | 4.24 ns, 4.31 ns | ss, 1.62 V, -40 C and 125 C |
-| dv_sae_min_mv_cold | at least 65 mV | **34.6 mV** | ss, 1.62 V, -40 C |
-| access_mismatch | every sample at most 5 ns | 4.17 to **5.41 ns** (first 10 of 20 samples, all 16 bits right) | ss, 1.62 V, -40 C |
-| supply | at most 150 uA | **289.7 uA** | tt |
-| standby | at most 2.0 uA | 0.05 uA | ff_hot |
-| hold margin | mean - 3 sigma at least 200 mV | 680 mV or more in each of its 150 runs | five corners, 1.62 V, 30 samples each |
-| read-disturb margin, mean - 3 sigma | above 0 | 939, 1193, 499, **-338**, 1543 mV | tt, ss_hot, ff_hot, sf_cold, fs_cold (10 samples) |
-| write margin, mean - 3 sigma | above 0 | 0.65, 0.22, 0.29, 1.36 ns; fs_cold: **one sample's write failed** | tt, ss_hot, ff_hot, sf_cold, fs_cold (10 samples) |
-| SA offset on floating bitlines (sa_offset's figure) | sigma at most 8 mV | first 10 of 40 samples: mean +12.1 mV, sigma 4.3 mV | tt, pattern a |
+From the CI run of commit bb9e37f (`.ci/run` on a clean clone, 8 cores, seven simulations side by side; 311.5 CPU-minutes). Netlist is signoff's label of each row's figures: extracted where every listed block was its layout's extracted netlist, schematic where any was a schematic, configured where a command bench chose its own. In signoff/nyaqore.toml the column nyq_col is its extracted netlist in every bench (its [[cell]] layout) and the other blocks are schematics, so those rows read schematic; qcrit takes the lower of the extracted column and the schematic column with its estimated wire; hnm carves row 0's cell from the extracted column. A row not measured had a run that gave no figure; signoff/pending gives its figures and reason.
 
-Read access by part at ss, 1.62 V, -40 C (same run): clk to wle 0.91 ns, sae to dout 1.41 ns.
+| configuration | row | limit | worst | unit | where | status | netlist |
+|---|---|---|---|---|---|---|---|
+| nyaqore.toml | pattern_tt | at least 256 | 256 | bits | tt | met on the schematic | schematic |
+| nyaqore.toml | hammer | at least 128 | 128 | bits | tt | met on the schematic | schematic |
+| nyaqore.toml | device_stress | at most 2 | 2.182 | V | ff_hot | missed on the schematic | schematic |
+| nyaqore.toml | bitline_floor | at least -0.3 | -0.30981 | V | sf_cold | missed on the schematic | schematic |
+| nyaqore.toml | read_disturb_margin | at least 0 (3sigma) |  | mV |  | not measured |  |
+| nyaqore.toml | write_margin | at least 0 (3sigma) |  | ns |  | not measured |  |
+| nyaqore.toml | read_disturb_margin_4sigma | at most 0.25 (sigma/mean) |  |  |  | not measured |  |
+| nyaqore.toml | write_margin_4sigma | at most 0.25 (sigma/mean) |  |  |  | not measured |  |
+| nyaqore.toml | access_mismatch | at most 5 |  | ns |  | not measured |  |
+| nyaqore.toml | access_data_mismatch | at least 16 |  | bits |  | not measured |  |
+| nyaqore.toml | dv_sae_min_mv | at least 65 | 25.832 | mV | fs_cold | missed on the schematic | schematic |
+| nyaqore.toml | dv_sae_min_mv_cold | at least 65 | 34.572 | mV | ss_hot temp=-40 | missed on the schematic | schematic |
+| nyaqore.toml | bias_startup | at most 500 | -6.0401 | ns | sf_cold | met on the schematic | schematic |
+| nyaqore.toml | kick_on_cold | at least 1 | 1 |  | sf_cold | met on the schematic | schematic |
+| nyaqore.toml | kick_off_high | at most 0 | 0 |  | tt | met on the schematic | schematic |
+| nyaqore.toml | write_kick_on | at least 1 | 1 |  | tt | met on the schematic | schematic |
+| nyaqore.toml | write_kick_off_high | at most 0 | 0 |  | ff_hot | met on the schematic | schematic |
+| nyaqore.toml | sense_margin_a | at most 65 (3sigma) | 32.378 | mV | tt, 3sigma of 40 samples | met on the schematic | schematic |
+| nyaqore.toml | sense_margin_a_negative | at most 65 (3sigma) | 9.765 | mV | tt, 3sigma of 40 samples | met on the schematic | schematic |
+| nyaqore.toml | sense_margin_b | at most 65 (3sigma) | 32.403 | mV | tt, 3sigma of 40 samples | met on the schematic | schematic |
+| nyaqore.toml | sense_margin_b_negative | at most 65 (3sigma) | 9.9202 | mV | tt, 3sigma of 40 samples | met on the schematic | schematic |
+| nyaqore.toml | pattern | at least 256 | 256 | bits | tt | met on the schematic | schematic |
+| nyaqore.toml | qcrit | at least 1.5 | 1.775 | x | ff_hot | met on the schematic | schematic |
+| nyaqore.toml | read_access | at most 5 | 4.3139 | ns | ss_hot temp=125 | met on the schematic | schematic |
+| nyaqore.toml | sa_offset | at most 8 (sigma) | 5.2679 | mV | tt, sigma of 40 samples | met on the schematic | schematic |
+| nyaqore.toml | hold_margin | at least 200 (3sigma) | 665.84 | mV | sf_cold vdd=1.62, 3sigma of 30 samples | met | configured |
+| nyaqore.toml | standby | at most 2 | 0.051534 | uA | ff_hot | met on the schematic | schematic |
+| nyaqore.toml | supply | at most 150 | 289.7 | uA | tt | missed on the schematic | schematic |
+| nyaqore.toml | model_access | at most 15 |  | % |  | not measured |  |
+| nyaqore.toml | q2_never_flips | at least 10 | 1.775 | x | ff_hot | missed on the schematic (stretch) | schematic |
+| column.toml | column_rw | at least 4 | 4 | bits | tt | met | extracted |
 
 <!-- end of results -->
+
+Read access by part at ss, 1.62 V, -40 C (access bench, CI run of commit bb9e37f): clk to wle 0.91 ns, wle to the
+row line 0.48 ns, row line to sae 1.44 ns, sae to dout 1.40 ns; 4.24 ns in all.
 
 ## Commands
 

@@ -319,8 +319,12 @@ failed. The SA's output latch set in the
 offset deck (direct or dynamic-gmin operating point in the samples that had failed); the step cap 25 ps in the
 qcrit and offset decks (qcrit: the same flip or survive outcome in every case of one step at tt; offset: 0.1 mV
 on one sample against 10 ps, 0.5 mV at 50 ps).
-Status: ci_compute in signoff/pending with the figure of the CI run after attempt 1. What is left is mostly the
-pattern deck at five corners, about 90 CPU-minutes of the budget's 150 by itself.
+Seen after attempt 1: the CI run of commit bb9e37f (clean clone, 8 cores, seven simulations side by side) ended in
+48 minutes with 311.5 CPU-minutes, against 626 before; by bench, from the run folders' times: pattern 122 (five
+corners), access 57 (27 runs), qcrit 52, offset 37 (40 samples, none failed), margins 20, hold margin 15, the rest
+6. Every check of that run passed or was listed.
+Status: ci_compute in signoff/pending. What is left is mostly the pattern deck at five corners, which alone takes
+most of the budget's 150 CPU-minutes; on 2 cores the run would not end inside 120 minutes.
 
 ## 22. Cell margins under mismatch on the drawn column
 
@@ -344,7 +348,7 @@ signoff/nyaqore.toml access --corner ss_hot --at temp=-40`, after the cells' `.i
 extracted column"): 18 samples read 16 of 16 bits in 3.87 to 5.35 ns (sample 2 over the 5 ns of access_mismatch);
 sample 7 read 15 of 16 bits and its slowest output settled at 7.94 ns; in sample 17 dout6 never switched in the
 second read, so the bench's measure found no edge and the run gave no figure. The bitline difference at sae
-spread from 18 to 42 mV (nominal 34.6 mV). Nominal read access 4.24 ns. The CI run of commit 93536a1 failed its
+spread from 12.5 to 49 mV (nominal 34.6 mV). The CI run of commit bb9e37f gave the same figures. Nominal read access 4.24 ns. The CI run of commit 93536a1 failed its
 spec check without naming the row in the part of its output kept; access_data_mismatch was not listed then, and by
 this run it misses.
 Cause: with 34.6 mV at sae the replica's trip and the cells' read current both spread with mismatch, and the
