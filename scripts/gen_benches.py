@@ -191,7 +191,9 @@ def pattern():
     npat = len(ops)
     bg = [c % 2 for c in range(NCOL)]
     opp = [1 - b for b in bg]
-    ops += [("w", r, bg) for r in range(NROW)]
+    # the columns made uniform: the rows of the inverse checkerboard that already hold the background are not
+    # written again (eight cycles fewer, the same bits read)
+    ops += [("w", r, bg) for r in range(NROW) if checker(r, 1) != bg]
     ops += [("w", HAMMER_ROW, opp)] * 8
     ops += [("r", r, opp if r == HAMMER_ROW else bg) for r in range(NROW)]
     L = header("* Nyaqore pattern bench: checkerboard, its inverse and the write hammer on the whole macro", ops)
