@@ -185,8 +185,11 @@ Review of the first landing
    * - D6
      - CI takes 108 CPU-minutes on 8 cores and may run on 2.
      - medium
-     - KLU solver; the parallel runs are capped by free memory; the CPU-minutes are printed by ``.ci/run``
-       against the budget of 150, and a miss is listed in ``signoff/pending`` (ci_compute).
+     - KLU solver; the parallel runs are capped by free memory; the cells' start set on two nodes each and
+       a step cap of 25 ps in the qcrit and offset searches (Design failures, "CI compute with the extracted
+       column"); the CPU-minutes are printed by ``.ci/run`` against the budget of 150. Still missed with the
+       extracted column (311.5 and 317.0 CPU-minutes in the last two CI runs), listed in ``signoff/pending``
+       (ci_compute).
      - ``.ci/run``.
    * - D7
      - A short clk high phase ends a read before sae and keeps the previous word silently.

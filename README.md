@@ -73,14 +73,14 @@ all 8 bits; at 2.4 ns it reads right with 38 mV at sae; from 2.8 ns on the diffe
 
 Written by scripts/readme_results.py from build/signoff; do not edit.
 
-From the CI run of commit bb9e37f (`.ci/run` on a clean clone, 8 cores, seven simulations side by side; 311.5 CPU-minutes). Netlist is signoff's label of each row's figures: extracted where every listed block was its layout's extracted netlist, schematic where any was a schematic, configured where a command bench chose its own. In signoff/nyaqore.toml the column nyq_col is its extracted netlist in every bench (its [[cell]] layout) and the other blocks are schematics, so those rows read schematic; qcrit takes the lower of the extracted column and the schematic column with its estimated wire; hnm carves row 0's cell from the extracted column. A row not measured had a run that gave no figure; signoff/pending gives its figures and reason.
+From the CI run of commit 8f20566 (`.ci/run` on a clean clone, 8 cores, seven simulations side by side; 317.0 CPU-minutes). Netlist is signoff's label of each row's figures: extracted where every listed block was its layout's extracted netlist, schematic where any was a schematic, configured where a command bench chose its own. In signoff/nyaqore.toml the column nyq_col is its extracted netlist in every bench (its [[cell]] layout) and the other blocks are schematics, so those rows read schematic; qcrit takes the lower of the extracted column and the schematic column with its estimated wire; hnm carves row 0's cell from the extracted column. A row not measured had a run that gave no figure; signoff/pending gives its figures and reason.
 
 | configuration | row | limit | worst | unit | where | status | netlist |
 |---|---|---|---|---|---|---|---|
 | nyaqore.toml | pattern_tt | at least 256 | 256 | bits | tt | met on the schematic | schematic |
 | nyaqore.toml | hammer | at least 128 | 128 | bits | tt | met on the schematic | schematic |
 | nyaqore.toml | device_stress | at most 2 | 2.182 | V | ff_hot | missed on the schematic | schematic |
-| nyaqore.toml | bitline_floor | at least -0.3 | -0.30981 | V | sf_cold | missed on the schematic | schematic |
+| nyaqore.toml | bitline_floor | at least -0.3 | -0.31045 | V | sf_cold | missed on the schematic | schematic |
 | nyaqore.toml | read_disturb_margin | at least 0 (3sigma) |  | mV |  | not measured |  |
 | nyaqore.toml | write_margin | at least 0 (3sigma) |  | ns |  | not measured |  |
 | nyaqore.toml | read_disturb_margin_4sigma | at most 0.25 (sigma/mean) |  |  |  | not measured |  |
@@ -111,7 +111,7 @@ From the CI run of commit bb9e37f (`.ci/run` on a clean clone, 8 cores, seven si
 
 <!-- end of results -->
 
-Read access by part at ss, 1.62 V, -40 C (access bench, CI run of commit bb9e37f): clk to wle 0.91 ns, wle to the
+Read access by part at ss, 1.62 V, -40 C (access bench, CI runs of commits bb9e37f and 8f20566): clk to wle 0.91 ns, wle to the
 row line 0.48 ns, row line to sae 1.44 ns, sae to dout 1.40 ns; 4.24 ns in all.
 
 ## Commands

@@ -323,8 +323,13 @@ Seen after attempt 1: the CI run of commit bb9e37f (clean clone, 8 cores, seven 
 48 minutes with 311.5 CPU-minutes, against 626 before; by bench, from the run folders' times: pattern 122 (five
 corners), access 57 (27 runs), qcrit 52, offset 37 (40 samples, none failed), margins 20, hold margin 15, the rest
 6. Every check of that run passed or was listed.
-Status: ci_compute in signoff/pending. What is left is mostly the pattern deck at five corners, which alone takes
-most of the budget's 150 CPU-minutes; on 2 cores the run would not end inside 120 minutes.
+Attempt 2 (kept): the pattern deck no longer rewrites, before the hammer, the eight rows of the inverse
+checkerboard that already hold the columns' background (96 cycles in place of 104, the same 384 bits read). Seen:
+the CI run of commit 8f20566 read every bit and hammer bit at every corner again; its pattern runs took 3 to 5 %
+less than before (117.7 CPU-minutes over five corners against 122.3), but the whole run took 317.0 CPU-minutes,
+within the spread from run to run of the access and qcrit benches (62.9 and 57.0 against 57.3 and 52.5).
+Status: ci_compute in signoff/pending after two attempts. What is left is mostly the pattern deck at five corners,
+which alone takes most of the budget's 150 CPU-minutes; on 2 cores the run would not end inside 120 minutes.
 
 ## 22. Cell margins under mismatch on the drawn column
 
