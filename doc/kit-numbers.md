@@ -1,6 +1,6 @@
 # Kit numbers
 
-Numbers of the kit that set the kick, the off-path lengths and the compute budget (first issue, part 1; design
+Numbers of the kit that set the kick, the off-path lengths and the compute budget (design
 review R1 and R9). Every table names the run that made it.
 
 ## Read current into the bitline and the lifted 0 node (R1)
