@@ -73,12 +73,13 @@ proc spice::flat_col {netlist} {
     return [expr {![regexp -nocase -line {^\s*xc0\s} $text]}]
 }
 
-# spice::col_names TEXT INST: in the deck text, v(INST.x.n) and the node of a current source on INST.x.n become
-# INST.x_n, the extracted column's names for the schematic's inner nets.
+# spice::col_names TEXT INST: in the deck text, v(INST.x.n) and the first node of a current source or a switch
+# on INST.x.n become INST.x_n, the extracted column's names for the schematic's inner nets.
 proc spice::col_names {text inst} {
     set i [string map {. \\.} $inst]
     regsub -all "v\\(${i}\\.(x\[a-z0-9\]+)\\.(\[a-z0-9_\]+)\\)" $text "v($inst.\\1_\\2)" text
     regsub -all -line "^(I\\S+ 0 )${i}\\.(x\[a-z0-9\]+)\\.(\[a-z0-9_\]+) " $text "\\1$inst.\\2_\\3 " text
+    regsub -all -line "^(S\\S+ )${i}\\.(x\[a-z0-9\]+)\\.(\[a-z0-9_\]+) " $text "\\1$inst.\\2_\\3 " text
     return $text
 }
 

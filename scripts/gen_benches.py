@@ -76,18 +76,23 @@ def header(title, ops, rst_until=5.0, clocked=True, rises=None, highs=None):
 
 
 def ic_cells(words):
-    """.ic lines setting every cell: words[r] = list of 8 bits. Stored 1: q = q2 = vdd, qb = q2b = 0.
-    q and q2 are set; each of qb and q2b is then driven only by devices whose gates they are (qb by MP2 on q2 and
-    MN2 on q, q2b by MP3 on q and MN3 on q2), so the operating point has one solution for the cell. q alone was
-    not enough: with mismatch at ss, 1.62 V, -40 C one cell's q2 - q2b pair settled between its states.
-    ngspice clears each .ic node against every node of the circuit in each operating-point iteration, so on the
-    whole macro (about 15 000 equations) setting all four nodes of every cell took 75 to 100 s of each run."""
-    L = []
+    """Every cell set at the operating point: words[r] = list of 8 bits. Stored 1: q = q2 = vdd, qb = q2b = 0.
+    q and q2 are tied to their rails through switches that open 1 ps into the run; each of qb and q2b is then
+    driven only by devices whose gates they are (qb by MP2 on q2 and MN2 on q, q2b by MP3 on q and MN3 on q2), so
+    the operating point has one solution for the cell. q alone was not enough: with mismatch at ss, 1.62 V, -40 C
+    one cell's q2 - q2b pair settled between its states. The switches stand in for .ic: ngspice clears each .ic
+    node against every node of the circuit in each operating-point iteration, about 0.6 s an iteration on the
+    whole macro (about 15 000 equations) with 256 nodes set, where a switch costs a resistor's stamp."""
+    L = ["* cells set at the operating point, released at 1 ps",
+         "Vcset cset 0 pwl(0 1 1p 0)",
+         ".model cset_sw sw vt=0.5 vh=0.1 ron=1 roff=1e16"]
     for r in range(NROW):
         for c in range(NCOL):
             b = words[r][c]
             p = "xmac.xcol%d.xc%d." % (c, r)
-            L.append(".ic v(%sq)=%s v(%sq2)=%s" % (p, lvl(b), p, lvl(b)))
+            rail = "vdd" if b else "0"
+            L.append("Sq_%d_%d %sq %s cset 0 cset_sw" % (r, c, p, rail))
+            L.append("Sq2_%d_%d %sq2 %s cset 0 cset_sw" % (r, c, p, rail))
     return L
 
 

@@ -33,6 +33,10 @@ test deck-3 {inner nets below a column instance take the extracted names; ports 
     spice::col_names ".ic v(xmac.xcol3.xc12.q2b)=0 v(xmac.xcol3.eq)=0\nIs_q 0 xmac.xcol3.xc1.q EXP(0 1)\necho check:xmac.xcol3.xc1.q\nsave v(xmac.xcol30.xsa.a)" xmac.xcol3
 } -result ".ic v(xmac.xcol3.xc12_q2b)=0 v(xmac.xcol3.eq)=0\nIs_q 0 xmac.xcol3.xc1_q EXP(0 1)\necho check:xmac.xcol3.xc1.q\nsave v(xmac.xcol30.xsa.a)"
 
+test deck-3b {a switch that sets a cell reaches its inner net on the drawn column} -body {
+    spice::col_names "Sq_0_3 xmac.xcol3.xc0.q vdd cset 0 cset_sw\nSq2_1_3 xmac.xcol3.xc1.q2 0 cset 0 cset_sw\nSx xmac.xcol30.xc0.q 0 c 0 m" xmac.xcol3
+} -result "Sq_0_3 xmac.xcol3.xc0_q vdd cset 0 cset_sw\nSq2_1_3 xmac.xcol3.xc1_q2 0 cset 0 cset_sw\nSx xmac.xcol30.xc0.q 0 c 0 m"
+
 test deck-4 {the runner refuses to run outside signoff} -body {
     set code [catch {exec env -u SIGNOFF_HEADER -u SIGNOFF_NETLIST -u SIGNOFF_DIR tclsh [file join $root benches deck.tcl] \
         [file join $root benches access.sp] 2>@1} out]
