@@ -170,7 +170,8 @@ end
         @PRE@ $pre @KICK@ $kick @SAE@ $sae @SHAPE@ $shape @LOOP@ $loop] {* offset of the column's SA on its floating bitlines (benches/offset.tcl)
 .include "@HEADER@"
 .include "@NETLIST@"
-.option num_threads=1
+* noopiter: the direct operating point fails on the floating bitlines in every trial; gmin stepping first
+.option num_threads=1 noopiter
 .param cell0=@CELL0@
 Vdd vdd 0 {vdd}
 Vdda vdda 0 {vdd}
