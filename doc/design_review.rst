@@ -55,7 +55,7 @@ Plan review
    * - R7
      - Flip judged on one pair could miss an upset; contradicting size rules.
      - medium
-     - A flip is any of the four nodes wrong 5 ns after the strike or after a read; eight cases.
+     - A flip is any of the four nodes wrong 2.5 ns after the strike or 1.5 ns after a read; eight cases.
      - ``qcrit``; tests/qcrit.test (known threshold).
    * - R8
      - Hold margin by DC sweep from a fallback operating point.

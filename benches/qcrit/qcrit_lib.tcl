@@ -18,12 +18,13 @@ modeling in commercial bulk 65 nm CMOS SRAMs and flip-flops", RADECS 2009}
     variable floor_factor 0.01        ;# 8T floor: 1 % of the 6T's lowest Qcrit
     variable floor6_fc 0.2            ;# 6T search range in fC (tt gave 24.5 and 118 fC); a 6T case
     variable bound6_fc 200.0          ;# outside it stops the bench
-    # Timeline (ns). Strike at t_strike; 8T read: pre falls, kick 0.2 ns later, wle 0.3 ns after the kick
-    # for 1.5 ns, pre back 0.3 ns after wle falls, kick back 0.2 ns after pre.
+    # Timeline (ns). Strike at t_strike, judged 2.5 ns later; 8T read: pre falls, kick 0.2 ns later, wle
+    # 0.3 ns after the kick for 1.5 ns, pre back 0.3 ns after wle falls, kick back 0.2 ns after pre; judged
+    # 1.5 ns after wle falls.
     variable t {
-        init 0.1 strike 0.2 check1 5.2 edge 0.05
-        pre_fall 5.3 kick_rise 5.5 wle_rise 5.8 wle_fall 7.3 pre_rise 7.6 kick_fall 7.8
-        check2 10.3 stop8 10.4 stop6 5.3
+        init 0.1 strike 0.2 check1 2.7 edge 0.05
+        pre_fall 2.8 kick_rise 3.0 wle_rise 3.3 wle_fall 4.8 pre_rise 5.1 kick_fall 5.3
+        check2 6.3 stop8 6.4 stop6 2.8
     }
     variable tstep_ps 5               ;# print step of tran
     variable tmax_ps 25               ;# largest internal step: the 50 ps rise is resolved by ngspice's own step

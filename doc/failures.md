@@ -328,8 +328,26 @@ checkerboard that already hold the columns' background (96 cycles in place of 10
 the CI run of commit 8f20566 read every bit and hammer bit at every corner again; its pattern runs took 3 to 5 %
 less than before (117.7 CPU-minutes over five corners against 122.3), but the whole run took 317.0 CPU-minutes,
 within the spread from run to run of the access and qcrit benches (62.9 and 57.0 against 57.3 and 52.5).
-Status: ci_compute in signoff/pending after two attempts. What is left is mostly the pattern deck at five corners,
-which alone takes most of the budget's 150 CPU-minutes; on 2 cores the run would not end inside 120 minutes.
+Attempt 3 (kept): in the whole-macro decks the cells' q and q2 are tied to their rails through switches
+(1 ohm on, 1e16 ohm off) that open 1 ps into the run, in place of `.ic`. The operating point of an access run
+took 82 iterations either way, but each cost about 0.6 s with 256 nodes set by `.ic` or `.nodeset` (both clear
+their rows in every iteration), against about 12 ms with the switches. Seen, one run each beside the other
+workers' runs: the access run at ss, 1.62 V, -40 C took 30 s against 94 s in the CI run of commit 8f20566 and
+gave the same figures within 3 ps (4.235 against 4.238 ns, dv at sae 34.573 against 34.572 mV); the pattern run
+at tt took 1 026 s against 1 300 s and gave the same figures (256 and 128 bits, 1.99013 V, -0.118318 V). The
+offset deck now starts with gmin stepping (`noopiter`): its direct operating point failed on the floating
+bitlines in every trial, 100 iterations each before the stepping that found the point; samples 1 to 3 at tt
+gave the same offsets to 0.1 uV in four fifths of the time. The hold-margin sweeps take 2 mV steps in place of
+1 mV: half the time, the same margins within 1 mV (samples 1 to 3 at tt: 768, 746, 784 against 768, 746,
+785 mV). The qcrit deck judges the struck cell 2.5 ns after the strike (5 ns before) and 1.5 ns after the
+read (2.5 ns before), so a case runs 6.4 ns in place of 10.4: the same Qcrit, surviving charge and ratio in
+every case at all five corners (`signoff sim signoff/nyaqore.toml qcrit --corner C` against the CI run of
+commit 8f20566), in three quarters of the time. Tried and not kept: a grid of breakpoints every 25 ps over the strike with a 100 ps step cap elsewhere
+in the qcrit deck (more points than the 25 ps cap: each breakpoint restarts the step), and the 100 ps cap alone
+(a third of the points, but the struck node's dip moved by 7 mV, so the 1 % search would no longer be resolved
+by the step).
+Seen after attempt 3: @CI3@
+Status: @STATUS3@
 
 ## 22. Cell margins under mismatch on the drawn column
 
