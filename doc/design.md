@@ -127,13 +127,13 @@ read can ever last, as when the replica fails. It writes 1, reads, writes 0, rea
 The hold noise margin of a pair is the largest DC voltage that, applied in series at every gate the pair's two
 nodes drive, in the polarity that pushes toward a flip, leaves the cell in its state. benches/hnm.tcl copies the
 cell with those gates moved onto nets of their own, sets the state by .nodeset and checks it on all four nodes
-at 0 V, then sweeps the noise voltage in 1 mV steps; the figure is the last voltage before any node crosses
+at 0 V, then sweeps the noise voltage in 2 mV steps; the figure is the last voltage before any node crosses
 VDD/2, the lower of the two pairs, one mismatch sample a run.
 
 The qcrit bench strikes one storage node at a time with a double-exponential current (200 ps fall, 50 ps rise)
 while the column is held by its own precharge and the row by the decoder's own driver, because a strike's
-restoring current bumps those shared lines. A flip is any of the four nodes on the wrong side of VDD/2 5 ns after
-the strike or after a following read. Each of the eight 8T cases (four nodes, two stored values) and the four 6T
+restoring current bumps those shared lines. A flip is any of the four nodes on the wrong side of VDD/2 2.5 ns after
+the strike or 1.5 ns after a following read. Each of the eight 8T cases (four nodes, two stored values) and the four 6T
 cases is bisected with a fixed count of steps to 1 % of its own Qcrit, and the ratio takes the 8T's highest
 surviving charge over the 6T's lowest flipping charge. Once the column is drawn, the bench runs both the
 extracted column and the schematic with its estimated wire loads, and reports the lower ratio.
