@@ -152,7 +152,10 @@ Review of the first landing
      - The replica comparator's trip has 48 mV sigma at ss, -40 C; one sigma late gives 5.25 ns.
      - high
      - Comparator pair 2/0.5 um on a 1/1 um mirror, rbl against rref (Design failures, "Replica comparator
-       offset of 48 mV sigma").
+       offset of 48 mV sigma"); that pair sat in triode under a 4 um tail, 18 mV of trip sigma, so it became an
+       8/0.5 pair on a 4/1 mirror and a 1 um tail, rbl on the output side: 4.7 mV, and row line to sae 1.66 to
+       1.91 ns over 20 samples (Design failures, "Read access under mismatch on the drawn column"). The SAs'
+       offset against the weakest cells is left.
      - Rows access_mismatch and access_data_mismatch: ``access`` at ss_hot, -40 C, 20 fixed-seed samples.
    * - D2
      - With floating bitlines, the SA's kickback gives about 50 mV of systematic offset against the slowest
