@@ -349,43 +349,51 @@ corners, traded against the bitline floor ("Lowest bitline at sf_cold on the dra
 ## 23. Read access under mismatch on the drawn column
 
 Seen: the access bench's 20 mismatch samples at ss, 1.62 V, -40 C on the extracted column (`signoff sim
-signoff/nyaqore.toml access --corner ss_hot --at temp=-40`, CI runs of commits bb9e37f and 8f20566): 18 samples
-read 16 of 16 bits in 3.87 to 5.35 ns (sample 2 over the 5 ns of access_mismatch); sample 7 read 15 of 16 bits
-and its slowest output settled at 7.94 ns; in sample 17 dout6 never switched in the second read, so the bench's
-measure found no edge and the run gave no figure. Row line to sae spread from 0.99 to 2.77 ns (nominal 1.44), the
-bitline difference at sae from 12.5 to 49 mV (nominal 34.6 mV). Nominal read access 4.24 ns.
+signoff/nyaqore.toml access --corner ss_hot --at temp=-40`, CI runs of commits bb9e37f and 8f20566): 18 samples read
+16 of 16 bits in 3.87 to 5.35 ns (sample 2 over the 5 ns of access_mismatch); sample 7 read 15 of 16 bits and its
+slowest output settled at 7.94 ns; in sample 17 dout6 never switched in the second read, so the bench's measure
+found no edge and the run gave no figure. Row line to sae spread from 0.99 to 2.77 ns (nominal 1.44), the bitline
+difference at sae from 12.5 to 49 mV (nominal 34.6 mV). Nominal read access 4.24 ns.
 
-Cause, from the CI run's sample folders run again with the replica's and the SAs' inner nodes saved (ngspice
-on the same netlists and seeds): the replica comparator had no gain. Its 4 um tail, fully on, left the 2/0.5 pair
-in triode (tail 1.55 V, mirror diode 1.14 V), so n2 rose to 0.9 to 1.1 V as soon as the tail turned on, 18 mV
-before rbl reached rref, and sae came when the fired NOR's threshold was crossed by that plateau: 0.36 ns after
-rbl crossed rref in the nominal run, 0.21 ns in sample 7, much later in sample 2. A scratch deck of the comparator
-alone (rbl through rref, 20 seeds, ss, 1.62 V, -40 C) put its DC trip at -39 mV with 18 mV of sigma; on a 120
-mV/ns ramp it tripped from -6 to +99 mV, and on a 20 mV/ns ramp two seeds fired 60 mV before rbl reached rref. Sample 7's early sae left column 5 with 20.3 mV, and
-its SA resolved the wrong way. Sample 17's replica was not early (1.72 ns): its column 4 cell parts the bitlines at
-about half the nominal rate (17.5 mV), and column 6's SA did not switch with 20.1 mV, an offset that the replica
-does not set.
+Cause, from the CI run's sample folders run again with the replica's and the SAs' inner nodes saved (ngspice on the
+same netlists and seeds): the replica comparator had no gain. Its 4 um tail, fully on, left the 2/0.5 pair in triode
+(tail 1.55 V, mirror diode 1.14 V), so n2 rose to 0.9 to 1.1 V as soon as the tail turned on, 18 mV before rbl
+reached rref, and sae came when the fired NOR's threshold was crossed by that plateau: 0.36 ns after rbl crossed
+rref in the nominal run, 0.21 ns in sample 7, much later in sample 2. A scratch deck of the comparator alone (rbl
+through rref, 20 seeds, ss, 1.62 V, -40 C) put its DC trip at -39 mV with 18 mV of sigma; on a 120 mV/ns ramp it
+tripped from -6 to +99 mV, and on a 20 mV/ns ramp two seeds fired 60 mV before rbl reached rref. Sample 7's early
+sae left column 5 with 20.3 mV, and its SA resolved the wrong way. Sample 17's replica was not early (1.72 ns): its
+column 4 cell parts the bitlines at about half the nominal rate (17.5 mV), and column 6's SA did not switch with
+20.1 mV, an offset that the replica does not set.
 
 Attempt 1, kept: the comparator redrawn for gain and matching, with the same device count: pair 8/0.5 on a 4/1
 mirror and a 1 um tail, rref on the mirror's diode and rbl on the output side, so n2 falls as rbl passes rref and
 the mirror's slow start holds n2 high rather than firing; n2 held high while disarmed; a NAND fired latch. Trip
-sigma 4.7 mV in the scratch deck (20 seeds, at 20 and 50 mV/ns; delay sigma 0.09 ns at 50 mV/ns), no seed firing ahead of the
-ramp. The new comparator trips later, so the step was cut in two screening runs (the CI run's sample folders
-with nyq_rep swapped, working tree of commit 0a6f011 with the new comparator): at 2.9 um the nominal read access
-was 5.17 ns; at 2.6 um (1.5 um more without the kick) 4.76 ns with 50.6 mV; at 2.3 um (1.33 um more) 4.59 ns.
+sigma 4.7 mV in the scratch deck (20 seeds, at 20 and 50 mV/ns; delay sigma 0.09 ns at 50 mV/ns), no seed firing
+ahead of the ramp. The new comparator trips later, so the step was cut in two screening runs (the CI run's sample
+folders with nyq_rep swapped, working tree of commit 0a6f011 with the new comparator): at 2.9 um the nominal read
+access was 5.17 ns; at 2.6 um (1.5 um more without the kick) 4.76 ns with 50.6 mV; at 2.3 um (1.33 um more) 4.59 ns.
 `signoff sim signoff/nyaqore.toml access --corner ss_hot --at temp=-40 -j 2` on commit 37f02fa (step 2.3 um):
 nominal 4.59 ns with 43.1 mV at sae; row line to sae 1.66 to 1.91 ns in the 20 samples; 18 samples read 16 of 16
-bits in 4.38 to 4.95 ns; sample 8 read 16 of 16 in 5.20 ns, its column 2 SA resolving 0.86 ns after the others
-with 23.6 mV (0.86 ns also in the CI run, with 20.6 mV); sample 17 again left dout6 unswitched (column 6 at
-19.7 mV, column 4 at 17.3 mV), so the run gave no figure. The difference at sae spread from 17.3 to 34.7 mV.
-In screening, sample 17 with the 2.6 um step read 16 of 16 bits (column 6 at 24.2 mV) in 6.05 ns, its SAs taking
-2.55 ns.
+bits in 4.38 to 4.95 ns; sample 8 read 16 of 16 in 5.20 ns, its column 2 SA resolving 0.86 ns after the others with
+23.6 mV (0.86 ns also in the CI run, with 20.6 mV); sample 17 again left dout6 unswitched (column 6 at 19.7 mV,
+column 4 at 17.3 mV), so the run gave no figure. The difference at sae spread from 17.3 to 34.7 mV. The same
+commit's nominal runs at the other corners (ngspice on the CI run's nominal folders with nyq_rep swapped): ss, 1.62
+V, 125 C 4.34 ns and 39.4 mV (4.31 ns and 37.6 mV before); tt 2.63 ns and 48.6 mV (2.55, 43.1); fs_cold 3.84 ns and
+42.0 mV (3.11, 25.8); sf_cold 3.33 ns and 44.9 mV (3.26, 38.1); ff_hot 1.67 ns and 58.7 mV (1.57, 49.5); 16 of 16
+bits and the same highest node voltage at each.
 
-Status: access_mismatch and access_data_mismatch missed, in signoff/pending. The replica's spread is gone; what
-is left is the SAs' offset at ss, 1.62 V, -40 C against the weakest cells' difference: sample 17's column 6 needs
-about 24 mV, and sample 8's column 2 resolves slowly with 23.6 mV. A later sae buys that difference only at about
-1.5 ns of read access in the weak samples; the fix belongs to the SA's offset at that corner or to the rate at which
-the bitlines part (precharge and kick).
+Attempt 2, not kept: the same comparator with the 2.6 um step (1.5 um more without the kick), screened on the CI
+run's sample folders with nyq_rep swapped (ngspice, working tree of commit 0a6f011 with that nyq_rep), not run over
+all 20 samples: nominal 4.76 ns with 50.6 mV; sample 7 4.95 ns; sample 8 4.98 ns (column 2 at 29.2 mV, its SA 1.57
+ns); sample 17 read 16 of 16 bits (column 6 at 24.2 mV) in 6.05 ns, its SAs taking 2.55 ns. A later sae trades
+sample 17's bit for 1 ns over the limit, and the nominal figure moves off 4.5 ns; the 2.3 um step stays.
+
+Status: access_mismatch and access_data_mismatch missed, in signoff/pending. The replica's spread is gone; what is
+left is the SAs' offset at ss, 1.62 V, -40 C against the weakest cells' difference: sample 17's column 6 needs about
+24 mV, and sample 8's column 2 resolves slowly with 23.6 mV. A later sae buys that difference only at about 1.5 ns
+of read access in the weak samples; the fix belongs to the SA's offset at that corner or to the rate at which the
+bitlines part (precharge and kick).
 
 ## 24. Offset bench: the SA's output latch left to the operating point
 
