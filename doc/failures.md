@@ -381,7 +381,9 @@ column 4 at 17.3 mV), so the run gave no figure. The difference at sae spread fr
 commit's nominal runs at the other corners (ngspice on the CI run's nominal folders with nyq_rep swapped): ss, 1.62
 V, 125 C 4.34 ns and 39.4 mV (4.31 ns and 37.6 mV before); tt 2.63 ns and 48.6 mV (2.55, 43.1); fs_cold 3.84 ns and
 42.0 mV (3.11, 25.8); sf_cold 3.33 ns and 44.9 mV (3.26, 38.1); ff_hot 1.67 ns and 58.7 mV (1.57, 49.5); 16 of 16
-bits and the same highest node voltage at each.
+bits at each, the highest node voltage within 1 mV of before. `signoff sim signoff/nyaqore.toml pattern --corner tt
+--samples 0` on commit 37f02fa: 256 of 256 bits, the hammer 128 of 128, highest node 1.989 V, bitline floor -0.117
+V.
 
 Attempt 2, not kept: the same comparator with the 2.6 um step (1.5 um more without the kick), screened on the CI
 run's sample folders with nyq_rep swapped (ngspice, working tree of commit 0a6f011 with that nyq_rep), not run over
