@@ -126,7 +126,9 @@ Second review of the plan
      - Read-disturb and write margins never run with mismatch.
      - high
      - ``margins`` bench: the selected cell with the real sequencer, row driver, precharge, kick, clamp and
-       write driver; the read row pulse held to clk fall (the longest a read can have).
+       write driver; the read row pulse held to clk fall (the longest a read can have). At sf_cold the read
+       figure follows the deck's 0.2 ns step cap as much as the cell (Design failures, "Cell margins under
+       mismatch on the drawn column").
      - Rows read_disturb_margin and write_margin (mean - 3 sigma above zero) and their _4sigma rows (sigma
        over mean at most 0.25, so mean - 4 sigma above zero), 10 fixed-seed samples, every corner, extracted
        column.
@@ -173,6 +175,8 @@ Review of the first landing
      - A supply detector (nyq_kdet) cuts the read kick (be) and, at a higher threshold, the write kick (bw)
        where a hot, high supply would stress the devices, and a clamp biased one pfet threshold under the
        supply grades the read kick in between; release-charge dummies take back the switches' channel charge.
+       At -40 C a write of the value a cell already holds adds the whole write kick to the read kick's level
+       (Design failures, "Lowest bitline at sf_cold on the drawn column").
      - Rows device_stress (every device of column 0 in the pattern bench) and bitline_floor, every corner,
        extracted column; bias bench rows bias_startup, kick_on_cold, kick_off_high, write_kick_on and
        write_kick_off_high; the whole macro at ss, 1.62 V, -40 C ("Crossing runs").

@@ -278,17 +278,40 @@ tail), on the precharge and on the followers' gate drivers at the fast corner ar
 
 ## 20. Lowest bitline at sf_cold on the drawn column
 
-Seen: in the CI run of the drawn column the pattern bench at sf_cold (slow nfets, fast pfets, 1.62 V, -40 C) read
-every bit, with the lowest bitline at -0.310 V and 2.05 V across a device; -0.291 V and 1.98 V at fs_cold, and no
-lower than -0.12 V at the other corners (ss, 1.62 V, -40 C: -0.296 V, "Crossing runs").
-Cause: at -40 C both enables are on, and the write kick lands on a bitline that the read kick's clamp has just
-let go; the write-kick capacitors (2.3 um) were sized on a hand-edited extracted netlist of the earlier drawing,
-where fs_cold was the deepest corner at -0.244 V.
-Status: missed by 10 mV at sf_cold, in signoff/pending. The attempts of "Kick inside the device limits (design
-review D4): three attempts" and "Writes of 1 lost on the drawn column where the kicks were off" set the kicks;
-no attempt on the drawn column's sf_cold has been made yet. A write-kick capacitor of about 2.1 um (with its
-redrawing) or a write kick clamped as the read kick is are the next to try; the write margin at the cold corners
-(0.89 ns at fs_cold, 2.05 ns at sf_cold, margins bench, no mismatch) leaves room for a smaller write kick.
+Seen: in the CI run of the drawn column the pattern bench at sf_cold (1.62 V, -40 C) read every bit, with the
+lowest bitline at -0.310 V and 2.05 V across a device; -0.291 V and 1.98 V at fs_cold, and no lower than -0.12 V
+at the other corners (ss, 1.62 V, -40 C: -0.296 V, "Crossing runs").
+Where: a rerun of the CI run's sf_cold pattern deck (commit 8f20566) with every bitline saved gives the same
+-0.310 V, in the write hammer only (cycles 73 to 79, about -0.31 V in each; every other cycle -0.22 V or higher).
+The hammer writes its row seven more times with the value it already holds. A write that flips a cell takes the
+falling bitline to about -0.22 V, as the cell's high node discharges into it; a write of the value already held
+meets no such charge, and the write kick takes the falling side from the read kick's -0.20 V to -0.31 V.
+Screening deck: the CI run's margins deck at nominal (no mismatch), row 5 written with 1 five times on a column
+of zeros; lowest bitline -0.3035 V at sf_cold and -0.290 V at fs_cold with the bench's 0.2 ns step cap, -0.305 V
+at sf_cold with 0.02 ns (the figure is not an integration artefact). The deck reads about 7 mV above the macro.
+Cause: at -40 C both enables are on, and in a write of the value a cell already holds the whole write kick adds to
+the read kick's level; the write-kick capacitors (2.3 um) were sized on a hand-edited extracted netlist of the
+earlier drawing, where fs_cold was the deepest corner at -0.244 V.
+Attempt 1, write-kick capacitors 2.1 um (from 2.3, nyq_wdrv and its MIMs redrawn): screening deck -0.287 V at
+sf_cold, -0.276 V at fs_cold. The CI run's margins decks with the two MIMs changed in the extracted netlist (the
+same fixed seeds): at fs_cold 3 of 10 samples lost their writes of 1 (against 1 of 10), and at ss_hot sample 2 lost
+its first write, so its read-disturb figure was -1705 mV (read_disturb_margin at ss_hot would miss). Not kept.
+Attempt 2, read-kick capacitors 2.4 um (from 3.0, nyq_pre and its MIMs redrawn), which raises the level the write
+kick starts from: screening deck -0.280 V at sf_cold, -0.257 V at fs_cold; but read access at ss, 1.62 V, -40 C
+5.45 ns, nominal (`signoff sim signoff/nyaqore.toml access --corner ss_hot --at temp=-40 --samples 0`, working
+tree of 0a6f011 with this change; limit 5.0, 4.24 ns before). Not kept.
+Attempt 3, read-kick capacitors 2.7 um: screening deck -0.287 V at sf_cold, -0.273 V at fs_cold; read access at ss,
+1.62 V, -40 C 4.79 ns nominal, with 45.3 mV at sae (34.6 before), the same command on the working tree of 0a6f011
+with this change. The pattern bench at sf_cold on that tree (`signoff sim signoff/nyaqore.toml pattern --corner
+sf_cold`): every bit and hammer bit read, lowest bitline -0.293 V, 2.025 V across a device (2.04 V before); fs_cold
+was not run. But in the CI run's margins decks with these MIMs 2 of 10 samples lost their writes of 1 at fs_cold
+(against 1), and the read-disturb figure at sf_cold stayed missed ("Cell margins under mismatch on the drawn
+column", attempt 2). Not kept: a lost write is worse than 10 mV under the models' range.
+Status: missed at sf_cold, in signoff/pending, after three attempts. Both kicks help the write at fs_cold as
+much as they deepen the hammer, so neither capacitor alone can pay for the floor. The read kick of attempt 3 meets
+the floor at sf_cold once the write at fs_cold has time to spare (a longer write row pulse where the kick is on,
+"Cell margins under mismatch on the drawn column"); a clamp on the write kick that acts only below the level a
+flipping write reaches (-0.22 V) is the other way, with new devices in nyq_wdrv and the layout.
 
 ## 21. CI compute with the extracted column
 
@@ -333,18 +356,45 @@ which alone takes most of the budget's 150 CPU-minutes; on 2 cores the run would
 
 ## 22. Cell margins under mismatch on the drawn column
 
-Seen (margins bench, 10 fixed-seed samples a corner, CI run of commit b8138c4, extracted column): read-disturb
-margin at sf_cold mean 486 mV, sigma 275 mV (one sample 84 mV), so mean - 3 sigma is -338 mV; at the other corners
-mean - 3 sigma is 499 mV or more. Write margin: at fs_cold one sample's write did not complete (the bench reports
-it and the sample gives no figure), the other nine 0.80 to 1.13 ns; at ss_hot mean 0.98 ns, sigma 0.25 ns (sigma
-over mean 0.26 against 0.25 for mean - 4 sigma); tt, ff_hot and sf_cold hold both rows.
-Cause, as far as read: at sf_cold the fast pfets and slow nfets leave the read path weak against the pull-ups only
-on average; the bench holds the read row pulse until clk falls (the longest a read can last, about 10 ns), so a
-mismatched cell's Q2 - Qb pair is pulled for the whole pulse. The write at fs_cold (slow pfets, fast nfets) with
-mismatch and the ss_hot spread come from the drawn bitlines' slower write drive ("Writes lost in the macro on the drawn column: the row pulse too short").
-Status: missed, in signoff/pending; no attempt yet. Next: the read margin with the replica's sae, not clk fall,
-ending the row pulse where the replica works, and a longer write row pulse or stronger write kick at the cold
-corners, traded against the bitline floor ("Lowest bitline at sf_cold on the drawn column").
+Seen (margins bench, 10 fixed-seed samples a corner, CI runs of commits b8138c4 and 8f20566, extracted column):
+read-disturb margin at sf_cold mean 486 mV, sigma 275 mV (sample 2 84 mV), so mean - 3 sigma is -338 mV; at the
+other corners mean - 3 sigma is 499 mV or more. Write margin: at fs_cold sample 2 lost both its writes of 1 (the
+bench reports the second and the sample gives no figure), the other nine 0.80 to 1.13 ns; at ss_hot mean 0.98 ns,
+sigma 0.25 ns (sigma over mean 0.26 against 0.25 for mean - 4 sigma); tt, ff_hot and sf_cold hold both rows.
+The runs below are the CI run's own margins decks (commit 8f20566, the same fixed seeds and extracted column),
+rerun one at a time with only the named change; the unchanged decks give the CI figures again.
+
+Read disturb at sf_cold, cause: in this kit's sf corner the nfets are the strong ones (nfet 1.2/0.15 at 1.62 V,
+-40 C: 548 uA against 504 at tt; pfet 0.42/0.5: 10.5 uA against 13.6), as the read currents of "Kit numbers"
+show. As the row line rises, MN3 lifts q2b to about 0.6 V and MN4 pulls q2 towards blb, kicked to -0.2 V, against
+MP4: MN4 is then near its threshold, so how far q2 falls depends steeply on the pair's mismatch. The bench's
+figure is also its integration: q2 falls within the row line's 0.3 ns rise, and the deck's 0.2 ns step cap
+(trapezoidal integration) lets it overshoot. Sample 2 gives 84 mV with the 0.2 ns cap, 876 mV with 0.05 ns and
+951 mV with 0.01 ns (gear integration with the 0.2 ns cap: 356 mV). All ten samples with a 0.02 ns cap: mean 1112 mV, sigma 106 mV (mean - 3 sigma 795 mV,
+sigma over mean 0.095); write margins 1.58 ns, sigma 0.06 ns.
+Attempt 1, read-kick capacitors 2.4 um (from 3.0): mean 572 mV, sigma 245 mV (mean - 3 sigma -163 mV) with the
+bench's 0.2 ns cap; read access 5.45 ns at ss, 1.62 V, -40 C ("Lowest bitline at sf_cold on the drawn column",
+attempt 2). Not kept.
+Attempt 2, read-kick capacitors 2.7 um: mean 547 mV, sigma 233 mV (sample 2 78 mV); read access 4.79 ns; at fs_cold
+2 of 10 samples lost their writes of 1 (against 1). Not kept.
+
+Write margin, cause: sample 2 at fs_cold is a real failure, not an integration one (it fails with a 0.02 ns cap
+as well): its write of 1 crosses 0.07 ns before the row line falls and the cell falls back. At ss_hot the spread
+comes from the samples whose crossing comes late in the pulse (sample 2: 0.50 ns). The drawn bitlines' slower
+write drive ("Writes lost in the macro on the drawn column: the row pulse too short") leaves the pulse short.
+Attempt 1, write-kick capacitors 2.1 um ("Lowest bitline at sf_cold on the drawn column", attempt 1): 3 of 10 lost
+writes at fs_cold, and a lost first write at ss_hot. Not kept.
+Attempt 2, a fifth clkdlybuf4s50_1 in the write row pulse (N_WR = 5, the decks' sequencer netlist changed): fs_cold
+every sample wrote, mean 1.38 ns, sigma 0.083 ns; ss_hot mean 1.52 ns, sigma 0.13 ns (sigma over mean 0.087).
+But the supply bench at tt, the CI run's deck with that sequencer netlist, gave 326.7 uA against 289.7 uA unchanged
+(the longer pulse holds the driven bitline up longer, under the half-selected cells' crowbar, "Supply current twice
+the limit: half-select crowbar"). Not kept.
+Attempt 3, write-kick capacitors 2.5 um: sample 2 at fs_cold still lost its writes of 1 (one sample run). Not kept.
+Status: read_disturb_margin and its 4-sigma row missed at sf_cold, write_margin and its 4-sigma row at fs_cold and
+ss_hot, in signoff/pending. The read-disturb figure needs a bench with a finer step where the row line rises (not
+changed here: the bench is generated by scripts/gen_benches.py); on the design as it stands that figure meets both
+rows. The write needs a longer pulse only where it is short: a write row pulse lengthened where be is on (cold,
+low supply), which needs be at the sequencer (a port of nyq_seq in nyq_macro and the benches), not tried.
 
 ## 23. Read access under mismatch on the drawn column
 
