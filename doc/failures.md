@@ -370,9 +370,8 @@ show. As the row line rises, MN3 lifts q2b to about 0.6 V and MN4 pulls q2 towar
 MP4: MN4 is then near its threshold, so how far q2 falls depends steeply on the pair's mismatch. The bench's
 figure is also its integration: q2 falls within the row line's 0.3 ns rise, and the deck's 0.2 ns step cap
 (trapezoidal integration) lets it overshoot. Sample 2 gives 84 mV with the 0.2 ns cap, 876 mV with 0.05 ns and
-951 mV with 0.01 ns (gear integration with the 0.2 ns cap: 356 mV). All ten samples with a 0.02 ns
-cap: mean 1112 mV, sigma 106 mV (mean - 3 sigma 795 mV,
-sigma over mean 0.095); write margins 1.58 ns, sigma 0.06 ns.
+951 mV with 0.01 ns (gear integration with the 0.2 ns cap: 356 mV). All ten samples with a 0.02 ns cap:
+mean 1112 mV, sigma 106 mV (mean - 3 sigma 795 mV, sigma over mean 0.095); write margins 1.58 ns, sigma 0.06 ns.
 Attempt 1, read-kick capacitors 2.4 um (from 3.0): mean 572 mV, sigma 245 mV (mean - 3 sigma -163 mV) with the
 bench's 0.2 ns cap; read access 5.45 ns at ss, 1.62 V, -40 C ("Lowest bitline at sf_cold on the drawn column",
 attempt 2). Not kept.
