@@ -253,7 +253,8 @@ def access():
     L += [".control", "set num_threads=1",
           "save v(clk) v(xmac.wle) v(xmac.wl1) v(xmac.sae) v(xmac.xrep.rbl) v(vdd) "
           + " ".join("v(dout%d)" % c for c in range(NCOL)) + " " + " ".join("v(%s)" % b for b in bitlines()),
-          "tran 10p %.1fn 0 0.2n" % tend,
+          # 50 ps cap: the difference at sae within 0.6 mV of a 20 ps cap (a 0.2 ns cap read it 4 mV high)
+          "tran 10p %.1fn 0 0.05n" % tend,
           "meas tran vddm find v(vdd) at=1n",
           "let half = vddm/2",
           "meas tran t_clk when v(clk)=half rise=1 from=%.3fn" % (tclk - 1),
