@@ -1,9 +1,7 @@
 * nyq_sa: column sense amplifier, an input-isolated pfet latch with an output SR latch
 .subckt nyq_sa bl blb sae dout vdd vss
 * sae chain: s1 isolates, s2 enables the foot, s3 the tail
-* Xs1p long: s1 rises slowly after a read, so the input switches are not fully on while the latch's foot and
-* its falling node pull a or b under ground (2.14 V from s1 to a at 1.98 V with a 1/0.15 pfet).
-Xs1p s1 sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xs1p s1 sae vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xs1n s1 sae vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xs2p s2 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xs2n s2 s1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

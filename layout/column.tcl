@@ -926,19 +926,8 @@ proc sa {} {
             track 2 [expr {min($xa, $xb)}] [expr {max($xa, $xb)}]
             vline $xb $S(t,2) $S(h)
         }
-        # s1 = not sae, its pfet long (slow rise), s2 = not s1
-        nfet -1.0 1.0 0.15
-        pfet -1.0 0.42 0.5
-        gate -1.0 1 np 0.5
-        tovss -1.22 1.0
-        tovdd -1.395 0.42
-        set yn [npad 1.0]
-        set yp [ppad 0.42]
-        mcon -0.78 $yn
-        via1 -0.78 $yn
-        mcon -0.605 $yp h
-        via1 -0.78 $yp
-        rect m2 -0.91 $yn -0.65 $yp
+        # s1 = not sae, s2 = not s1
+        inverter -1.0 1.0 1.0 1 -1
         via1 -0.78 $S(t,0)
         inverter 1.0 1.0 2.0 0 1
         via2 0.78 $S(t,2)
