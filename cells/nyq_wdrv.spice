@@ -32,12 +32,11 @@ Xgblbn3 gblb_3 din vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 * followers, rising side to vdd - Vtn
 * An nfet follower, not a pfet, so half-selected cells storing 1 see qb lifted only to about vdd - 2 Vtn and
 * their MN1 stays off.
-* Gate drivers' nfets long: a 0.5/0.15 nfet pulled dbl 0.15 V under ground at the write's end at 1.98 V, 125 C.
 Xdi1p dbl gbl vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdi1n dbl gbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdi1n dbl gbl vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xdn1 vdd dbl bl vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xdi2p dblb gblb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xdi2n dblb gblb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xdi2n dblb gblb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xdn2 vdd dblb blb vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * write kick of the falling side, wk1 = nand(dbl, bw), wk2 = nand(dblb, bw)

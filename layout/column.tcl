@@ -721,7 +721,7 @@ proc wdrv {} {
     set h5 [strip nyq_wdrv_drive 2.0 2 1.0 {
         # T0 dbl and dblb, T1 gbl and gblb
         set ym 1.0
-        foreach {xn xs xd xi s xg} {-2.0 -2.22 -1.78 -0.8 -1 -1.22 2.0 2.22 1.78 0.8 1 1.22} {
+        foreach {xn xs xd xi s xg} {-2.0 -2.22 -1.78 -1.0 -1 -1.22 2.0 2.22 1.78 1.0 1 1.22} {
             nfet $xn 2.0 0.15
             gate $xn 0 n
             stack3 $xs $ym
@@ -729,26 +729,15 @@ proc wdrv {} {
             via1 $xd [npad 2.0]
             vline $xd [npad 2.0] $S(h)
             via1 $xd $S(h)
-            # inverter with a long nfet (slow fall)
-            nfet $xi 0.42 0.5
-            pfet $xi 1.0 0.15
-            gate $xi 1 np
-            rect poly [expr {$xi - 0.25}] $S(yn) [expr {$xi + 0.25}] [expr {$S(yn) + 0.13}]
-            tovss [expr {$xi + 0.395 * $s}] 0.42
-            tovdd [expr {$xi + 0.22 * $s}] 1.0
+            inverter $xi 0.5 1.0 1 $s
             set xo [expr {$xi - 0.22 * $s}]
-            mcon [expr {$xi - 0.395 * $s}] [npad 0.42] h
-            via1 $xo [npad 0.42]
-            mcon $xo [ppad 1.0]
-            via1 $xo [ppad 1.0]
-            rect m2 [expr {$xo - 0.13}] [npad 0.42] [expr {$xo + 0.13}] [ppad 1.0]
             via1 $xo $S(t,0)
             track 0 [expr {min($xn, $xo)}] [expr {max($xn, $xo)}]
             via1 $xg $S(t,1)
             vline $xg 0 $S(t,1)
             track 1 [expr {min($xi, $xg)}] [expr {max($xi, $xg)}]
             # dbl and dblb up to the write-kick NANDs
-            set yo [npad 0.42]
+            set yo [npad 0.5]
             via2 $xo $yo
             set xu [expr {1.0 * $s}]
             rect m3 [expr {min($xo, $xu) - 0.15}] [expr {$yo - 0.165}] [expr {max($xo, $xu) + 0.15}] [expr {$yo + 0.165}]
