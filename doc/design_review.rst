@@ -173,6 +173,9 @@ Review of the first landing
      - A supply detector (nyq_kdet) cuts the read kick (be) and, at a higher threshold, the write kick (bw)
        where a hot, high supply would stress the devices, and a clamp biased one pfet threshold under the
        supply grades the read kick in between; release-charge dummies take back the switches' channel charge.
+       Open: with the kicks off, fast edges at 1.98 V still couple the SA's latch nodes and the cells' storage
+       nodes past the rails (2.18 V at ff_hot; Design failures, "Device stress at ff_hot with both kicks off",
+       three attempts).
      - Rows device_stress (every device of column 0 in the pattern bench) and bitline_floor, every corner,
        extracted column; bias bench rows bias_startup, kick_on_cold, kick_off_high, write_kick_on and
        write_kick_off_high; the whole macro at ss, 1.62 V, -40 C ("Crossing runs").

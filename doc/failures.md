@@ -263,18 +263,54 @@ for the read) and a write drive that swings a bitline only as far as the write n
 ## 19. Device stress at ff_hot with both kicks off
 
 Seen: the pattern bench at ff_hot (1.98 V, 125 C) reads every bit, and its lowest bitline is -0.02 V, but the
-largest voltage across two terminals of a device of column 0 is 2.19 V on the extracted column (CI run) and 2.18 V
-on the schematic. A rerun of the schematic deck that prints every terminal pair: the SA's input switches, gate s1
-at the supply against latch nodes a and b pulled 0.2 V under ground as the latch fires (2.18 and 2.17 V); the write
+largest voltage across two terminals of a device of column 0 is 2.18 V on the extracted column (CI run of commit
+8f20566) and 2.18 V on the schematic. A rerun of the schematic deck that prints every terminal pair: the SA's input
+switches, gate s1 at the supply against latch nodes a and b pulled 0.2 V under ground (2.18 and 2.17 V); the write
 followers' gates dbl and dblb against vdd (2.15 V: the gates pulled under ground as their bitline is precharged);
 the equaliser's gate against the bitlines (2.14 V); cells' storage nodes against the row line and the bitlines
 (2.08 to 2.09 V).
-Cause: with the kicks off, fast edges at 1.98 V and the fast corner couple internal nodes a fifth of a volt past the
-rails through the devices' own gate-drain and gate-source capacitance; none of them is a kick.
-Status: missed at ff_hot, in signoff/pending. The three attempts of "Kick inside the device limits (design review
-D4): three attempts" took the kicks out of it; this coupling was seen only once the stress figure covered every
-terminal pair of the column, and no attempt on it has been made yet. Slower edges on the SA's latch (a smaller
-tail), on the precharge and on the followers' gate drivers at the fast corner are the next to try.
+
+Screening runs (not committed): an excerpt of the pattern bench, ten cycles (rows 0 and 5 written and read with
+both values, row 5 written twice more, row 15 read), made with scripts/gen_benches.py's header, cell start and
+stress pairs, each pair printed with its time, on the CI run's ff_hot and sf_cold models and the extracted column;
+and the extracted column alone, driven by the excerpt's saved pre, kick, be, bw, we, sae and row lines (10 ps
+steps). On the extracted column of commit 0a6f011 the excerpt gives at ff_hot 2.145 V on the SA's switches,
+2.137 V from dblb to vdd, 2.064 to 2.075 V on the cells' storage nodes and 2.024 V from eq to the bitlines; at
+sf_cold 2.03 V, on a cell.
+
+Attempt 1, the SA's s1 pfet 0.42/0.5 (from 1/0.15). Seen in the excerpt: the dip comes as sae falls, not as the
+latch fires. s1 rises in 0.1 ns and turns the switches fully on while the foot switch, turning off, puts its
+channel charge on foot (-0.23 V) and the falling node b pulls a down through the cross-coupled pair: a at -0.16 V
+under s1 at 1.99 V. With s1 rising slowly over the dip the excerpt gave 2.064 V on the SA's pairs. The pattern
+bench on the drawn change with attempt 2 (commit d3b0201; `signoff sim signoff/nyaqore.toml pattern --corner
+ff_hot` and `--corner sf_cold`): 2.078 V at ff_hot and 2.050 V at sf_cold, every bit read back at both. But
+`signoff sim signoff/nyaqore.toml access --corner ss_hot --at temp=-40 --samples 0` on it gave read access
+4.36 ns (4.24 ns in the CI run), a bitline difference at sae of 29.6 mV (34.6 mV) and a read kick on the bitlines
+of -146 mV (-185 mV); that deck with the column's s1 pfet put back gave -185 mV and 33.8 mV. Not kept (commit
+c258e12): it costs the read path, whose rows dv_sae_min_mv_cold and access_mismatch are already missed. Why the
+weaker pull-up on s1 makes the kick shallower was not found.
+Attempt 2, the followers' gate drivers' nfets (Xdi1n, Xdi2n) 0.42/0.5 (from 0.5/0.15), drawn 0.2 um further in.
+Seen in the excerpt: at a write's end pre rises, gblb rises in 0.2 ns and dblb falls with it; at the bench's own
+time step there (120 ps) dblb rings to -0.157 V (0.49, -0.16 and 0.06 V on three steps), where the column alone
+at 10 ps steps dips to -0.03 V. In the excerpt with attempt 1, from dbl to vdd: 1/0.15, 2.132 V; 0.5/0.3,
+2.058 V; 0.42/0.5, 2.017 V. The pattern bench on it alone (commit c258e12): 2.182 V at ff_hot (the SA's switches,
+as before) and 2.047 V at sf_cold (2.043 V in the CI run; lowest bitline -0.307 V against -0.310 V), every bit
+read back; read access as in the CI run (4.24 ns, 34.6 mV, same command). Not kept (commit c64e7f4): the row's
+figure moved only at sf_cold, and up.
+Attempt 3, other SA changes, on the column alone at ff_hot only (not drawn): a keeper nfet from foot to vss on s1,
+2.09 V; a 0.42 um nfet in the s1-to-s2 inverter (a slower s2 fall), 2.147 V; half the foot, no change; the s1
+pfet 0.42/0.3, 2.10 V (its kick on the read path not run). None kept.
+Cause: with the kicks off, fast edges at 1.98 V and the fast corner couple internal nodes past the rails through
+the devices' own gate-drain and gate-source capacitance. Beside the SA's switches, the cells: at ff_hot a selected
+row line's rise lifts q of a cell storing 0 through MN1, and q's rise couples qb 0.08 V over the supply through
+MN2's gate (2.064 V); a write lifts a half-selected cell's q2 with its bitline, which couples qb over the supply
+through MP2's gate (2.075 V). At sf_cold a half-selected cell storing 1 holds q2 0.145 V over the supply (coupled
+by qb's lift to 0.8 V through MP4's gate) while the write kick holds blb at -0.27 V. The sequencer's pre (2.015 V
+against ground) and eq (2.024 V, coupled over the supply as e4 rises) are over 2.0 V too.
+Status: missed at ff_hot and sf_cold, in signoff/pending; the design is that of commit 0a6f011. At 1.98 V the
+limit leaves 20 mV past the rails, which the cells alone use up: a slower row-line rise at the fast corner
+(nyq_dec), firmer read-feed nodes in the cell (nyq_cell8t) and a shallower write kick at the cold corners come
+before the SA, whose next step is a foot keeper drawn and run through the access bench.
 
 ## 20. Lowest bitline at sf_cold on the drawn column
 
