@@ -287,8 +287,10 @@ ff_hot` and `--corner sf_cold`): 2.078 V at ff_hot and 2.050 V at sf_cold, every
 `signoff sim signoff/nyaqore.toml access --corner ss_hot --at temp=-40 --samples 0` on it gave read access
 4.36 ns (4.24 ns in the CI run), a bitline difference at sae of 29.6 mV (34.6 mV) and a read kick on the bitlines
 of -146 mV (-185 mV); that deck with the column's s1 pfet put back gave -185 mV and 33.8 mV. Not kept (commit
-c258e12): it costs the read path, whose rows dv_sae_min_mv_cold and access_mismatch are already missed. Why the
-weaker pull-up on s1 makes the kick shallower was not found.
+c258e12): it costs the read path, whose rows dv_sae_min_mv_cold and access_mismatch are already missed. The
+cause, from that deck rerun with the SA's nodes saved: at ss, 1.62 V, -40 C s1 takes about 1.5 ns to rise after
+the first read, so the latch stays on and its high node reaches blb only as the second read's precharge lets go
+and its kick lands.
 Attempt 2, the followers' gate drivers' nfets (Xdi1n, Xdi2n) 0.42/0.5 (from 0.5/0.15), drawn 0.2 um further in.
 Seen in the excerpt: at a write's end pre rises, gblb rises in 0.2 ns and dblb falls with it; at the bench's own
 time step there (120 ps) dblb rings to -0.157 V (0.49, -0.16 and 0.06 V on three steps), where the column alone
@@ -310,7 +312,8 @@ against ground) and eq (2.024 V, coupled over the supply as e4 rises) are over 2
 Status: missed at ff_hot and sf_cold, in signoff/pending; the design is that of commit 0a6f011. At 1.98 V the
 limit leaves 20 mV past the rails, which the cells alone use up: a slower row-line rise at the fast corner
 (nyq_dec), firmer read-feed nodes in the cell (nyq_cell8t) and a shallower write kick at the cold corners come
-before the SA, whose next step is a foot keeper drawn and run through the access bench.
+before the SA, whose next step is a foot keeper (which leaves s1's rise alone) drawn and run through the access
+bench.
 
 ## 20. Lowest bitline at sf_cold on the drawn column
 
