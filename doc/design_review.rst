@@ -180,6 +180,9 @@ Review of the first landing
        supply grades the read kick in between; release-charge dummies take back the switches' channel charge.
        At -40 C a write of the value a cell already holds adds the whole write kick to the read kick's level
        (Design failures, "Lowest bitline at sf_cold on the drawn column").
+       Open: with the kicks off, fast edges at 1.98 V still couple the SA's latch nodes and the cells' storage
+       nodes past the rails (2.18 V at ff_hot; Design failures, "Device stress at ff_hot with both kicks off",
+       three attempts).
      - Rows device_stress (every device of column 0 in the pattern bench) and bitline_floor, every corner,
        extracted column; bias bench rows bias_startup, kick_on_cold, kick_off_high, write_kick_on and
        write_kick_off_high; the whole macro at ss, 1.62 V, -40 C ("Crossing runs").
