@@ -126,9 +126,9 @@ Second review of the plan
      - Read-disturb and write margins never run with mismatch.
      - high
      - ``margins`` bench: the selected cell with the real sequencer, row driver, precharge, kick, clamp and
-       write driver; the read row pulse held to clk fall (the longest a read can have). At sf_cold the read
-       figure follows the deck's 0.2 ns step cap as much as the cell (Design failures, "Cell margins under
-       mismatch on the drawn column").
+       write driver; the read row pulse held to clk fall (the longest a read can have); a 20 ps step cap,
+       where 0.2 ns misread the read margin at sf_cold and the write pulse (Design failures, "Bench figures
+       that moved with the simulator's step cap", "Cell margins under mismatch on the drawn column").
      - Rows read_disturb_margin and write_margin (mean - 3 sigma above zero) and their _4sigma rows (sigma
        over mean at most 0.25, so mean - 4 sigma above zero), 10 fixed-seed samples, every corner, extracted
        column.
@@ -195,10 +195,11 @@ Review of the first landing
    * - D6
      - CI takes 108 CPU-minutes on 8 cores and may run on 2.
      - medium
-     - KLU solver; the parallel runs are capped by free memory; the cells' start set on two nodes each and
-       a step cap of 25 ps in the qcrit and offset searches (Design failures, "CI compute with the extracted
-       column"); the CPU-minutes are printed by ``.ci/run`` against the budget of 150. Still missed with the
-       extracted column (311.5 and 317.0 CPU-minutes in the last two CI runs), listed in ``signoff/pending``
+     - KLU solver; the parallel runs are capped by free memory; the cells set through switches on two nodes
+       each in place of ``.ic``; a step cap of 25 ps in the qcrit and offset searches, the qcrit case judged
+       2.5 ns after the strike, the offset deck straight to gmin stepping, the hold margin in 2 mV steps
+       (Design failures, "CI compute with the extracted column", three attempts); the CPU-minutes are printed
+       by ``.ci/run`` against the budget of 150. Still missed (318.6 CPU-minutes in the CI run of commit e200560), listed in ``signoff/pending``
        (ci_compute).
      - ``.ci/run``.
    * - D7

@@ -89,13 +89,17 @@ clamp lets go, a small capacitor steps rref up, and a comparator fires sae when 
 rref. The trip is therefore relative to wherever the kick left the pair, which is what lets the replica work
 with no kick at all at ff_hot.
 
-The comparator is a pfet pair (2/0.5 um) on an nfet mirror (1/1 um): at those areas its trip point has about
-14 mV of sigma, where a 1/0.3 pair on a 0.84/0.3 mirror had 48 mV, which made a one-sigma-late sae cost 0.7 ns
-of read access. Its tail is on from the comparator's arming until sae fires, and off in writes.
+The comparator is a pfet pair (8/0.5 um) on an nfet mirror (4/1 um) with a 1 um tail, rref on the mirror's
+diode side and rbl on the output side, so its output falls as rbl passes rref; a NAND latch holds the firing.
+Its trip point has 4.7 mV of sigma at ss, 1.62 V, -40 C (a scratch deck of the comparator alone, 20 seeds). A
+1/0.3 pair on a 0.84/0.3 mirror had 48 mV, and a 2/0.5 pair on a 4 um tail 18 mV: that tail drove the pair
+into triode, so the output rose as soon as the tail turned on and sae came whenever the latch's threshold met it
+("Design failures", "Read access under mismatch on the drawn column"). Its tail is on from the comparator's
+arming until sae fires, and off in writes.
 
 rbl and rref carry what the drawn column's bitlines carry: 44 fF of wire and the 13 fF of the SA's latch node
 behind its input switch (57 fF each), and the replica cells and dummies have the drawn cell's storage-node wire
-(2.1 to 2.5 fF), so the replica slows down with the real bitlines (D3). The step is 2.9 um of MIM, and 1.65 um
+(2.1 to 2.5 fF), so the replica slows down with the real bitlines (D3). The step is 2.3 um of MIM, and 1.33 um
 more where the kick is off (be = 0), because without the kick the bitlines part more slowly against rbl. The
 step sets the trade between read access and the bitline difference at sae; on the drawn column the locked read
 access is kept and the difference stays under the project's 65 mV ("Design failures", "Read access against the

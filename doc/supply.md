@@ -50,3 +50,11 @@ What moved it:
 - The clamp's bias (a pfet diode and six long nfets, 1.1 uA a column) is switched off by be when the kick is off.
 - The write drive lifts a whole bitline to vdd - Vtn on every write, and the SAs fire on every read; both are
   the price of the read and write schemes.
+
+The same split on commit e200560 (one run of `python3 scripts/supply_split.py --corner tt`), after the replica's
+comparator was redrawn for gain and matching ("Design failures", "Read access under mismatch on the drawn
+column"): sequencer 57.3 uA, decoder 8.3 uA, replica 63.6 uA, kick enable 2.0 uA, column periphery 180.8 uA,
+array 54.3 uA; 366.3 uA in all, as the CI run of that commit gave. The replica's 43 uA more is static: while the
+comparator is disarmed, the pfet that holds its output high feeds the mirror's diode through the input pair,
+whose gates sit on the low precharged rbl and rref. A foot switch under the mirror cut it to 22.7 uA but fired
+sae early (not kept). The periphery took 16 uA more (180.8 against 164.7 uA), not split further.
