@@ -402,7 +402,7 @@ def margins():
     L += [".control", "set num_threads=1",
           "save v(%sq) v(%sqb) v(%sq2) v(%sq2b) v(wl%d) v(vdd)" % (p, p, p, p, r),
           # 20 ps cap: with 0.2 ns the row line's rise and the self-timed write pulse were not resolved
-          # (sf_cold sample 2: read margin 84 mV against 951 at 10 ps; the write pulse 0.33 ns long)
+          # (sf_cold sample 2: read margin 84 mV against 951 at 10 ps; the write pulse ended 0.33 ns late)
           "tran 10p %.1fn 0 0.02n" % tend,
           "meas tran vddm find v(vdd) at=1n",
           "let half = vddm/2",
