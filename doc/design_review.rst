@@ -157,7 +157,8 @@ Review of the first landing
        offset of 48 mV sigma"); that pair sat in triode under a 4 um tail, 18 mV of trip sigma, so it became an
        8/0.5 pair on a 4/1 mirror and a 1 um tail, rbl on the output side: 4.7 mV, and row line to sae 1.66 to
        1.91 ns over 20 samples (Design failures, "Read access under mismatch on the drawn column"). The SAs'
-       offset against the weakest cells is left.
+       offset against the weakest cells is left, and the new comparator draws about 43 uA at tt while
+       disarmed (its output's hold feeds the mirror through the pair; row supply).
      - Rows access_mismatch and access_data_mismatch: ``access`` at ss_hot, -40 C, 20 fixed-seed samples.
    * - D2
      - With floating bitlines, the SA's kickback gives about 50 mV of systematic offset against the slowest
@@ -181,8 +182,8 @@ Review of the first landing
        At -40 C a write of the value a cell already holds adds the whole write kick to the read kick's level
        (Design failures, "Lowest bitline at sf_cold on the drawn column").
        Open: with the kicks off, fast edges at 1.98 V still couple the SA's latch nodes and the cells' storage
-       nodes past the rails (2.18 V at ff_hot; Design failures, "Device stress at ff_hot with both kicks off",
-       three attempts).
+       nodes past the rails (2.20 V at ff_hot in the CI run of commit e200560; Design failures, "Device
+       stress at ff_hot with both kicks off", three attempts).
      - Rows device_stress (every device of column 0 in the pattern bench) and bitline_floor, every corner,
        extracted column; bias bench rows bias_startup, kick_on_cold, kick_off_high, write_kick_on and
        write_kick_off_high; the whole macro at ss, 1.62 V, -40 C ("Crossing runs").
@@ -199,8 +200,8 @@ Review of the first landing
        each in place of ``.ic``; a step cap of 25 ps in the qcrit and offset searches, the qcrit case judged
        2.5 ns after the strike, the offset deck straight to gmin stepping, the hold margin in 2 mV steps
        (Design failures, "CI compute with the extracted column", three attempts); the CPU-minutes are printed
-       by ``.ci/run`` against the budget of 150. Still missed (318.6 CPU-minutes in the CI run of commit e200560), listed in ``signoff/pending``
-       (ci_compute).
+       by ``.ci/run`` against the budget of 150. Still missed (318.6 CPU-minutes in the CI run of commit
+       e200560), listed in ``signoff/pending`` (ci_compute).
      - ``.ci/run``.
    * - D7
      - A short clk high phase ends a read before sae and keeps the previous word silently.
