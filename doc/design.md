@@ -95,7 +95,9 @@ Its trip point has 4.7 mV of sigma at ss, 1.62 V, -40 C (a scratch deck of the c
 1/0.3 pair on a 0.84/0.3 mirror had 48 mV, and a 2/0.5 pair on a 4 um tail 18 mV: that tail drove the pair
 into triode, so the output rose as soon as the tail turned on and sae came whenever the latch's threshold met it
 ("Design failures", "Read access under mismatch on the drawn column"). Its tail is on from the comparator's
-arming until sae fires, and off in writes.
+arming until sae fires, and off in writes. While it is disarmed, the pfet that holds its output high feeds the
+mirror's diode through the pair, whose gates sit on the low precharged rbl and rref: about 43 uA at tt, which the
+supply row carries ("Supply current by block"); a foot switch that cut it fired sae early.
 
 rbl and rref carry what the drawn column's bitlines carry: 44 fF of wire and the 13 fF of the SA's latch node
 behind its input switch (57 fF each), and the replica cells and dummies have the drawn cell's storage-node wire
