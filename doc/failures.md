@@ -416,7 +416,8 @@ in 47 minutes with 318.6 CPU-minutes; by bench, from the run folders' times: pat
 qcrit 44, offset 38, access 28 (27 runs, 63 before), hold margin 8 (14), the rest 3. The savings of this attempt
 (about 60 CPU-minutes: access, qcrit, hold margin, the pattern's operating point) went to the margins deck's
 20 ps step cap, which its figures need ("Bench figures that moved with the simulator's step cap"); the offset
-bench took the same time as before beside the other runs.
+bench took the same time as before beside the other runs. The CI run of commit 765dc0a (records only changed)
+gave the same figures in 51 minutes and 344.9 CPU-minutes: the count moves by about a tenth from run to run.
 Status: ci_compute in signoff/pending after three attempts. The pattern deck at five corners and the margins deck
 at its 20 ps cap take more than the budget between them; on 2 cores the run would not end inside 120 minutes.
 
