@@ -396,8 +396,8 @@ within the spread from run to run of the access and qcrit benches (62.9 and 57.0
 Attempt 3 (kept): in the whole-macro decks the cells' q and q2 are tied to their rails through switches
 (1 ohm on, 1e16 ohm off) that open 1 ps into the run, in place of `.ic`. The operating point of an access run
 took 82 iterations either way, but each cost about 0.6 s with 256 nodes set by `.ic` or `.nodeset` (both clear
-their rows in every iteration), against about 12 ms with the switches. Seen, one run each beside the other
-workers' runs: the access run at ss, 1.62 V, -40 C took 30 s against 94 s in the CI run of commit 8f20566 and
+their rows in every iteration), against about 12 ms with the switches. Seen, one run each beside other
+simulations: the access run at ss, 1.62 V, -40 C took 30 s against 94 s in the CI run of commit 8f20566 and
 gave the same figures within 3 ps (4.235 against 4.238 ns, dv at sae 34.573 against 34.572 mV); the pattern run
 at tt took 1 026 s against 1 300 s and gave the same figures (256 and 128 bits, 1.99013 V, -0.118318 V). The
 offset deck now starts with gmin stepping (`noopiter`): its direct operating point failed on the floating
