@@ -39,6 +39,7 @@ yosys -q -l build/nyq_seq.yosys.log -p "
   check -assert
   stat -liberty $lib
   write_json $json
+  write_verilog -noattr build/nyq_seq.v
 " || fail "yosys failed (build/nyq_seq.yosys.log)"
 [ -s "$json" ] || fail "yosys wrote no $json"
 
