@@ -80,6 +80,11 @@ seq-check: $(SEQ_NETLIST)
 	ngspice -b build/seq_check/run.sp | tee build/seq_check/run.log | grep -E '^[a-z_0-9]+ *= '
 	grep -Eq '^fails *= *0(\.0*)?(e[+-]?0+)?$$' build/seq_check/run.log
 
+# The sequencer through the stock OpenROAD flow (build/flow), judged with OpenSTA at the slow and fast Liberty.
+.PHONY: flow
+flow: $(SEQ_NETLIST)
+	flow/run.sh
+
 # Kit numbers of doc/kit-numbers.md (read current, off current) at every corner.
 kit-numbers:
 	scripts/kit_numbers.sh
