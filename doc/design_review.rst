@@ -51,7 +51,8 @@ Plan review
      - No reset; flops start metastable.
      - high
      - rst input; wle and wen are 0 while clk is low.
-     - ``pattern`` starts from rst; benches/seq_check.sp.
+     - ``pattern`` starts from rst; benches/seq_check.sp; ``logic``: the reset test on the gate-level netlist
+       with SDF at the slow, typical and fast Liberty (benches/logic/reset.sv, no unknown output from reset on).
    * - R7
      - Flip judged on one pair could miss an upset; contradicting size rules.
      - medium

@@ -62,15 +62,21 @@ foreach {corner name} $corners {
   set fh [open $work/nyq_seq_$corner.sdf w]; puts -nonewline $fh $sdf; close $fh
 }
 
-# Each test: compiled once a corner, run, and its "failures = N" read; a test that does not end or print it fails
+# Each test (its top module named as its file): compiled once a corner with the netlist, the cells' models and what
+# it uses, run, and its "failures = N" read; a test that does not end, print it or annotate its SDF fails
 set total 0
 foreach test [lsort [glob benches/logic/*.sv]] {
   set top [file rootname [file tail $test]]
+  # more sources a test names on lines "// uses: FILE ..." (a behavioural model, for example)
+  set fh [open $test]; set uses [regexp -all -inline -line {^// uses:(.*)$} [read $fh]]; close $fh
+  set extra {}
+  foreach {line files} $uses { lappend extra {*}$files }
+  foreach f $extra { if {![file exists $f]} { fail "$top uses $f, which is missing" } }
   set sum 0
   foreach {corner name} $corners {
     set vvp $work/${top}_$corner.vvp
     if {[catch {exec iverilog -g2012 -gspecify -o $vvp -s $top -DSDF_FILE="$work/nyq_seq_$corner.sdf" \
-                  $test $work/nyq_seq.v $work/cells.v $kit/verilog/primitives.v > $work/${top}_$corner.build.log 2>@1}]} {
+                  $test {*}$extra $work/nyq_seq.v $work/cells.v $kit/verilog/primitives.v > $work/${top}_$corner.build.log 2>@1}]} {
       fail "$top does not compile ($work/${top}_$corner.build.log)"
     }
     set n ""

@@ -572,3 +572,31 @@ Status: the pattern and supply decks keep a 1 ns cap and were not checked agains
 stress and bitline-floor figures (rows device_stress and bitline_floor, both missed) include ringing of this kind,
 and a finer cap would take about four times the pattern's time. The qcrit and offset decks cap the step at 25 ps
 (their figures at 10 ps in "CI compute with the extracted column").
+
+## 26. The sequencer through the stock OpenROAD flow
+
+Runs: `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk ... finish` and `flow/run.sh` on the working tree of commit
+443a341 with the flow files, then `signoff sim signoff/nyaqore.toml flow` on commit 4abf317 (doc/sequencer.md).
+
+Attempt 1, outputs required 2 ns before either clk edge. Seen: slack -0.50 ns with the slow Liberty on the routed
+block, from u_csl opening at clk's fall through rdl, u_go and the write row pulse's chain to wle; and -0.03 ns
+from act through the same chain to wle against clk's fall.
+Cause: what the input latches pass while clk is low cannot cross u_go, whose clk input holds go_n high, so the
+first path is false; and a write's row pulse that runs past clk's fall is ended by that fall (the timeout), so
+nothing is required of the outputs there. Fix: the SDC's exception 4 (no path from the latches through u_go's
+output, rdl settled at u_go within 9 ns of clk's fall instead) and outputs required 2 ns before the next clk
+rise only. Slack 1.670 ns setup, 0.238 ns hold (slow), 4.262 and 0.247 ns (fast). Kept.
+
+Attempt 2, the kept cells dont_touch in the SDC. Seen: the tree builder stopped (ODB-0370, "Attempt to
+disconnect term GATE_N of dont_touch instance u_wel", then D of u_wle), and with the delay chains' nets
+dont_touch too, so did the inverter cloning before it (ODB-0373).
+Cause: the tree builder moves every clk pin, the gates' that take clk as data included, onto its buffers.
+Fix: cells only, no nets; the five with a clk pin once the tree is built; the tree on clk and sae alone
+(CTS_ARGS -clk_nets). flow/kept.py checks that every kept cell and every link between two of them survive.
+
+Attempt 3, a layout fault the flow's own checks passed. Seen: the judge's supply-pin check found VPWR, VGND,
+VPB and VNB of the eleven cells made dont_touch at synthesis unconnected in the routed block, with no DRC or
+antenna violation and the same slacks.
+Cause: the power grid's global connections skip a dont_touch cell (ODB-0383, a warning).
+Fix: flow/keep.tcl joins the kit's supply pins to VDD and VSS before it sets dont_touch, at the floorplan's
+start (PRE_FLOORPLAN_TCL). Every supply pin connected; figures unchanged. Kept.
