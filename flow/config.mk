@@ -18,6 +18,9 @@ export SETUP_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export PRE_FLOORPLAN_TCL = $(NYQ_ROOT)/flow/keep.tcl
 export POST_CTS_TCL      = $(NYQ_ROOT)/flow/post_cts.tcl
+export PRE_DETAIL_PLACE_TCL = $(NYQ_ROOT)/flow/padding.tcl
+export PRE_CTS_TCL          = $(NYQ_ROOT)/flow/padding.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(NYQ_ROOT)/flow/padding.tcl
 
 # ports straight onto the kept drivers, as in the Yosys mapping
 export DONT_BUFFER_PORTS = 1

@@ -12,6 +12,8 @@ through read_slang, a 60 x 60 um die, placement, a clock tree on clk and sae alo
 thread in about 1.5 CPU-minutes. It repairs at two corners (CORNERS = slow fast: ss_n40C_1v60 and ff_n40C_1v95)
 with 0.1 ns of setup and hold margin, and repairs after the tree in flow/post_cts.tcl (SKIP_CTS_REPAIR_TIMING).
 The flow's netlist and layout are for the block's layout and timing only; the decks keep Yosys's mapping.
+The tie cell of sdone's D (conb_1) keeps a site free either side at every legalisation (flow/padding.tcl): beside
+some cells it breaks the kit's npc.2 rule, which the router's DRC does not check.
 
 The RTL's kept cells (the four delay chains, u_wdly, the input latches and the output drivers) are dont_touch from
 the floorplan on (flow/keep.tcl), and those with a clk pin from the tree on (the tree builder moves clk pins onto
