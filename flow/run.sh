@@ -17,7 +17,7 @@ slow_lib=$lib/sky130_fd_sc_hd__ss_n40C_1v60.lib
 fast_lib=$lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # Yosys's mapping (make seq), the netlist the SPICE decks simulate: the kept cells are checked against it
 yosys_v=build/nyq_seq.v
-[ -f "$yosys_v" ] && [ "$yosys_v" -nt rtl/nyq_seq.sv ] || fail "$yosys_v is missing or older than the RTL (make seq)"
+[ -f "$yosys_v" ] && [ "$yosys_v" -nt rtl/nyq_seq.sv ] || fail "$yosys_v is missing or older than the RTL (scripts/seq_netlist.sh writes it)"
 
 # The flow's netlist is for the block's layout and timing only; the decks keep Yosys's mapping.
 work=${SIGNOFF_DIR:-$root/build/flow}

@@ -10,7 +10,7 @@ set kit $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 # Yosys's mapping (make seq), the netlist the SPICE decks simulate
 set netlist build/nyq_seq.v
 if {![file exists $netlist] || [file mtime $netlist] < [file mtime rtl/nyq_seq.sv]} {
-  fail "$netlist is missing or older than the RTL (make seq)"
+  fail "$netlist is missing or older than the RTL (scripts/seq_netlist.sh writes it)"
 }
 set work [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "build/logic"}]
 file mkdir $work
