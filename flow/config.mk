@@ -9,7 +9,7 @@ export SDC_FILE           = $(NYQ_ROOT)/flow/nyq_seq.sdc
 # the SDC again after the tree (SDC_FILE is unset by then)
 export NYQ_SDC            = $(NYQ_ROOT)/flow/nyq_seq.sdc
 
-# slow and fast corners, repaired together
+# slow and fast corners, repaired together: the delay chains are slowest at ss, 1.60 V and fastest at ff, 1.95 V, cold
 export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES  = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib

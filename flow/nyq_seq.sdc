@@ -30,7 +30,7 @@ set_output_delay -min 0.0 -clock clk -add_delay $out
 # a read's row line ends within 5 ns of sae: sae comes inside the 5 ns read access, and wle ends by clk fall
 set_output_delay -max [expr {$period - 5.0}] -clock sae -add_delay [get_ports wle]
 set_output_delay -min 0.0 -clock sae -add_delay [get_ports wle]
-set_load 0.05 $out
+set_load 0.05 $out ;# the drivers' inputs and wire, an estimate (the decks carry the real loads)
 
 # Exception 2: rst is the macro's asynchronous reset. It forces the outputs idle through the drivers' own
 # inputs, and its release changes no output before the next clk rise (the latches and act stay clear), so its

@@ -16,8 +16,8 @@ set work [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : "build/
 file mkdir $work
 set work [file normalize $work]
 
-# Liberty corners: the kit's slowest and fastest near the macro's 1.62 to 1.98 V (cold: these cells are slowest at
-# ss and 1.60 V, fastest at ff and 1.95 V, at -40 C), and its typical
+# Liberty corners: the kit's slowest and fastest near the macro's 1.62 to 1.98 V, and its typical. The delay chains
+# are slower at ss, 1.60 V cold than hot (clkdlybuf4s50_1 0.89 against 0.80 ns) and faster at ff, 1.95 V cold.
 set corners {
   slow ss_n40C_1v60
   typical tt_025C_1v80

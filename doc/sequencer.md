@@ -46,7 +46,7 @@ Four exceptions, each with its reason in the SDC:
 
 ## Figures
 
-`signoff sim signoff/nyaqore.toml flow --out build/h/flow` on commit 4abf317 (the flow, one run; Liberty corners
+`signoff sim signoff/nyaqore.toml flow --out build/h/flow` on commit f2d841c (the flow, one run; Liberty corners
 set by the judge):
 
 | figure | value | worst path |
@@ -66,7 +66,9 @@ Design area 517 um² of cells in a 2411 um² core (21 %).
 
 `tclsh benches/logic/logic.tcl` (signoff's `logic` bench) builds once and runs every test in benches/logic/*.sv at
 three Liberty corners of the kit: ss_n40C_1v60 and ff_n40C_1v95, the slowest and fastest near the macro's 1.62 to
-1.98 V (the flow's corners), and tt_025C_1v80. It copies the kit's timing models of the cells Yosys used (the
+1.98 V (the flow's corners), and tt_025C_1v80. The delay chains are slower at ss, 1.60 V cold than hot
+(clkdlybuf4s50_1 rising 0.89 ns against 0.80 ns at 100 C, in the bench's SDF) and faster at ff, 1.95 V cold (0.31
+against 0.34 ns). It copies the kit's timing models of the cells Yosys used (the
 `_TIMING_V` blocks of sky130_fd_sc_hd.v, with their specify blocks) into the run folder, gives the netlist's
 escaped instance names plain ones (Icarus's SDF reader splits \g_wr[0].u_dly at its dot), and writes an SDF at
 each corner with OpenSTA (benches/logic/sdf.tcl). The wires are ideal, so the SDF's zero INTERCONNECT lines are
@@ -81,4 +83,4 @@ while clk is low, runs twelve cycles of cs and we (idle, reads, writes, we alone
 with sae 3 ns after clk in reads), asserts rst again while clk is high, and fails on any unknown or floating
 output from 5 ns on, sampled every 100 ps and at every change. It also counts a row pulse in each of the eight
 cycles with cs, so a netlist stuck in reset fails. `signoff sim signoff/nyaqore.toml logic --out build/h/logic`
-on commit 4abf317: reset_failures = 0, rtl_failures = 0.
+on commit f2d841c: reset_failures = 0, rtl_failures = 0.
