@@ -62,6 +62,10 @@ The worst setup path is pessimistic: after clk's fall, clk itself holds wle low 
 
 Design area 517 um² of cells in a 2411 um² core (21 %).
 
+![The routed sequencer](seq_layout.png)
+
+The routed block, 60 x 60 um, with the power grid's straps over it (the flow's final image from the same run).
+
 ## The logic bench
 
 `tclsh benches/logic/logic.tcl` (signoff's `logic` bench) builds once and runs every test in benches/logic/*.sv at
