@@ -45,7 +45,8 @@ set_false_path -hold -from [get_clocks clk] -to [get_pins -of_objects $act_reg -
 
 # Exception 4: the input latches are open while clk is low, when u_go's clk input holds go_n high, so what they
 # launch at clk fall passes u_go only at the next clk rise, a path timed from clk itself. In its place rdl must
-# settle at u_go 1 ns before that rise: within 9 ns of the fall (clk's low phase less 1 ns).
+# settle at u_go 1 ns before that rise: within 9 ns of the fall (clk's low phase less 1 ns). OpenSTA warns that
+# u_go/B is no endpoint and times it as an internal one (flow/sta.tcl checks that it does).
 set latches [get_cells {u_csl u_wel}]
 set_false_path -from $latches -through [get_pins u_go/Y]
 set_max_delay 9.0 -from $latches -to [get_pins u_go/B]

@@ -29,6 +29,12 @@ if {![check_setup -verbose -unconstrained_endpoints -no_clock -multiple_clock -l
   puts stderr "sta.tcl: check_setup found problems at $corner"
   exit 1
 }
+# rdl's max delay at u_go (the SDC's exception 4): OpenSTA warns that u_go/B is no endpoint, and times it as an
+# internal one
+if {[llength [find_timing_paths -to [get_pins u_go/B] -path_delay max]] == 0} {
+  puts stderr "sta.tcl: no path to u_go/B at $corner"
+  exit 1
+}
 report_checks -path_delay max -group_path_count 10 -format end
 report_checks -path_delay min -group_path_count 10 -format end
 report_checks -path_delay max -fields {slew cap}
