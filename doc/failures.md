@@ -576,7 +576,7 @@ and a finer cap would take about four times the pattern's time. The qcrit and of
 ## 26. The sequencer through the stock OpenROAD flow
 
 Runs: `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk ... finish` and `flow/run.sh` on the working tree of commit
-443a341 with the flow files, then `signoff sim signoff/nyaqore.toml flow` on commit 0139480 (doc/sequencer.md).
+443a341 with the flow files, then `signoff sim signoff/nyaqore.toml flow` on commit 5cd1851 (doc/sequencer.md).
 
 Attempt 1, outputs required 2 ns before either clk edge. Seen: slack -0.50 ns with the slow Liberty on the routed
 block, from u_csl opening at clk's fall through rdl, u_go and the write row pulse's chain to wle; and -0.03 ns

@@ -46,7 +46,7 @@ Four exceptions, each with its reason in the SDC:
 
 ## Figures
 
-`signoff sim signoff/nyaqore.toml flow --out build/h/flow` on commit 0139480 (the flow, one run; Liberty corners
+`signoff sim signoff/nyaqore.toml flow --out build/h/flow` on commit 5cd1851 (the flow, one run; Liberty corners
 set by the judge):
 
 | figure | value | worst path |
@@ -87,4 +87,4 @@ while clk is low, runs twelve cycles of cs and we (idle, reads, writes, we alone
 with sae 3 ns after clk in reads), asserts rst again while clk is high, and fails on any unknown or floating
 output from 5 ns on, sampled every 100 ps and at every change. It also counts a row pulse in each of the eight
 cycles with cs, so a netlist stuck in reset fails. `signoff sim signoff/nyaqore.toml logic --out build/h/logic`
-on commit 0139480: reset_failures = 0, rtl_failures = 0.
+on commit 5cd1851: reset_failures = 0, rtl_failures = 0.
