@@ -59,14 +59,25 @@ layout: $(LAYOUT_GDS)
 column: $(LAYOUT_GDS)
 	$(SIGNOFF) run signoff/column.toml
 
-upset-map:
-	@echo "make upset-map: the behavioural model is not built yet (signoff/pending, rows model and"
-	@echo "nyaqore:spec:model_access)."
-	@exit 1
+# make model [CORNER=tt]: the model bench at one corner (block runs, the model in Icarus, the macro's read), then
+# the model's parameters beside the transistor figures.
+MODEL_OUT = build/model/$(CORNER)
+model: $(SEQ_NETLIST) $(DECKS) $(LAYOUT_GDS)
+	mkdir -p build/model
+	set -o pipefail; $(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out $(MODEL_OUT) 2>&1 | tee $(MODEL_OUT).log
+	python3 scripts/model_report.py $(MODEL_OUT)
 
-model:
-	@echo "make model: the behavioural model is not built yet (signoff/pending, row model)."
-	@exit 1
+# make upset-map [MODEL_RUN=DIR]: the model struck over a fixed LET list at every corner, into doc/upset-map.md
+# and doc/upset_map.png; its parameters from the model bench at all five corners (run here unless MODEL_RUN
+# names the --out folder of such a run).
+MODEL_RUN ?=
+upset-map: $(SEQ_NETLIST) $(DECKS) $(LAYOUT_GDS)
+	@if [ -z "$(MODEL_RUN)" ]; then \
+	  rm -rf build/model/all; mkdir -p build/model; \
+	  set -o pipefail; $(SIGNOFF) sim $(CONFIG) model --out build/model/all 2>&1 | tee build/model/all.log || exit 1; \
+	fi
+	python3 scripts/upset_map.py $(or $(MODEL_RUN),build/model/all) doc/upset-map.md doc/upset_map.png \
+	  "$(if $(MODEL_RUN),signoff sim $(CONFIG) model --out $(MODEL_RUN),signoff sim $(CONFIG) model --out build/model/all)"
 
 # The sequencer and decoder check deck at one corner, outside signoff (models, temperature, supply prepended).
 SEQ_PROC ?= tt
