@@ -7,7 +7,7 @@ set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $root benches model model_lib.tcl]
 
-set tmp [file join [::tcltest::temporaryDirectory] model_test]
+set tmp [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] model-test-[pid]]
 file mkdir $tmp
 
 # A deck of the bench's own form: an edge that crosses half the supply at 1.5 ns (or never, when top is 0.5)
@@ -45,4 +45,5 @@ test model-4 {a figure printed twice is refused} -body {
     set msg
 } -result {figure t_a_ns printed twice}
 
+file delete -force $tmp
 cleanupTests
