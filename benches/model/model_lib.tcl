@@ -288,8 +288,8 @@ proc model::deck_row {header netlist root seq} {
     return [join $L \n]\n
 }
 
-# SA: the column's SA reads 1 (blb held above bl), then the bitline levels of the bl deck at sae, released
-# just before sae; sae comes from the replica's output stage into eight columns' SAs and the sequencer's flop.
+# SA: the column's SA reads 1 (blb held above bl, sae high 2 ns), then the bitline levels of the row deck at sae,
+# released just before sae; sae comes from the replica's output stage into eight columns' SAs and the sequencer's flop.
 proc model::deck_sa {header netlist root bl} {
     set v_bl [dict get $bl v_bl_sae_v]
     set v_blb [dict get $bl v_blb_sae_v]
@@ -301,27 +301,27 @@ proc model::deck_sa {header netlist root bl} {
     lappend L "Vpre pre 0 0" "Vkick kick 0 {vdd}" "Vwen wen 0 0" "Vdin din 0 0"
     lappend L "* the bitlines held at their levels, released 0.1 ns before each sae"
     lappend L ".model hold_sw sw vt=0.5 vh=0.1 ron=1 roff=1e16"
-    lappend L "Vhold hold 0 pwl(0 1 0.9n 1 0.91n 0 2.2n 0 2.21n 1 4.4n 1 4.41n 0)"
+    lappend L "Vhold hold 0 pwl(0 1 0.9n 1 0.91n 0 3.2n 0 3.21n 1 5.9n 1 5.91n 0)"
     lappend L "Sbl bl bl_s hold 0 hold_sw" "Sblb blb blb_s hold 0 hold_sw"
     # first read: blb above bl by the same difference (a 1); then the bl deck's levels (a 0)
-    lappend L "Vbl_s bl_s 0 pwl(0 $v_blb 2.5n $v_blb 2.6n $v_bl)"
-    lappend L "Vblb_s blb_s 0 pwl(0 $v_bl 2.5n $v_bl 2.6n $v_blb)"
+    lappend L "Vbl_s bl_s 0 pwl(0 $v_blb 3.5n $v_blb 3.6n $v_bl)"
+    lappend L "Vblb_s blb_s 0 pwl(0 $v_bl 3.5n $v_bl 3.6n $v_blb)"
     lappend L "* sae from the replica's output inverter (nyq_rep Xo2p/Xo2n)"
-    lappend L "Vfb fb 0 pwl(0 {vdd} 1.0n {vdd} 1.05n 0 1.8n 0 1.85n {vdd} 4.5n {vdd} 4.55n 0)"
+    lappend L "Vfb fb 0 pwl(0 {vdd} 1.0n {vdd} 1.05n 0 3.0n 0 3.05n {vdd} 6.0n {vdd} 6.05n 0)"
     lappend L "Xo2p sae fb vdd vdd sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58"
     lappend L "Xo2n sae fb 0 0 sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58"
     lappend L {*}[column {sae}]
     lappend L {*}[sae_flop]
     lappend L {*}[cells 1 0]
     set M {}
-    lappend M "meas tran d_first find v(dout) at=4.3n"
-    lappend M "meas tran t_sae when v(sae)=half rise=1 from=4.4n"
-    lappend M "meas tran t_dout when v(dout)=half fall=1 from=4.4n"
-    lappend M "meas tran d_end find v(dout) at=7.9n"
+    lappend M "meas tran d_first find v(dout) at=5.8n"
+    lappend M "meas tran t_sae when v(sae)=half rise=1 from=5.9n"
+    lappend M "meas tran t_dout when v(dout)=half fall=1 from=5.9n"
+    lappend M "meas tran d_end find v(dout) at=9.9n"
     lappend M "let dout_first = d_first/vddm" {echo "dout_first = $&dout_first"}
     lappend M "let dout_end = d_end/vddm" {echo "dout_end = $&dout_end"}
     lappend M "let t_sa_ns = (t_dout - t_sae)*1e9" {echo "t_sa_ns = $&t_sa_ns"}
-    lappend L {*}[control 8.0 $M]
+    lappend L {*}[control 10.0 $M]
     return [join $L \n]\n
 }
 
