@@ -3,9 +3,10 @@
 // The array follows the sequencer's pre, kick, wle and wen as the transistors do. The addressed row line follows
 // wle by T_DEC. In a read the replica fires sae T_BL after the row line rises, and the SAs drive dout T_SA after
 // sae; a row line that falls first (the clk-fall timeout) leaves dout as it was. In a write a cell takes din once
-// its row line has been high with wen for T_FLIP, and the flip completes T_SETTLE after the row line falls: a pre
-// that rises before then grounds the floating bitline and the cell falls back. A strike flips the bit when its
-// charge exceeds the struck node's Qcrit for the value stored.
+// its row line has been high with wen for T_FLIP (the first pair has crossed), and the flip completes T_SETTLE
+// after the row line falls (the second pair, pulled through the row line). A pre that rises in between does not
+// undo it: the model bench's write of 1 at fs_cold held with pre up 0.4 ns before its last node passed 50 %.
+// A strike flips the bit when its charge exceeds the struck node's Qcrit for the value stored.
 `timescale 1ns / 1ps
 
 module nyq_array #(
@@ -107,10 +108,9 @@ module nyq_array #(
     dout = word;
   end
 
-  // write: din lands once the row line has been up with wen for T_FLIP; it is kept only if pre stays low
-  // until T_SETTLE after the row line falls
+  // write: din is taken once the row line has been up with wen for T_FLIP, and lands T_SETTLE after the row
+  // line falls
   logic             w_flipped;
-  logic [BITS-1:0]  w_old;
   logic [BITS-1:0]  w_new;
   logic [3:0]       w_row;
   always @(posedge row_up) w_flipped = 1'b0;
@@ -120,7 +120,6 @@ module nyq_array #(
     #(T_FLIP);
     if (row_up && wen && t_rise == t0) begin
       w_row     = row;
-      w_old     = mem[row];
       w_new     = din;
       w_flipped = 1'b1;
     end
@@ -128,19 +127,8 @@ module nyq_array #(
   always @(negedge row_up) if (w_flipped) begin
     logic [3:0] r;
     r = w_row;
-    fork : settle
-      begin
-        #(T_SETTLE);
-        mem[r] = w_new;
-        disable settle;
-      end
-      begin
-        @(posedge pre);
-        // the floating side grounded before the flip completed: the cell falls back
-        mem[r] = w_old;
-        disable settle;
-      end
-    join
+    #(T_SETTLE);
+    mem[r] = w_new;
     w_flipped = 1'b0;
   end
 

@@ -572,3 +572,13 @@ Status: the pattern and supply decks keep a 1 ns cap and were not checked agains
 stress and bitline-floor figures (rows device_stress and bitline_floor, both missed) include ringing of this kind,
 and a finer cap would take about four times the pattern's time. The qcrit and offset decks cap the step at 25 ps
 (their figures at 10 ps in "CI compute with the extracted column").
+
+## 26. Model bench: the SA deck's first read unresolved at ss_hot
+
+Seen: the model bench at ss_hot stopped at its SA deck: dout never fell in the measured read (`signoff sim
+signoff/nyaqore.toml model --corner ss_hot`, the bench of commit 1868922); at tt it had read right.
+Cause: the deck first reads a 1 so that dout falls in the measured read, with sae high for 0.8 ns; at ss, 1.62 V,
+125 C the SA's latch and output SR latch had not resolved when sae fell (b at 1.16 V, the set input sn at 0.65 V
+0.3 ns after), so dout stayed 0 and the measured read had nothing to change.
+Fix: sae high for 2 ns in the first read, as in the macro, where sae stays high until precharge. T_SA at ss_hot
+1.12 ns against the access deck's 1.14 ns.
