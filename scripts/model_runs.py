@@ -49,3 +49,14 @@ def read_run(run_dir):
     if "access_error_pct" not in figs:
         raise SystemExit(f"{log} holds no access_error_pct: the model bench did not complete")
     return read_params(params), figs
+
+
+def bound_cases(run_dir):
+    """(node, value) cases whose Qcrit search never flipped up to its bound in a run"""
+    out = set()
+    with open(os.path.join(run_dir, "command.log")) as f:
+        for line in f:
+            m = re.match(r"^# 8t_(q|qb|q2|q2b)_([01]) never flipped up to the bound", line)
+            if m:
+                out.add((m.group(1), int(m.group(2))))
+    return out

@@ -89,6 +89,10 @@ def plot(path, lets, table, corners):
                 pts.append(f"{px(let):.1f},{py(frac):.1f}")
             d.append(f"push graphic-context stroke {col} stroke-width 2 {dash} fill none "
                      f"polyline {' '.join(pts)} pop graphic-context")
+            for p in pts:
+                x, y = (float(v) for v in p.split(","))
+                d.append(f"push graphic-context stroke {col} fill {col} circle {x:.1f},{y:.1f} {x + 2.5:.1f},{y:.1f} "
+                         f"pop graphic-context")
         d.append(f"push graphic-context stroke {col} stroke-width 2 line {x1 + 15},{ly} {x1 + 40},{ly} "
                  f"pop graphic-context")
         text.append((x1 + 45, ly + 4, c))
@@ -118,11 +122,13 @@ def main(argv):
         raise SystemExit(f"{run_dir} has no model bench run at {', '.join(missing)}")
     table = {}
     six = {}
+    bound = {}
     with tempfile.TemporaryDirectory() as tmp:
         for c in corners:
             params, figs = model_runs.read_run(dirs[c])
             six[c] = {case: figs[f"qcrit_6t_{case[0]}_{case[1]}_fc"] for case in SIX}
             six[c]["min"] = figs["qcrit_6t_min_fc"]
+            bound[c] = model_runs.bound_cases(dirs[c])
             vvp = compile_model(params, tmp)
             table[c] = {}
             for let in LETS:
@@ -137,7 +143,8 @@ def main(argv):
     L.append(f"Charge from LET: Q = LET x 10.4 fC/um x L, L = {L_UM:g} um. Each strike lands on one node of bit 3 "
              "of word 5 of the behavioural model (model/nyq_macro.sv), which then reads the word back; 1 is a flip. "
              "The model flips a node when the charge exceeds its Qcrit for the stored value; a case that never "
-             "flipped up to the Qcrit search's bound (12 x the 6T's lowest) carries the bound. The 6T column "
+             "flipped up to the Qcrit search's bound (12 x the 6T's lowest) carries the bound, and its flips past the "
+             "bound are marked 1b: the transistors were not struck there. The 6T column "
              "counts the 6T reference's four cases (Q and Qb, stored 1 and 0) whose Qcrit, from the same bench, the "
              "charge reaches. Flips in neighbouring cells (multi-cell upsets) are out of the map's scope.")
     L.append("")
@@ -152,7 +159,8 @@ def main(argv):
         for let in LETS:
             row = table[c][let]
             cells = [f"{let:g}", f"{let * FC_PER_LET_UM * L_UM:.4g}"]
-            cells += [str(row["cases"][case]) for case in CASES]
+            cells += [f"{row['cases'][case]}{'b' if row['cases'][case] and case in bound[c] else ''}"
+                      for case in CASES]
             cells += [str(row["8t"]), str(row["6t"])]
             L.append("| " + " | ".join(cells) + " |")
         L.append("")
