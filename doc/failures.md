@@ -582,3 +582,13 @@ Cause: the deck first reads a 1 so that dout falls in the measured read, with sa
 0.3 ns after), so dout stayed 0 and the measured read had nothing to change.
 Fix: sae high for 2 ns in the first read, as in the macro, where sae stays high until precharge. T_SA at ss_hot
 1.12 ns against the access deck's 1.14 ns.
+
+## 27. Behavioural model: every write lost at fs_cold
+
+Seen: the model bench at fs_cold (`signoff sim signoff/nyaqore.toml model --out build/h/model_all`, commit
+8d610c8) stopped in Icarus: every word read back x, while the transistors' writes in the same run held.
+Cause: the model undid a write whose pre rose before T_SETTLE after the row line's fall, and T_SETTLE is measured
+as the last of the cell's nodes passing 50 % (1.29 ns at fs_cold, the write of 1); the sequencer raises pre 0.89
+ns after the row line falls there, and the transistors' write held all the same: once the first pair has
+crossed with the row line up, the second follows through the row line with no need of the bitline.
+Fix: the model lands the write T_SETTLE after the row line falls whatever pre does.
