@@ -98,7 +98,8 @@ proc main {} {
     set f [model::run $dir sa [model::deck_sa $header $netlist $root $row] $netlist]
     set sa [model::need $f {t_sa_ns dout_first dout_end} "the SA deck"]
     if {[dict get $sa dout_first] < 0.5 || [dict get $sa dout_end] > 0.5} {
-        error "the SA deck read wrong: dout [dict get $sa dout_first] x vdd after the 1, [dict get $sa dout_end] x vdd after the 0"
+        error "the SA deck read wrong: dout [dict get $sa dout_first] x vdd after the 1,\
+               [dict get $sa dout_end] x vdd after the 0"
     }
     dict set blk t_sa_ns [dict get $sa t_sa_ns]
     say "SA done ([expr {[clock seconds] - $t0}] s)"
