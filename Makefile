@@ -67,17 +67,19 @@ model: $(SEQ_NETLIST) $(DECKS) $(LAYOUT_GDS)
 	set -o pipefail; $(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --out $(MODEL_OUT) 2>&1 | tee $(MODEL_OUT).log
 	python3 scripts/model_report.py $(MODEL_OUT)
 
-# make upset-map [MODEL_RUN=DIR]: the model struck over a fixed LET list at every corner, into doc/upset-map.md
-# and doc/upset_map.png; its parameters from the model bench at all five corners (run here unless MODEL_RUN
-# names the --out folder of such a run).
+# make upset-map [MODEL_RUN=DIR MODEL_COMMIT="commit X"]: the model struck over a fixed LET list at every corner,
+# into doc/upset-map.md and doc/upset_map.png; its parameters from the model bench at all five corners (run here
+# unless MODEL_RUN names the --out folder of such a run, made on MODEL_COMMIT).
 MODEL_RUN ?=
+MODEL_COMMIT ?=
 upset-map: $(SEQ_NETLIST) $(DECKS) $(LAYOUT_GDS)
 	@if [ -z "$(MODEL_RUN)" ]; then \
 	  rm -rf build/model/all; mkdir -p build/model; \
 	  set -o pipefail; $(SIGNOFF) sim $(CONFIG) model --out build/model/all 2>&1 | tee build/model/all.log || exit 1; \
 	fi
 	python3 scripts/upset_map.py $(or $(MODEL_RUN),build/model/all) doc/upset-map.md doc/upset_map.png \
-	  "$(if $(MODEL_RUN),signoff sim $(CONFIG) model --out $(MODEL_RUN),signoff sim $(CONFIG) model --out build/model/all)"
+	  "$(if $(MODEL_RUN),signoff sim $(CONFIG) model --out $(MODEL_RUN),signoff sim $(CONFIG) model --out build/model/all)" \
+	  $(if $(MODEL_COMMIT),"$(MODEL_COMMIT)")
 
 # The sequencer and decoder check deck at one corner, outside signoff (models, temperature, supply prepended).
 SEQ_PROC ?= tt
