@@ -5,6 +5,9 @@ strikes) are real-number SystemVerilog for Icarus (`iverilog -g2012`). Every par
 the model bench (benches/model/model_bench.tcl, command bench `model` of signoff/nyaqore.toml) at the corner that
 signoff gives it, on the configured netlists (the drawn column's extracted netlist, the other blocks' schematics).
 
+`make model CORNER=tt` runs the bench at one corner and prints the parameters beside the whole macro's figures;
+`make upset-map` strikes the model over LET at every corner (doc/upset-map.md, doc/upset_map.png).
+
 ## Equations
 
 A cycle starts at clk rise with cs; t = 0 there.
