@@ -141,4 +141,7 @@ figure is the five-corner run above.
 Both pull-ups weakened together weaken the strike's path too: the struck Q lifts Q2b through MP3, so a weak MP3
 lifts it less. The first cut's 0.84/0.3 pair, for which the qcrit bench of its day gave 1.33, gives 1.66 on the
 extracted column in the model bench. The patched layout matches its schematic in LVS
-(`signoff run signoff/column.toml --only lvs` on the patched copy: 1 of 1 passed).
+(`signoff run signoff/column.toml --only lvs` on the patched copy: 1 of 1 passed). signoff's own fault run
+(`signoff run signoff/nyaqore.toml --only faults -j 2`, commit 34ccb3c) planted it, built its layout and gave
+qcrit_ratio_model = 1.12 at tt; that run was stopped while it ran the clean copy's pattern bench at every corner,
+so its verdict was not read.
