@@ -600,3 +600,23 @@ antenna violation and the same slacks.
 Cause: the power grid's global connections skip a dont_touch cell (ODB-0383, a warning).
 Fix: flow/keep.tcl joins the kit's supply pins to VDD and VSS before it sets dont_touch, at the floorplan's
 start (PRE_FLOORPLAN_TCL). Every supply pin connected; figures unchanged. Kept.
+
+## 27. Model bench: the SA deck's first read unresolved at ss_hot
+
+Seen: the model bench at ss_hot stopped at its SA deck: dout never fell in the measured read (`signoff sim
+signoff/nyaqore.toml model --corner ss_hot`, the bench of commit 1868922); at tt it had read right.
+Cause: the deck first reads a 1 so that dout falls in the measured read, with sae high for 0.8 ns; at ss, 1.62 V,
+125 C the SA's latch and output SR latch had not resolved when sae fell (b at 1.16 V, the set input sn at 0.65 V
+0.3 ns after), so dout stayed 0 and the measured read had nothing to change.
+Fix: sae high for 2 ns in the first read, as in the macro, where sae stays high until precharge. T_SA at ss_hot
+1.12 ns against the access deck's 1.14 ns.
+
+## 28. Behavioural model: every write lost at fs_cold
+
+Seen: the model bench at fs_cold (`signoff sim signoff/nyaqore.toml model --out build/h/model_all`, commit
+8d610c8) stopped in Icarus: every word read back x, while the transistors' writes in the same run held.
+Cause: the model undid a write whose pre rose before T_SETTLE after the row line's fall, and T_SETTLE is measured
+as the last of the cell's nodes passing 50 % (1.29 ns at fs_cold, the write of 1); the sequencer raises pre 0.89
+ns after the row line falls there, and the transistors' write held all the same: once the first pair has
+crossed with the row line up, the second follows through the row line with no need of the bitline.
+Fix: the model lands the write T_SETTLE after the row line falls whatever pre does.
