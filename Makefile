@@ -21,8 +21,10 @@ DECKS := benches/pattern.sp benches/access.sp benches/supply.sp benches/standby.
 all: seq benches
 
 # The sequencer mapped onto sky130_fd_sc_hd by Yosys, as a flat SPICE netlist for the decks (not committed).
-seq: $(SEQ_NETLIST)
-$(SEQ_NETLIST): rtl/nyq_seq.sv scripts/seq_netlist.sh scripts/seq_spice.py
+# Yosys writes both in one run: the SPICE netlist and the gate-level Verilog that the logic bench simulates.
+SEQ_VERILOG := build/nyq_seq.v
+seq: $(SEQ_NETLIST) $(SEQ_VERILOG)
+$(SEQ_NETLIST) $(SEQ_VERILOG) &: rtl/nyq_seq.sv scripts/seq_netlist.sh scripts/seq_spice.py
 	scripts/seq_netlist.sh
 
 # The whole-macro decks are generated (and committed with their generator).
@@ -110,7 +112,7 @@ test-tcl:
 # JOBS=N caps the parallel simulations (each ngspice with the kit's models takes about 2 GB).
 JOBS ?=
 signoff_jobs = $(if $(JOBS),-j $(JOBS))
-signoff: $(SEQ_NETLIST) $(DECKS) $(LAYOUT_GDS)
+signoff: $(SEQ_NETLIST) $(SEQ_VERILOG) $(DECKS) $(LAYOUT_GDS)
 	status=0; \
 	$(SIGNOFF) run $(CONFIG) $(signoff_jobs) || status=1; \
 	$(SIGNOFF) run signoff/column.toml $(signoff_jobs) || status=1; \

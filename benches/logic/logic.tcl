@@ -75,7 +75,7 @@ foreach test [lsort [glob benches/logic/*.sv]] {
   set sum 0
   foreach {corner name} $corners {
     set vvp $work/${top}_$corner.vvp
-    if {[catch {exec iverilog -g2012 -gspecify -o $vvp -s $top -DSDF_FILE="$work/nyq_seq_$corner.sdf" \
+    if {[catch {exec iverilog -g2012 -gspecify -o $vvp -s $top -DSDF_FILE="$work/nyq_seq_$corner.sdf" -DLIB_[string toupper $corner] \
                   $test {*}$extra $work/nyq_seq.v $work/cells.v $kit/verilog/primitives.v > $work/${top}_$corner.build.log 2>@1}]} {
       fail "$top does not compile ($work/${top}_$corner.build.log)"
     }

@@ -8,4 +8,7 @@ read_lef $kit/lef/sky130_fd_sc_hd.lef
 read_liberty $::env(NYQ_LIB)
 read_verilog $::env(NYQ_NETLIST)
 link_design nyq_seq
+# the flow's estimate of the outputs' load (flow/nyq_seq.sdc): pre reaches nine precharge gate sets, wle seventeen
+# NAND3 inputs, about 40 and 55 fF
+set_load 0.05 [get_ports {pre kick wle wen}]
 write_sdf -divider / -include_typ -no_timestamp -digits 4 $::env(NYQ_SDF)
