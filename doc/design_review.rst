@@ -30,7 +30,9 @@ Plan review
      - Precharge rising as the row line falls reverts a write.
      - high
      - The sequencer raises pre a measured delay after wl falls, wen after pre.
-     - ``pattern`` write hammer at every corner; ``margins`` write margin.
+     - ``pattern`` write hammer at every corner; ``margins`` write margin; the ``logic`` bench fails any pre
+       that rises while a write's row line is high, and the planted fault ``pre_before_row_fall`` (pre taken
+       from the head of its delay chain) is caught by it.
    * - R3
      - Write contention through the whole row pulse breaks the supply row.
      - high
@@ -40,8 +42,10 @@ Plan review
      - Replica cells disturbed; replica bitline under any logic threshold, so sae never fires.
      - high
      - Strapped replica cells; a comparator detects the swing; clk fall ends a read whose sae never comes.
-     - ``access`` prints the replica swing; benches/seq_check.sp reads with no sae. The planted fault that
-       kills the replica is not built (``signoff/pending``, ``fault_dead_replica``).
+     - ``access`` prints the replica swing; benches/seq_check.sp reads with no sae on the transistors; the
+       ``logic`` bench's read/write test kills the replica for one read (the model's sae held low) and checks
+       that the row pulse ends at clk fall, dout keeps its word and the next reads are right, at the slow,
+       typical and fast Liberty (row ``logic_rtl``).
    * - R5
      - pre following wle grounds the bitlines while the SA decides.
      - high
@@ -209,7 +213,8 @@ Review of the first landing
      - medium
      - The minimum clk high time is given in the README's timing table.
      - ``access`` with its clk high time swept (``--at t_clk_high=...``) at ss, 1.62 V, -40 C on the
-       extracted column (README, Timing); the sequencer's own bench is not built.
+       extracted column (README, Timing); the ``logic`` bench reads every word with clk high at 2.8 ns
+       between ordinary writes (row ``logic_rtl``); the datasheet states the minimum.
    * - D8
      - The equaliser's release and the write drive's start are one inverter apart, in two blocks.
      - medium
