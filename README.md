@@ -71,6 +71,9 @@ values under 2.8 ns were not run again.
 
 ## Results
 
+The table gives each row's worst figure; the datasheet (doc/datasheet.md) gives the figures per corner, the
+critical charge of every node and stored value beside the 6T reference, and the plots.
+
 <!-- results -->
 
 Written by scripts/readme_results.py from build/signoff; do not edit.
@@ -129,8 +132,10 @@ and CORNER=all or a corner name are the alternatives). Its exit status says whet
 bench's other rows are printed as met or missed, and a missed row says whether signoff/pending lists it.
 
 Others: `make column` (draw the column and sign it off alone), `make qcrit NODE=Q2b BIT=1 CORNER=ss TEMP=-40`
-(one Qcrit case beside the 6T), `make test-tcl`, `make seq-check`, `make kit-numbers`. `make upset-map` and
-`make model` say that the model is not built yet and exit non-zero.
+(one Qcrit case beside the 6T), `make model CORNER=tt` (the behavioural model's parameters from its block runs
+at one corner, beside the whole macro's figures), `make upset-map` (the model struck over LET at every corner,
+into doc/upset-map.md), `make flow` (the sequencer through the stock OpenROAD flow), `make test-tcl`,
+`make seq-check`, `make kit-numbers`.
 
 ## Sign-off
 
@@ -142,6 +147,7 @@ a budget of 150, and ends with a count of passed and failed Tcl tests and config
 
 ## Documents
 
+- doc/datasheet.md: what a user of the macro needs: ports, timing, and its figures per corner.
 - doc/design.md: how the macro works, for a new colleague.
 - doc/design_review.rst: each design-review finding with its failing case, severity, fix and covering run.
 - doc/failures.md: each design failure met, with its cause and fix.
@@ -149,3 +155,6 @@ a budget of 150, and ends with a count of passed and failed Tcl tests and config
 - doc/supply.md: the supply current's charge a cycle by block.
 - doc/crossings.md: the crossing runs outside CI.
 - doc/kit-numbers.md: the kit's read and off currents behind the kick and the lengths.
+- doc/model.md: the behavioural model's equations, its parameters and the block runs that measure them.
+- doc/upset-map.md: flips of the model by node, stored value and corner over LET (generated).
+- doc/sequencer.md: the sequencer's gate-level benches and its OpenROAD flow.

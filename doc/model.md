@@ -17,8 +17,8 @@ A cycle starts at clk rise with cs; t = 0 there.
             t_access = T_SEQ + T_DEC + T_BL + T_SA
             wle falls T_END after sae (or at clk fall); pre rises at clk fall, kick T_KICK later
     write:  wle rises at T_WSEQ and falls T_WR later (or at clk fall); pre rises T_PRE after it
-            the cell takes din once its row line has been high with wen for T_FLIP, and keeps it
-            if pre stays low until T_SETTLE after the row line falls
+            the cell takes din once its row line has been high with wen for T_FLIP, and holds it
+            T_SETTLE after the row line falls (a pre that rises in between does not undo it)
     strike: a charge Q on node n of a cell storing v flips it when Q > QCRIT_n_v
             LET = Q / (10.4 fC/um x L_UM), L_UM = 1
 
@@ -111,7 +111,7 @@ lowest flipping charge.
 
 Mirror cases (Q storing v and Q2b storing 1 - v, Qb storing v and Q2 storing 1 - v) agree within one search step
 at every corner, as the mirrored cell should. T_SETTLE is 1.29 ns at fs_cold against 0.28 to 0.68 ns elsewhere:
-in the write of 1 at fs_cold Q, pulled up through MP1 once Q2b falls, passes 50 % last ("Design failures", 27).
+in the write of 1 at fs_cold Q, pulled up through MP1 once Q2b falls, passes 50 % last ("Design failures", "Behavioural model: every write lost at fs_cold").
 
 Step cap: the three block decks at 20 ps in place of 50 ps, on the same run's netlists (a scratch script around
 benches/model/model_lib.tcl with its step cap set to 20 ps): the four access parts summed to 4.374 against 4.382 ns
@@ -134,7 +134,7 @@ figure is the five-corner run above.
 | attempt | patch | lowest case | model's lowest (fC) | qcrit_ratio_model | caught |
 |---|---|---|---|---|---|
 | clean | none | Q storing 1, Q2b storing 1 and 0 | 61.2 | 2.44 | |
-| 1 | MP1 and MP3 at 0.84/0.3 (the first cut of "Design failures", 5) | Q storing 1 | 41.5 | 1.66 | no |
+| 1 | MP1 and MP3 at 0.84/0.3 (the first cut of "Design failures", "Qcrit ratio under the limit with the first-cut pull-ups") | Q storing 1 | 41.5 | 1.66 | no |
 | 2 | MP1 and MP3 at 0.42/0.3 | Q2b storing 1 (Q storing 1 never flipped up to 300.5 fC) | 56.6 | 2.26 | no |
 | 3, kept | MP1 alone at 0.42/0.3 | Q storing 1 (Q2b storing 0 never flipped) | 28.1 | 1.12 | yes |
 
