@@ -2,7 +2,7 @@
 module nyq_seq #(
   parameter int N_KICK = 1,  // dlymetal6s2s_1: kick's fall after pre's rise
   parameter int N_WLE  = 1,  // dlymetal6s2s_1: kick to wle, for the equaliser and the write drive
-  parameter int N_WR   = 4,  // clkdlybuf4s50_1: T_WR, the write row pulse (2 left 0.1 to 0.2 ns of write margin on the drawn column)
+  parameter int N_WR   = 5,  // clkdlybuf4s50_1: T_WR, the write row pulse (4 lost writes of 1 at ff_hot and fs_cold)
   parameter int N_PRE  = 1   // clkdlybuf4s25_1: T_PRE, write row pulse end to pre rise
 ) (
   input  logic clk,
