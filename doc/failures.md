@@ -465,10 +465,36 @@ fs_cold sample 8 lost its first write, so its read of that bit gave -1872 mV; th
 0.46 ns (mean 0.34 ns), ss_hot mean 0.82 ns with sigma 0.24 ns (sigma over mean 0.30); tt and sf_cold hold both
 write rows. Without mismatch (`signoff sim signoff/nyaqore.toml margins --corner C --samples 0`, commit e200560)
 the write leaves 0.31 ns at ff_hot and 0.76 ns at fs_cold.
-Status: read_disturb_margin and its 4-sigma row are not formed at ff_hot and fs_cold, where writes are lost;
-write_margin and its 4-sigma row miss at ff_hot, fs_cold and ss_hot; all in signoff/pending, three attempts on the
-write. The write row pulse is the cause at every failing corner. The write needs a longer pulse only where it is short: a write row pulse lengthened where be is on (cold,
-low supply), which needs be at the sequencer (a port of nyq_seq in nyq_macro and the benches), not tried.
+Attempt 4, a fifth clkdlybuf4s50_1 in the write row pulse (N_WR = 5) judged with the 20 ps cap. The margins bench
+on commit 443a341 (circuits of e200560; `signoff sim signoff/nyaqore.toml margins --corner C -j 2`) gave the CI
+figures again, and its crossing times and waveforms show that samples 2 and 6 at ff_hot and fs_cold lost both
+writes of 1 (the bench reports the second). Those decks rerun with the row pulse's end (wtmo) delayed by an ideal
+line: at ff_hot sample 2 lost its writes with 0.15 ns more (the pair crossed 0.12 ns before the row line fell) and
+wrote with 0.3 ns more (0.28 ns left), sample 6 wrote with 0.3 ns more (0.45 ns left); one clkdlybuf4s50_1 is 0.29
+ns there. At fs_cold sample 6 wrote with 0.5 ns more (0.99 ns left), but sample 2 lost its write of 1 with 0.3, 0.5
+and 1.0 ns more: the follower lifts blb only to 0.72 V (vdd - Vtn at 1.62 V, -40 C, slow nfets), q2 follows to 0.75
+V, and after the row line falls MN3, its gate at 0.75 V, cannot pull q2b down against MP3; pre then returns blb to
+ground and MN4 pulls q2 back. The whole bench with N_WR = 5 (working tree of 443a341 with N_WR = 5, same command,
+every corner): every sample wrote. Write margin, mean - 3 sigma and sigma over mean: ff_hot 0.428 ns and 0.089
+(mean 0.58 ns), fs_cold 0.830 ns and 0.099 (1.18 ns), ss_hot 1.055 ns and 0.079 (1.38 ns), tt 1.044 ns and 0.030
+(1.15 ns), sf_cold 2.005 ns and 0.028 (2.19 ns); read-disturb margin, mean - 3 sigma 869 mV (sf_cold) to 1595 mV,
+sigma over mean 0.079 at most. The fixed seeds do not draw the same cells as with four cells: the sequencer comes
+first in the deck, and its eight more devices move the column's mismatch draws. fs_cold sample 2's deck of N_WR = 4
+with an unconnected clkdlybuf4s50_1 added to the sequencer and 0.48 ns of ideal delay crosses at the same instant
+as sample 2 of N_WR = 5 (92.767 ns) and leaves 1.02 ns; without the added cell it loses the write. So the cell
+drawn as fs_cold's sample 2 before still loses its write of 1 with any pulse tried, one draw in the twenty seen at
+fs_cold. The supply bench at tt, same tree (`signoff sim signoff/nyaqore.toml supply --corner tt`): 382.6 uA
+against 366.3 uA with four cells (the same command on commit 443a341), 16.3 uA more. Pattern read-back at tt
+(`signoff sim signoff/nyaqore.toml pattern --corner tt`, same tree): 256 of 256 bits, hammer 128 of 128. Read
+access at ss, 1.62 V, -40 C, nominal (`signoff sim signoff/nyaqore.toml access --corner ss_hot --at temp=-40
+--samples 0`, same tree): 4.645 ns, 16 of 16 bits, as in the CI run of commit e200560. Kept (the sequencer of
+commit 59f68f5).
+Status: read_disturb_margin, write_margin and their 4-sigma rows are met at all five corners on the bench's fixed
+seeds (attempt 4). What is left is the write of 1 at fs_cold in a cell whose MN3 is weak against MP3: the rising
+bitline stops at vdd - Vtn, and at 1.62 V and -40 C with slow nfets that is about MN3's threshold, so no row pulse
+writes it. The next step is the write's, not the pulse's: a rising bitline above vdd - Vtn where the nfets are slow
+and cold (the follower's gate lifted above vdd there), weighed against the half-selected cells, whose qb follows
+the rising bitline and must keep MN1 off; it needs nyq_wdrv and the drawn column.
 
 ## 23. Read access under mismatch on the drawn column
 

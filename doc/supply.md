@@ -58,3 +58,9 @@ array 54.3 uA; 366.3 uA in all, as the CI run of that commit gave. The replica's
 comparator is disarmed, the pfet that holds its output high feeds the mirror's diode through the input pair,
 whose gates sit on the low precharged rbl and rref. A foot switch under the mirror cut it to 22.7 uA but fired
 sae early (not kept). The periphery took 16 uA more (180.8 against 164.7 uA), not split further.
+
+A fifth clkdlybuf4s50_1 in the write row pulse (rtl/nyq_seq.sv, N_WR = 5), which the write margins at ff_hot and
+fs_cold need ("Design failures", "Cell margins under mismatch on the drawn column", attempt 4): the supply bench at
+tt gave 382.6 uA against 366.3 uA with four (`signoff sim signoff/nyaqore.toml supply --corner tt`, working tree of
+443a341 with N_WR = 5, and commit 443a341), 16.3 uA more: each write holds its driven bitline up one delay cell
+longer under the half-selected cells. Not split by block.
