@@ -472,29 +472,32 @@ writes of 1 (the bench reports the second). Those decks rerun with the row pulse
 line: at ff_hot sample 2 lost its writes with 0.15 ns more (the pair crossed 0.12 ns before the row line fell) and
 wrote with 0.3 ns more (0.28 ns left), sample 6 wrote with 0.3 ns more (0.45 ns left); one clkdlybuf4s50_1 is 0.29
 ns there. At fs_cold sample 6 wrote with 0.5 ns more (0.99 ns left), but sample 2 lost its write of 1 with 0.3, 0.5
-and 1.0 ns more: the follower lifts blb only to 0.72 V (vdd - Vtn at 1.62 V, -40 C, slow nfets), q2 follows to 0.75
-V, and after the row line falls MN3, its gate at 0.75 V, cannot pull q2b down against MP3; pre then returns blb to
-ground and MN4 pulls q2 back. The whole bench with N_WR = 5 (working tree of 443a341 with N_WR = 5, same command,
-every corner): every sample wrote. Write margin, mean - 3 sigma and sigma over mean: ff_hot 0.428 ns and 0.089
-(mean 0.58 ns), fs_cold 0.830 ns and 0.099 (1.18 ns), ss_hot 1.055 ns and 0.079 (1.38 ns), tt 1.044 ns and 0.030
-(1.15 ns), sf_cold 2.005 ns and 0.028 (2.19 ns); read-disturb margin, mean - 3 sigma 869 mV (sf_cold) to 1595 mV,
-sigma over mean 0.079 at most. The fixed seeds do not draw the same cells as with four cells: the sequencer comes
-first in the deck, and its eight more devices move the column's mismatch draws. fs_cold sample 2's deck of N_WR = 4
-with an unconnected clkdlybuf4s50_1 added to the sequencer and 0.48 ns of ideal delay crosses at the same instant
-as sample 2 of N_WR = 5 (92.767 ns) and leaves 1.02 ns; without the added cell it loses the write. So the cell
-drawn as fs_cold's sample 2 before still loses its write of 1 with any pulse tried, one draw in the twenty seen at
-fs_cold. The supply bench at tt, same tree (`signoff sim signoff/nyaqore.toml supply --corner tt`): 382.6 uA
-against 366.3 uA with four cells (the same command on commit 443a341), 16.3 uA more. Pattern read-back at tt
-(`signoff sim signoff/nyaqore.toml pattern --corner tt`, same tree): 256 of 256 bits, hammer 128 of 128. Read
-access at ss, 1.62 V, -40 C, nominal (`signoff sim signoff/nyaqore.toml access --corner ss_hot --at temp=-40
---samples 0`, same tree): 4.645 ns, 16 of 16 bits, as in the CI run of commit e200560. Kept (the sequencer of
-commit 59f68f5).
+and 1.0 ns more: q2 follows blb through MN4 only to about vdd - Vtn (0.75 V at 1.62 V, -40 C, slow nfets), q stays
+at 0.42 V, and after the row line falls MN3, its gate at q2, cannot pull q2b down against MP3, whose gate is q; pre
+then returns blb to ground and MN4 pulls q2 back. A scratch copy of that deck (four cells) with the follower's gate
+driven 0.3 V above vdd lifted blb to 1.0 V, but q2 still stopped at 0.79 V under MN4's gate (q2b at vdd) and the
+write was lost: the limit is in the cell, not in the drive's level. The whole bench with N_WR = 5 (working tree of
+443a341 with N_WR = 5, same command, every corner): every sample wrote. Write margin, mean - 3 sigma and sigma over
+mean: ff_hot 0.428 ns and 0.089 (mean 0.58 ns), fs_cold 0.830 ns and 0.099 (1.18 ns), ss_hot 1.055 ns and 0.079
+(1.38 ns), tt 1.044 ns and 0.030 (1.15 ns), sf_cold 2.005 ns and 0.028 (2.19 ns); read-disturb margin, mean - 3
+sigma 869 mV (sf_cold) to 1595 mV, sigma over mean 0.079 at most. The fixed seeds do not draw the same cells as
+with four cells: the sequencer comes first in the deck, and its eight more devices move the column's mismatch
+draws. fs_cold sample 2's deck of N_WR = 4 with an unconnected clkdlybuf4s50_1 added to the sequencer and 0.48 ns
+of ideal delay crosses at the same instant as sample 2 of N_WR = 5 (92.767 ns) and leaves 1.02 ns; without the
+added cell it loses the write. So the cell drawn as fs_cold's sample 2 before still loses its write of 1 with any
+pulse tried, one draw in the twenty seen at fs_cold. The supply bench at tt, same tree (`signoff sim
+signoff/nyaqore.toml supply --corner tt`): 382.6 uA against 366.3 uA with four cells (the same command on commit
+443a341), 16.3 uA more. Pattern read-back (`signoff sim signoff/nyaqore.toml pattern --corner C`, same tree): 256
+of 256 bits and 128 of 128 in the hammer at all five corners; device stress 2.198 V at ff_hot and 2.043 V at
+sf_cold, lowest bitline -0.311 V at sf_cold and -0.286 V at fs_cold (2.197 V, 2.04 V, -0.310 V and -0.287 V in the
+CI run of commit e200560). Read access at ss, 1.62 V, -40 C, nominal (`signoff sim signoff/nyaqore.toml access
+--corner ss_hot --at temp=-40 --samples 0`, same tree): 4.645 ns, 16 of 16 bits, as in the CI run of commit
+e200560. Kept (the sequencer of commit 59f68f5).
 Status: read_disturb_margin, write_margin and their 4-sigma rows are met at all five corners on the bench's fixed
-seeds (attempt 4). What is left is the write of 1 at fs_cold in a cell whose MN3 is weak against MP3: the rising
-bitline stops at vdd - Vtn, and at 1.62 V and -40 C with slow nfets that is about MN3's threshold, so no row pulse
-writes it. The next step is the write's, not the pulse's: a rising bitline above vdd - Vtn where the nfets are slow
-and cold (the follower's gate lifted above vdd there), weighed against the half-selected cells, whose qb follows
-the rising bitline and must keep MN1 off; it needs nyq_wdrv and the drawn column.
+seeds (attempt 4). What is left is the write of 1 at fs_cold in a cell whose MN3 is weak against MP3: q2 reaches
+only vdd - Vtn through MN4, which at 1.62 V and -40 C with slow nfets is about MN3's threshold, so neither a longer
+row pulse nor a higher bitline writes it. The next step is the cell's: the ratio of MN3 and MN1 (0.42/0.15) against
+MP3 and MP1 (1.68/0.3, sized for the Qcrit ratio), weighed against that ratio.
 
 ## 23. Read access under mismatch on the drawn column
 
