@@ -465,10 +465,39 @@ fs_cold sample 8 lost its first write, so its read of that bit gave -1872 mV; th
 0.46 ns (mean 0.34 ns), ss_hot mean 0.82 ns with sigma 0.24 ns (sigma over mean 0.30); tt and sf_cold hold both
 write rows. Without mismatch (`signoff sim signoff/nyaqore.toml margins --corner C --samples 0`, commit e200560)
 the write leaves 0.31 ns at ff_hot and 0.76 ns at fs_cold.
-Status: read_disturb_margin and its 4-sigma row are not formed at ff_hot and fs_cold, where writes are lost;
-write_margin and its 4-sigma row miss at ff_hot, fs_cold and ss_hot; all in signoff/pending, three attempts on the
-write. The write row pulse is the cause at every failing corner. The write needs a longer pulse only where it is short: a write row pulse lengthened where be is on (cold,
-low supply), which needs be at the sequencer (a port of nyq_seq in nyq_macro and the benches), not tried.
+Attempt 4, a fifth clkdlybuf4s50_1 in the write row pulse (N_WR = 5) judged with the 20 ps cap. The margins bench
+on commit 443a341 (circuits of e200560; `signoff sim signoff/nyaqore.toml margins --corner C -j 2`) gave the CI
+figures again, and its crossing times and waveforms show that samples 2 and 6 at ff_hot and fs_cold lost both
+writes of 1 (the bench reports the second). Those decks rerun with the row pulse's end (wtmo) delayed by an ideal
+line: at ff_hot sample 2 lost its writes with 0.15 ns more (the pair crossed 0.12 ns before the row line fell) and
+wrote with 0.3 ns more (0.28 ns left), sample 6 wrote with 0.3 ns more (0.45 ns left); one clkdlybuf4s50_1 is 0.29
+ns there. At fs_cold sample 6 wrote with 0.5 ns more (0.99 ns left), but sample 2 lost its write of 1 with 0.3, 0.5
+and 1.0 ns more: q2 follows blb through MN4 only to about vdd - Vtn (0.75 V at 1.62 V, -40 C, slow nfets), q stays
+at 0.42 V, and after the row line falls MN3, its gate at q2, cannot pull q2b down against MP3, whose gate is q; pre
+then returns blb to ground and MN4 pulls q2 back. A scratch copy of that deck (four cells) with the follower's gate
+driven 0.3 V above vdd lifted blb to 1.0 V, but q2 still stopped at 0.79 V under MN4's gate (q2b at vdd) and the
+write was lost: the limit is in the cell, not in the drive's level. The whole bench with N_WR = 5 (working tree of
+443a341 with N_WR = 5, same command, every corner): every sample wrote. Write margin, mean - 3 sigma and sigma over
+mean: ff_hot 0.428 ns and 0.089 (mean 0.58 ns), fs_cold 0.830 ns and 0.099 (1.18 ns), ss_hot 1.055 ns and 0.079
+(1.38 ns), tt 1.044 ns and 0.030 (1.15 ns), sf_cold 2.005 ns and 0.028 (2.19 ns); read-disturb margin, mean - 3
+sigma 869 mV (sf_cold) to 1595 mV, sigma over mean 0.079 at most. The fixed seeds do not draw the same cells as
+with four cells: the sequencer comes first in the deck, and its eight more devices move the column's mismatch
+draws. fs_cold sample 2's deck of N_WR = 4 with an unconnected clkdlybuf4s50_1 added to the sequencer and 0.48 ns
+of ideal delay crosses at the same instant as sample 2 of N_WR = 5 (92.767 ns) and leaves 1.02 ns; without the
+added cell it loses the write. So the cell drawn as fs_cold's sample 2 before still loses its write of 1 with any
+pulse tried, one draw in the twenty seen at fs_cold. The supply bench at tt, same tree (`signoff sim
+signoff/nyaqore.toml supply --corner tt`): 382.6 uA against 366.3 uA with four cells (the same command on commit
+443a341), 16.3 uA more. Pattern read-back (`signoff sim signoff/nyaqore.toml pattern --corner C`, same tree): 256
+of 256 bits and 128 of 128 in the hammer at all five corners; device stress 2.198 V at ff_hot and 2.043 V at
+sf_cold, lowest bitline -0.311 V at sf_cold and -0.286 V at fs_cold (2.197 V, 2.04 V, -0.310 V and -0.287 V in the
+CI run of commit e200560). Read access at ss, 1.62 V, -40 C, nominal (`signoff sim signoff/nyaqore.toml access
+--corner ss_hot --at temp=-40 --samples 0`, same tree): 4.645 ns, 16 of 16 bits, as in the CI run of commit
+e200560. Kept (the sequencer of commit 59f68f5).
+Status: read_disturb_margin, write_margin and their 4-sigma rows are met at all five corners on the bench's fixed
+seeds (attempt 4). What is left is the write of 1 at fs_cold in a cell whose MN3 is weak against MP3: q2 reaches
+only vdd - Vtn through MN4, which at 1.62 V and -40 C with slow nfets is about MN3's threshold, so neither a longer
+row pulse nor a higher bitline writes it. The next step is the cell's: the ratio of MN3 and MN1 (0.42/0.15) against
+MP3 and MP1 (1.68/0.3, sized for the Qcrit ratio), weighed against that ratio.
 
 ## 23. Read access under mismatch on the drawn column
 
