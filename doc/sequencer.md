@@ -75,8 +75,8 @@ three Liberty corners of the kit: ss_n40C_1v60 and ff_n40C_1v95, the slowest and
 against 0.34 ns). It copies the kit's timing models of the cells Yosys used (the
 `_TIMING_V` blocks of sky130_fd_sc_hd.v, with their specify blocks) into the run folder, gives the netlist's
 escaped instance names plain ones (Icarus's SDF reader splits \g_wr[0].u_dly at its dot), and writes an SDF at
-each corner with OpenSTA (benches/logic/sdf.tcl). The wires are ideal, so the SDF's zero INTERCONNECT lines are
-left out. Icarus applies the IOPATH delays but not the timing checks, which the flow's STA covers. Each test
+each corner with OpenSTA (benches/logic/sdf.tcl), with the flow's 50 fF on each output. The wires are ideal, so
+the SDF's zero INTERCONNECT lines are left out. Icarus applies the IOPATH delays but not the timing checks, which the flow's STA covers. Each test
 prints `failures = N`; a test that does not end, prints no count or reports an SDF error counts one failure. The
 bench prints `<test>_failures` summed over the corners, and `rtl_failures` over all tests.
 
@@ -88,3 +88,23 @@ with sae 3 ns after clk in reads), asserts rst again while clk is high, and fail
 output from 5 ns on, sampled every 100 ps and at every change. It also counts a row pulse in each of the eight
 cycles with cs, so a netlist stuck in reset fails. `signoff sim signoff/nyaqore.toml logic --out build/h/logic`
 on commit 5cd1851: reset_failures = 0, rtl_failures = 0.
+
+benches/logic/macro_tb.sv is the read/write bench. It puts the gate-level sequencer around the behavioural model's
+array (model/nyq_array.sv), with the array's timing from the model bench at the SPICE corner nearest each Liberty
+corner (ss_hot for the slow Liberty, tt, ff_hot for the fast), and compares every read with a reference memory.
+After reset it writes and reads back all 16 words, a checkerboard and its inverse, reads each word right after
+writing it and again after a second write, then runs 400 seeded random reads, writes and idle cycles. Two cases
+follow that the design review asked for. One read is made with the replica dead (the array's sae held low): the
+row pulse must end at clk fall, dout must keep its word, and the next reads must be right. Then every word is
+read with clk high for only 2.8 ns, the datasheet's minimum, between ordinary writes. Throughout, the bench
+fails any wle that rises while pre is not low, any pre that rises while a write's row line is high (the write
+would be grounded before the cell has flipped), and any wle still high 1 ns after clk falls. It prints clk to wle
+in a read, the write row pulse and the smallest row-line fall to pre rise in a write: at the slow, typical and
+fast Liberty 1.24, 0.61 and 0.39 ns, 4.21, 2.28 and 1.54 ns, and 1.20, 0.42 and 0.20 ns (commit 85c018f, `tclsh
+benches/logic/logic.tcl` by hand), with no failure.
+
+The planted fault tests/faults/pre_before_row_fall.patch takes the write's precharge from the head of its delay
+chain (c_pre[0]) instead of its end. The read/write bench then fails at the typical and fast Liberty: pre rises
+while the row line of every write is still high (245 failures at each, by hand on a patched copy of commit
+936d674's files).
+
