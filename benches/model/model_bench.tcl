@@ -1,11 +1,4 @@
 # model_bench.tcl: the model command bench at one corner: block runs, the model in Icarus, the macro's read
-#
-# 1. Block decks on the corner's transistors: the sequencer with a column write, the decoder with bitlines and
-#    replica, the SA; the per-node Qcrit by the qcrit bench's search on the configured column, coarser (5 %
-#    steps), and the 6T's.
-# 2. nyq_macro in Icarus with those parameters: read access clk to dout, read-back, each node's flip threshold.
-# 3. The access deck on the whole macro (benches/deck.tcl benches/access.sp) for t_access_ns.
-# 4. access_error_pct = |model - transistors| / transistors x 100, the parts, the Qcrit and their ratio.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here model_lib.tcl]
