@@ -53,7 +53,44 @@ after the row line has fallen, so that the cell completes its flip first.
 | address, data, we, cs setup to clk rise | 5 ns | as the benches drive them | all benches |
 | read access, clk rise to dout | see "Figures" | ss, 1.62 V, -40 and 125 C | access bench, extracted column |
 | minimum clk high time for a read | 2.8 ns | ss, 1.62 V, -40 C | access bench with its clk high swept, extracted column (README, Timing) |
+| minimum clk high time for a write | 3.1 ns, estimate | ss, 1.62 V, 125 C | the model's T_WSEQ + T_FLIP (2.05 + 1.08 ns), model bench of commit be10f0a; not measured on the whole macro |
 | power-up to first access | 500 ns after the supply is up | every corner | bias bench |
+
+A cycle's clk high phase should therefore be at least 3.1 ns, and the benches use 10 ns (half the 50 MHz
+cycle). A write whose clk high phase is too short ends its row pulse at clk fall before the cell has flipped, and
+the word keeps its old value with no flag. The sequencer's gate-level bench reads every word with clk high at
+2.8 ns and finds no error (doc/sequencer.md); at the slow Liberty the same bench lost writes made with clk high
+at 2.8 ns, which is why the write's figure is the larger.
 
 <!-- figures -->
 <!-- end of figures -->
+
+## Soft errors
+
+The cell flips only when a strike's charge on one node exceeds that node's Qcrit for the value stored. At
+minimum size the 8T-SER cell loses to the 6T on 0-to-1 strikes (the comparison study of 6T and 8T-SER cells);
+Nyaqore's restoring pull-ups are sized so that the lowest Qcrit over the four nodes and both stored values is at
+least 1.5 times the 6T reference's lowest at every corner (the specification's binding row). The stretch row, no
+flip from Q2 or Q2b strikes up to ten times the 6T's Qcrit, is not met (see the critical charge table).
+The upset map (doc/upset-map.md, `make upset-map`) strikes the behavioural model at every node, stored value and
+corner over LET. Flips in neighbouring cells (multi-cell upsets) are outside it; column interleaving against them
+is later work.
+
+![Flips of the model by LET, every corner, beside the 6T](upset_map.png)
+
+## Area
+
+Drawn at the same rules with the kit's device generators (`make layout`, layout of commit 0bd68d9, unchanged
+since; doc/layout.md). Pitch areas, with signoff's bounding boxes in brackets.
+
+| drawn | pitch | area |
+|---|---|---|
+| 8T-SER cell nyq_cell8t | 5.2 x 6.0 um | 31.2 um2 (37.2) |
+| 6T reference ref_6t, same rules | 4.4 x 3.6 um | 15.8 um2 (20.4) |
+| column nyq_col: 16 cells, precharge and kick, write driver, SA | 5.2 x 224.05 um | 1165 um2 (1255) |
+
+The 8T-SER cell takes 1.97 times the 6T's area. Eight columns abut at the 5.2 um pitch to 41.6 x 224 um; the
+replica column and the decoder are not drawn, and the sequencer's routed block is 60 x 60 um (doc/sequencer.md).
+
+![The drawn column](column_layout.png)
+
