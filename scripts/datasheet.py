@@ -8,8 +8,10 @@ import math
 import os
 import re
 import statistics
-import subprocess
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import png_draw  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 START = "<!-- figures -->"
@@ -203,12 +205,7 @@ def plot_qcrit(path, per):
                  f"{x1 + 35},{ly + 4} pop graphic-context")
         text.append((x1 + 42, ly + 4, c))
         ly += 18
-    args = ["convert", "-size", f"{w}x{h}", "xc:white", "-draw", " ".join(d), "-font", "DejaVu-Sans",
-            "-pointsize", "12", "-fill", "black"]
-    for x, y, s in text:
-        args += ["-annotate", f"+{x:.0f}+{y:.0f}", s]
-    args += ["-strip", "-colors", "16", path]
-    subprocess.run(args, check=True)
+    png_draw.render(path, w, h, d, text, 16)
 
 
 def main(argv):

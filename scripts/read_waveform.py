@@ -11,6 +11,9 @@ import subprocess
 import sys
 import tempfile
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import png_draw  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SIGNALS = [("v(clk)", "clk", "black"), ("v(xmac.wle)", "wle", "gray50"), ("v(xmac.wl1)", "wl1", "blue3"),
            ("v(xmac.sae)", "sae", "red3"), ("v(dout0)", "dout0", "green4")]
@@ -91,12 +94,7 @@ def plot(path, rows, label):
                  "pop graphic-context")
         text.append((x1 + 45, ly + 4, name))
         ly += 18
-    args = ["convert", "-size", f"{w}x{h}", "xc:white", "-draw", " ".join(d), "-font", "DejaVu-Sans",
-            "-pointsize", "12", "-fill", "black"]
-    for x, y, s in text:
-        args += ["-annotate", f"+{x:.0f}+{y:.0f}", s]
-    args += ["-strip", "-colors", "32", path]
-    subprocess.run(args, check=True)
+    png_draw.render(path, w, h, d, text, 32)
 
 
 def main(argv):

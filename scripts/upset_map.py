@@ -11,6 +11,7 @@ import sys
 import tempfile
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import png_draw  # noqa: E402
 import model_runs  # noqa: E402
 
 # LET in MeV cm2/mg: from well under the 6T's lowest Qcrit (about 2.4 at tt) to past twelve times it
@@ -104,12 +105,7 @@ def plot(path, lets, table, corners):
     d.append(f"push graphic-context stroke black stroke-width 2 stroke-dasharray 6 4 "
              f"line {x1 + 15},{ly + 24} {x1 + 40},{ly + 24} pop graphic-context")
     text.append((x1 + 45, ly + 28, "6T"))
-    args = ["convert", "-size", f"{w}x{h}", "xc:white", "-draw", " ".join(d), "-font", "DejaVu-Sans",
-            "-pointsize", "12", "-fill", "black"]
-    for x, y, s in text:
-        args += ["-annotate", f"+{x:.0f}+{y:.0f}", s]
-    args += ["-strip", "-colors", "16", path]
-    subprocess.run(args, check=True)
+    png_draw.render(path, w, h, d, text, 16)
 
 
 def main(argv):
