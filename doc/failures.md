@@ -656,8 +656,8 @@ Seen: the sequencer's read/write bench (benches/logic/macro_tb.sv, first cut, wo
 and read every word with clk high for 2.8 ns, the datasheet's minimum for a read. At the slow Liberty
 (ss_n40C_1v60) every one of those writes was lost (32 failures); at the typical Liberty none was.
 Cause: a write's row pulse starts later than a read's. The read starts from clk itself (go_n), a write only after
-the cycle flop and the write's longer kick to row line, so wle rose 1.55 ns after clk in the bench's SDF against
-0.94 ns for a read, and clk fell before the row line had been high for the cell's flip time. In the model's
+the cycle flop and the write's longer kick to row line: in the bench's SDF pre fell 1.55 ns after clk and wle had
+not risen when clk fell at 2.8 ns, against 0.94 ns from clk to wle in a read. In the model's
 parameters a write needs clk high for T_WSEQ + T_FLIP, 3.1 ns at ss_hot (model bench of commit be10f0a).
 Fix: none in the circuit; the datasheet gives a write's minimum clk high (3.1 ns, an estimate from the model, not
 measured on the whole macro) beside the read's 2.8 ns, and the bench reads at 2.8 ns between ordinary writes.
