@@ -127,6 +127,8 @@ def access_section(build):
         rows.append([c, fmt(need(f, "t_access_model_ns", "model")), fmt(need(f, "t_access_ns", "model")),
                      fmt(need(f, "access_error_pct", "model"))])
     lines += table(["corner", "model (ns)", "transistors (ns)", "error (%, at most 15)"], rows)
+    lines += ["", "The read at ss, 1.62 V, -40 C (scripts/read_waveform.py, the same run's deck rerun with its "
+              "waveforms written out):", "", "![Read of word 1 at ss, 1.62 V, -40 C](read_waveform.png)"]
     return lines
 
 
@@ -197,7 +199,10 @@ def plot_qcrit(path, per):
             bx = gx + j * bar
             d.append(f"push graphic-context stroke {colours[c]} fill {colours[c]} "
                      f"rectangle {bx:.1f},{py(ratio):.1f} {bx + bar * 0.8:.1f},{y1} pop graphic-context")
-    text.append((x0 + 120, y1 + 40, "struck node = stored value (Q's value); bars capped at 16"))
+    at_bound = [f"{NODE_NAME[n]}={b}" for n, b in CASES
+                if all(per[c][f"qcrit_8t_{n}_{b}_fc"] >= 0.999 * per[c]["bound_fc"] for c in CORNERS)]
+    note = f"; {' and '.join(at_bound)} never flipped (the search's bound, 12)" if at_bound else ""
+    text.append((x0 + 40, y1 + 40, "struck node = stored value (Q's value)" + note))
     text.append((8, y0 - 10, "Qcrit over the 6T reference's lowest (extracted column), red line 1.5"))
     ly = y0 + 10
     for c in CORNERS:

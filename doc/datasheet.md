@@ -63,6 +63,80 @@ the word keeps its old value with no flag. The sequencer's gate-level bench read
 at 2.8 ns, which is why the write's figure is the larger.
 
 <!-- figures -->
+
+<!-- Written by scripts/datasheet.py from a signoff run; do not edit. -->
+
+## Figures
+
+From the CI run of commit 85c018f (`.ci/run` on a clean clone, 8 cores, six simulations side by side). Corners: tt (tt, 1.80 V, 27 C); ss_hot (ss, 1.62 V, 125 C); ff_hot (ff, 1.98 V, 125 C); sf_cold (sf, 1.62 V, -40 C); fs_cold (fs, 1.62 V, -40 C).
+
+### Critical charge
+
+Lowest charge that flipped the cell, in fC, per struck node and stored value, on the drawn column extracted (the schematic column with its estimated wire in brackets), beside the 6T reference's lowest at the same corner. A case marked (bound) never flipped up to the search's bound of 12 times the 6T's lowest. LET in MeV cm2/mg is Q / (10.4 fC/um x 1 um). Qcrit bench, schematic and extracted.
+
+| case | tt | ss_hot | ff_hot | sf_cold | fs_cold |
+|---|---|---|---|---|---|
+| Q storing 1 | 61.6 (54) | 47.7 (41.3) | 81.6 (73) | 40 (33.6) | 48.5 (41.9) |
+| Q storing 0 | 61.6 (55.9) | 38.5 (33.8) | 68.6 (62.7) | 64.1 (58.5) | 50.5 (44.6) |
+| Qb storing 1 | 150 (140) | 99.4 (90.9) | 171 (161) | 140 (132) | 127 (117) |
+| Qb storing 0 | 294 (294) (bound) | 217 (217) (bound) | 421 (421) (bound) | 190 (190) (bound) | 268 (268) (bound) |
+| Q2 storing 1 | 294 (294) (bound) | 217 (217) (bound) | 421 (421) (bound) | 190 (190) (bound) | 268 (268) (bound) |
+| Q2 storing 0 | 149 (140) | 98 (90.9) | 170 (161) | 138 (132) | 124 (117) |
+| Q2b storing 1 | 60.3 (55.9) | 37.5 (33.8) | 67.2 (62.7) | 62.7 (58.5) | 48.8 (44.6) |
+| Q2b storing 0 | 61.2 (54) | 47.4 (41.3) | 81 (73) | 39.7 (33.6) | 48.1 (41.9) |
+| 6T reference, lowest | 24.5 | 18.1 | 35.1 | 15.8 | 22.3 |
+| 6T lowest as LET | 2.36 | 1.74 | 3.37 | 1.52 | 2.15 |
+| ratio, 8T lowest over 6T lowest (at least 1.5) | 2.19 | 1.85 | 1.77 | 2.11 | 1.86 |
+| Q2 and Q2b only, over 6T lowest (stretch: 10) | 2.19 | 1.85 | 1.77 | 2.11 | 1.86 |
+
+### Read access
+
+Clock rise to the last dout crossing 50 %, in the access bench's slowest read (a 0 into a bitline that 15 cells storing 1 load), with its parts. Extracted column.
+
+| condition | access (ns, at most 5) | clk to wle | wle to row line | row line to sae | sae to dout | smallest bl - blb at sae (mV) |
+|---|---|---|---|---|---|---|
+| ss, 1.62 V, -40 C | 4.64 | 0.864 | 0.48 | 1.89 | 1.41 | 43.3 |
+| ss, 1.62 V, 125 C | 4.42 | 0.858 | 0.426 | 1.99 | 1.14 | 39.8 |
+
+The behavioural model's read access against the whole macro's at each corner (model bench: the model's parts from block runs, the macro's from the access deck at the same corner, extracted column):
+
+| corner | model (ns) | transistors (ns) | error (%, at most 15) |
+|---|---|---|---|
+| tt | 2.66 | 2.68 | 0.579 |
+| ss_hot | 4.38 | 4.42 | 0.859 |
+| ff_hot | 1.67 | 1.67 | 0.407 |
+| sf_cold | 3.41 | 3.44 | 0.62 |
+| fs_cold | 4.08 | 4.03 | 1.24 |
+
+The read at ss, 1.62 V, -40 C (scripts/read_waveform.py, the same run's deck rerun with its waveforms written out):
+
+![Read of word 1 at ss, 1.62 V, -40 C](read_waveform.png)
+
+### Currents
+
+| figure | value | limit | condition |
+|---|---|---|---|
+| supply current, reads and writes alternating at 50 MHz, every write flipping 8 bits | 382.6 uA | 150 uA | tt, 1.80 V, 27 C |
+| array standby current (vdda, all cells written) | 51.5 nA | 2 uA | ff, 1.98 V, 125 C |
+
+### Sense amplifier offset and cell margins
+
+Fixed-seed mismatch samples; mean and standard deviation of the samples' own figures. Extracted column.
+
+SA input offset at tt, 40 samples: mean 8.48 mV, sigma 5.27 mV (limit: sigma at most 8 mV).
+
+| corner | hold margin at 1.62 V, 30 samples (mV) | read-disturb margin, 10 samples (mV) | write margin, 10 samples (ns) |
+|---|---|---|---|
+| tt | 762 / 17 / 711 | 1472 / 55 / 1308 | 1.15 / 0.03 / 1.04 |
+| ss_hot | 752 / 17 / 700 | 1429 / 31 / 1338 | 1.38 / 0.11 / 1.05 |
+| ff_hot | 732 / 17 / 680 | 1272 / 73 / 1054 | 0.58 / 0.05 / 0.43 |
+| sf_cold | 717 / 17 / 665 | 1138 / 90 / 869 | 2.19 / 0.06 / 2.01 |
+| fs_cold | 820 / 18 / 767 | 1596 / 0 / 1595 | 1.18 / 0.12 / 0.83 |
+
+Each entry is mean / sigma / mean - 3 sigma. Limits: hold margin mean - 3 sigma at least 200 mV; read-disturb and write margins mean - 3 sigma above 0, sigma over mean at most 0.25.
+
+![Qcrit of each node and stored value over the 6T reference's lowest, per corner](qcrit_corners.png)
+
 <!-- end of figures -->
 
 ## Soft errors
