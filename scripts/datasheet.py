@@ -94,6 +94,8 @@ def qcrit_section(build):
             tag = " (bound)" if ext >= bound * 0.999 else ""
             row.append(f"{fmt(ext)} ({fmt(sch)}){tag}")
         rows.append(row)
+    low = [min(need(per[c], f"qcrit_8t_{n}_{b}_fc", f"qcrit at {c}") for n, b in CASES) for c in CORNERS]
+    rows.append(["8T lowest as LET (extracted)"] + [f"{x / FC_PER_LET_UM:.2f}" for x in low])
     six = [need(per[c], "qcrit_6t_min_fc", f"qcrit at {c}") for c in CORNERS]
     rows.append(["6T reference, lowest"] + [fmt(x) for x in six])
     rows.append(["6T lowest as LET"] + [f"{x / FC_PER_LET_UM:.2f}" for x in six])
@@ -118,6 +120,11 @@ def access_section(build):
                      fmt(need(f, "dv_sae_min_mv", "access"))])
     lines += table(["condition", "access (ns, at most 5)", "clk to wle", "wle to row line", "row line to sae",
                     "sae to dout", "smallest bl - blb at sae (mV)"], rows)
+    acc = samples(build, "access", "ss_hot_temp_-40", "t_access_ns")
+    over = sum(1 for x in acc if x > 5.0)
+    lines += ["", f"Under fixed-seed mismatch of the replica, its comparator, the SAs and the cells ({len(acc)} samples at "
+              f"ss, 1.62 V, -40 C) read access spans {min(acc):.2f} to {max(acc):.2f} ns, and {over} of the "
+              f"{len(acc)} samples take longer than 5 ns."]
     lines += ["", "The behavioural model's read access against the whole macro's at each corner (model bench: the "
               "model's parts from block runs, the macro's from the access deck at the same corner, extracted "
               "column):", ""]

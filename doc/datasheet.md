@@ -4,8 +4,9 @@ Nyaqore is a 128-bit SRAM macro, 16 words of 8 bits, on SKY130 at 1.8 V (1.62 to
 meant for register files and small caches that must keep their data through particle strikes at ground level.
 Each bit is an 8T-SER cell that holds its value on four nodes (Q, Qb, Q2, Q2b), sized so that no node and no
 stored value flips below 1.5 times the critical charge (Qcrit) of a plain 6T cell drawn at the same rules. A read
-or a write takes one clock cycle, and a read returns its word within 5 ns of the clock's rising edge at the slow
-corner.
+or a write takes one clock cycle, and a read returns its word 4.64 ns after the clock's rising edge at the slow
+corner, 1.62 V and -40 C (CI run of commit 85c018f, extracted column; the limit is 5 ns, and under mismatch
+some samples are slower, see "Read access").
 
 Every figure below names the run that made it and says whether it comes from the behavioural model, the
 schematic, or the drawn column extracted from its layout. In the whole-macro benches the column is the extracted
@@ -42,8 +43,9 @@ at clk fall, the read ends without sae, and dout keeps the previous word with no
 the minimum clk high time of the timing table.
 
 In a write the write drivers pull one bitline of each column up and kick the other down, and the row pulse ends a
-fixed delay after it began (or at clk fall, whichever comes first). The precharge returns only a measured delay
-after the row line has fallen, so that the cell completes its flip first.
+fixed delay after it began (or at clk fall, whichever comes first). The precharge returns a measured delay after
+the row line has fallen, never while it is high, so the bitline a write floats is not grounded while the cell
+flips.
 
 ## Timing
 
@@ -59,8 +61,9 @@ after the row line has fallen, so that the cell completes its flip first.
 A cycle's clk high phase should therefore be at least 3.1 ns, and the benches use 10 ns (half the 50 MHz
 cycle). A write whose clk high phase is too short ends its row pulse at clk fall before the cell has flipped, and
 the word keeps its old value with no flag. The sequencer's gate-level bench reads every word with clk high at
-2.8 ns and finds no error (doc/sequencer.md); at the slow Liberty the same bench lost writes made with clk high
-at 2.8 ns, which is why the write's figure is the larger.
+2.8 ns and finds no error (doc/sequencer.md). A first cut of that bench also wrote with clk high at 2.8 ns and
+lost those writes at the slow Liberty ("Design failures", "Writes lost with clk high at the read's minimum"),
+which is why the write's figure is the larger.
 
 <!-- figures -->
 
@@ -84,6 +87,7 @@ Lowest charge that flipped the cell, in fC, per struck node and stored value, on
 | Q2 storing 0 | 149 (140) | 98 (90.9) | 170 (161) | 138 (132) | 124 (117) |
 | Q2b storing 1 | 60.3 (55.9) | 37.5 (33.8) | 67.2 (62.7) | 62.7 (58.5) | 48.8 (44.6) |
 | Q2b storing 0 | 61.2 (54) | 47.4 (41.3) | 81 (73) | 39.7 (33.6) | 48.1 (41.9) |
+| 8T lowest as LET (extracted) | 5.80 | 3.60 | 6.46 | 3.82 | 4.63 |
 | 6T reference, lowest | 24.5 | 18.1 | 35.1 | 15.8 | 22.3 |
 | 6T lowest as LET | 2.36 | 1.74 | 3.37 | 1.52 | 2.15 |
 | ratio, 8T lowest over 6T lowest (at least 1.5) | 2.19 | 1.85 | 1.77 | 2.11 | 1.86 |
@@ -97,6 +101,8 @@ Clock rise to the last dout crossing 50 %, in the access bench's slowest read (a
 |---|---|---|---|---|---|---|
 | ss, 1.62 V, -40 C | 4.64 | 0.864 | 0.48 | 1.89 | 1.41 | 43.3 |
 | ss, 1.62 V, 125 C | 4.42 | 0.858 | 0.426 | 1.99 | 1.14 | 39.8 |
+
+Under fixed-seed mismatch of the replica, its comparator, the SAs and the cells (20 samples at ss, 1.62 V, -40 C) read access spans 4.62 to 6.25 ns, and 6 of the 20 samples take longer than 5 ns.
 
 The behavioural model's read access against the whole macro's at each corner (model bench: the model's parts from block runs, the macro's from the access deck at the same corner, extracted column):
 
