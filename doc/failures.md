@@ -562,6 +562,13 @@ left is the SAs' offset at ss, 1.62 V, -40 C against the weakest cells' differen
 24 mV, and sample 8's column 2 resolves slowly with 23.6 mV. A later sae buys that difference only at about 1.5 ns
 of read access in the weak samples; the fix belongs to the SA's offset at that corner or to the rate at which the
 bitlines part (precharge and kick).
+Seen again in the CI run of commit 85c018f, after the fifth delay cell of the write row pulse ("Cell margins under
+mismatch on the drawn column", attempt 4): every sample read 16 of 16 bits, so access_data_mismatch is met, but six
+of 20 samples took longer than 5 ns (5.08 to 5.17 ns in samples 7, 8, 16, 17 and 18, 6.25 ns in sample 9; nominal
+4.645 ns, unchanged). The sequencer comes first in the decks, so its eight new devices redraw every sample's
+mismatch, and these are other draws of the same spread rather than a slower circuit. Sample 9 has 23.8 mV at sae
+and its slowest SA takes 3.11 ns from sae to dout (1.41 ns nominal); sample 18's sae comes 0.2 ns late. This is the
+same cause as above, and no fourth attempt was made on it.
 
 ## 24. Offset bench: the SA's output latch left to the operating point
 
