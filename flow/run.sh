@@ -52,8 +52,11 @@ done
 fig() {
   grep -E "^$1 = -?[0-9.]+$" "$work/sta_$2.log" | awk '{print $3}' | grep . || fail "no $1 in $work/sta_$2.log"
 }
-ss=$(fig slack_setup_slow_ns slow) hs=$(fig slack_hold_slow_ns slow)
-sf=$(fig slack_setup_fast_ns fast) hf=$(fig slack_hold_fast_ns fast)
+# one assignment a line: set -e sees only the last substitution of a line
+ss=$(fig slack_setup_slow_ns slow)
+hs=$(fig slack_hold_slow_ns slow)
+sf=$(fig slack_setup_fast_ns fast)
+hf=$(fig slack_hold_fast_ns fast)
 
 echo "flow_violations = $((drc + ant_net + ant_pin))"
 echo "slack_setup_slow_ns = $ss"
