@@ -46,17 +46,18 @@ Four exceptions, each with its reason in the SDC:
 
 ## Figures
 
-`signoff sim signoff/nyaqore.toml flow --out build/h/flow` on commit 5cd1851 (the flow, one run; Liberty corners
-set by the judge):
+The flow bench of the CI run of commit 85c018f (the write row pulse with five delay cells; Liberty corners set by
+the judge), with the worst paths as `signoff sim signoff/nyaqore.toml flow` reported them on commit 5cd1851 (four
+delay cells, where the slow setup slack was 1.670 ns):
 
 | figure | value | worst path |
 |---|---|---|
 | flow_violations | 0 | DRC of the final route, antennas |
-| slack_setup_slow_ns | 1.670 | clk's fall through start and the write row pulse's chain to wle |
-| slack_hold_slow_ns | 0.238 | we to wr, against the tree's latency |
-| slack_setup_fast_ns | 4.262 | sae to wle (0.64 ns against 5) |
-| slack_hold_fast_ns | 0.247 | clk's rise to pre |
-| worst_slack_slow_ns, worst_slack_fast_ns | 0.238, 0.247 | the hold slacks |
+| slack_setup_slow_ns | 0.897 | clk's fall through start and the write row pulse's chain to wle |
+| slack_hold_slow_ns | 0.244 | we to wr, against the tree's latency |
+| slack_setup_fast_ns | 4.275 | sae to wle (0.64 ns against 5) |
+| slack_hold_fast_ns | 0.245 | clk's rise to pre |
+| worst_slack_slow_ns, worst_slack_fast_ns | 0.244, 0.245 | the hold slacks |
 
 The worst setup path is pessimistic: after clk's fall, clk itself holds wle low at u_wle.
 
