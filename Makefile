@@ -97,8 +97,7 @@ seq-check: $(SEQ_NETLIST)
 
 # The sequencer through the stock OpenROAD flow (build/flow), judged with OpenSTA at the slow and fast Liberty.
 .PHONY: flow
-flow: $(SEQ_NETLIST)
-	[ build/nyq_seq.v -nt rtl/nyq_seq.sv ] || scripts/seq_netlist.sh
+flow: $(SEQ_NETLIST) $(SEQ_VERILOG)
 	flow/run.sh
 
 # Kit numbers of doc/kit-numbers.md (read current, off current) at every corner.
