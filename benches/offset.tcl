@@ -1,4 +1,5 @@
-# offset.tcl: SA offset on the column's own floating bitlines, both data patterns (command bench "offset")
+# offset.tcl: SA offset on the column's own floating bitlines (command benches "offset" and "offset_b")
+# usage: tclsh benches/offset.tcl [PATTERN ...]   patterns a and b, both when none is named
 
 namespace eval offset {
     # bisection
@@ -6,10 +7,14 @@ namespace eval offset {
     # q range, fC: about +-200 mV on the bitlines
     variable range_fc 9.0
     # a: 15 qb nodes on bl (the slowest read's data); b: its mirror
+    variable known {a b}
     variable patterns {a b}
     # cell 0's stored value; cells 1..15 store the other
     variable cell0 {a 0 b 1}
-    # one trial, ns: 6 ns of sae before pre rises (a latch near its threshold is slow at 1.62 V, -40 C)
+    # one trial, ns: 6 ns of sae before pre rises. A trial whose SA has not decided by then runs again with
+    # 46 ns of sae (t_long later): the bisection puts its last trials within a fraction of a millivolt of the
+    # threshold, where the balanced latch resolves slowly at 1.62 V, -40 C (its a - b grew about e-fold in 2 ns
+    # at sf_cold, and 13 of 520 trials had not decided within 14 ns of sae).
     variable t_pre_fall 0.5
     variable t_kick 0.7
     variable t_pulse 1.3
@@ -20,6 +25,7 @@ namespace eval offset {
     variable t_sae_fall 8.6
     variable t_held 9.0
     variable t_stop 9.1
+    variable t_long 40.0
     variable edge 0.1
     # largest internal step, ps: 25 ps moved the offset of one sample by 0.1 mV against 10 ps (50 ps: 0.5 mV)
     variable tmax_ps 25
@@ -51,12 +57,13 @@ proc offset::level {what v vsup} {
     error "$what = $v V is not at a rail (supply $vsup V)"
 }
 
-# the line that fell: 0 for sn (dout = 1), 1 for rn; the other must stay above half the supply
+# the line that fell: 0 for sn (dout = 1), 1 for rn; from the lowest sn and rn in the next to last ns of sae, where
+# one must be low and the other above half the supply
 proc offset::decided {what snmin rnmin vsup} {
     set slow [expr {$snmin < 0.1 * $vsup}]
     set rlow [expr {$rnmin < 0.1 * $vsup}]
     if {$slow == $rlow || ($slow && $rnmin < 0.5 * $vsup) || ($rlow && $snmin < 0.5 * $vsup)} {
-        error "$what: the SA did not decide (lowest sn $snmin V, lowest rn $rnmin V, supply $vsup V)"
+        error "$what: the SA did not decide (lowest sn $snmin V, lowest rn $rnmin V in the next to last ns of sae, supply $vsup V)"
     }
     return [expr {$slow ? 0 : 1}]
 }
@@ -95,18 +102,74 @@ proc offset::pwl {points} {
 }
 
 # deck
+# pre, kick and sae as pwl point lists (ns, V; {vdd} or a number for the supply), their window ending t_end later
+proc offset::window {vdd t_end} {
+    foreach v {t_pre_fall t_kick t_sae t_pre_rise t_kick_fall t_sae_fall edge} {
+        set $v [set offset::$v]
+    }
+    set e $edge
+    set r [expr {$t_pre_rise + $t_end}]
+    set k [expr {$t_kick_fall + $t_end}]
+    set f [expr {$t_sae_fall + $t_end}]
+    return [list \
+        [list 0 $vdd $t_pre_fall $vdd [expr {$t_pre_fall + $e}] 0 $r 0 [expr {$r + $e}] $vdd] \
+        [list 0 0 $t_kick 0 [expr {$t_kick + $e}] $vdd $k $vdd [expr {$k + $e}] 0] \
+        [list 0 0 $t_sae 0 [expr {$t_sae + $e}] $vdd $f $vdd [expr {$f + $e}] 0]]
+}
+
+# ngspice's alter of the three sources to the window ending t_end later
+proc offset::alter_window {t_end} {
+    set lines {}
+    foreach src {vpre vkick vsae} points [window {$&vsup} $t_end] {
+        set out {}
+        foreach {t v} $points {
+            lappend out "[format %.4g $t]n" $v
+        }
+        lappend lines "alter @${src}\[pwl\] = \[ [join $out { }] \]"
+    }
+    return [join $lines "\n    "]
+}
+
+# one trial's run and measures with its window ending t_end later. The SA's state is read in the next to last
+# ns of sae (the lowest sn and rn there), so that dout has had a ns to follow it when it is read; near its
+# threshold the latch first lifts both a and b, so sn and rn may both dip before one of them wins.
+proc offset::trial_run {t_end} {
+    set t [expr {$offset::t_decided + $t_end}]
+    return [string map [list @TFROM@ [expr {$t - 2.0}]n @TTO@ [expr {$t - 1.0}]n @TDEC@ ${t}n \
+        @THELD@ [expr {$offset::t_held + $t_end}]n @TSTOP@ [expr {$offset::t_stop + $t_end}]n @STEP@ 10p \
+        @TMAX@ ${offset::tmax_ps}p] {tran @STEP@ @TSTOP@ 0 @TMAX@
+  let half = v(vdd)[0]/2
+  let dbits = v(bl) - v(blb)
+  let dsae = 99
+  let ddec = -1
+  let dheld = -1
+  let snmin = -1
+  let rnmin = -1
+  let q0 = -1
+  let q1 = -1
+  meas tran dsae find dbits when v(sae)=half rise=1
+  meas tran ddec find v(dout) at=@TDEC@
+  meas tran dheld find v(dout) at=@THELD@
+  meas tran snmin min v(xcol.xsa.sn) from=@TFROM@ to=@TTO@
+  meas tran rnmin min v(xcol.xsa.rn) from=@TFROM@ to=@TTO@
+  meas tran q0 find v(xcol.xc0.q) at=@THELD@
+  meas tran q1 find v(xcol.xc1.q) at=@THELD@
+  let vsup = v(vdd)[0]}]
+}
+
+# deck
 proc offset::deck_text {header netlist} {
     variable steps
     variable range_fc
     variable patterns
     variable cell0
-    foreach v {t_pre_fall t_kick t_pulse t_sae t_decided t_pre_rise t_kick_fall t_sae_fall t_held t_stop edge} {
-        set $v [set offset::$v]
+    variable t_pulse
+    variable t_long
+    set sources {}
+    foreach points [window {{vdd}} 0] {
+        lappend sources [pwl $points]
     }
-    set e $edge
-    set pre [pwl [list 0 {{vdd}} $t_pre_fall {{vdd}} [expr {$t_pre_fall + $e}] 0 $t_pre_rise 0 [expr {$t_pre_rise + $e}] {{vdd}}]]
-    set kick [pwl [list 0 0 $t_kick 0 [expr {$t_kick + $e}] {{vdd}} $t_kick_fall {{vdd}} [expr {$t_kick_fall + $e}] 0]]
-    set sae [pwl [list 0 0 $t_sae 0 [expr {$t_sae + $e}] {{vdd}} $t_sae_fall {{vdd}} [expr {$t_sae_fall + $e}] 0]]
+    lassign $sources pre kick sae
     # unit pulse of 0.35 ns area: 0.05 ns edges, 0.3 ns flat
     set p0 $t_pulse
     set shape [pwl [list 0 0 $p0 0 [expr {$p0 + 0.05}] 1 [expr {$p0 + 0.35}] 1 [expr {$p0 + 0.4}] 0]]
@@ -118,8 +181,7 @@ proc offset::deck_text {header netlist} {
         }
         set first 0
         append loop [string map [list @PAT@ $pattern @TRIALS@ [expr {$steps + 2}] @RANGE@ $range_fc \
-            @TSAE@ ${t_sae}n @TDEC@ ${t_decided}n @THELD@ ${t_held}n @TSTOP@ ${t_stop}n @STEP@ 10p \
-            @TMAX@ ${offset::tmax_ps}p] {
+            @RUN@ [trial_run 0] @RUNLONG@ [trial_run $t_long] @LONG@ [alter_window $t_long] @SHORT@ [alter_window 0]] {
 let lo = -@RANGE@
 let hi = @RANGE@
 let k = 0
@@ -135,24 +197,25 @@ repeat @TRIALS@
     end
   end
   alter vq dc = $&qtry
-  tran @STEP@ @TSTOP@ 0 @TMAX@
-  let half = v(vdd)[0]/2
-  let dbits = v(bl) - v(blb)
-  let dsae = 99
-  let ddec = -1
-  let dheld = -1
-  let snmin = -1
-  let rnmin = -1
-  let q0 = -1
-  let q1 = -1
-  meas tran dsae find dbits when v(sae)=half rise=1
-  meas tran ddec find v(dout) at=@TDEC@
-  meas tran dheld find v(dout) at=@THELD@
-  meas tran snmin min v(xcol.xsa.sn) from=@TSAE@ to=@TDEC@
-  meas tran rnmin min v(xcol.xsa.rn) from=@TSAE@ to=@TDEC@
-  meas tran q0 find v(xcol.xc0.q) at=@THELD@
-  meas tran q1 find v(xcol.xc1.q) at=@THELD@
-  let vsup = v(vdd)[0]
+  @RUN@
+  let decided = 0
+  if snmin < 0.1*vsup
+    if rnmin > 0.5*vsup
+      let decided = 1
+    end
+  end
+  if rnmin < 0.1*vsup
+    if snmin > 0.5*vsup
+      let decided = 1
+    end
+  end
+  if decided = 0
+    echo @long @PAT@ $&k
+    @LONG@
+    destroy all
+    @RUNLONG@
+    @SHORT@
+  end
   echo @off @PAT@ $&k $&qtry $&dsae $&ddec $&dheld $&snmin $&rnmin $&q0 $&q1 $&vsup
   if k > 1
     if dheld > vsup/2
@@ -227,6 +290,17 @@ proc offset::parse {text} {
         }
     }
     return $trials
+}
+
+# trials run again with the long window, as "pattern k" pairs
+proc offset::long_trials {text} {
+    set out {}
+    foreach line [split $text \n] {
+        if {[regexp {^@long\s+(\S+)\s+(\S+)\s*$} $line -> p k]} {
+            lappend out [list $p [expr {int($k)}]]
+        }
+    }
+    return $out
 }
 
 # signed offset of one pattern, V: mean of d at the last dout = 1 and the last dout = 0
@@ -314,13 +388,24 @@ proc offset::figures {vos} {
             set worst [expr {abs($mv)}]
         }
     }
-    lappend lines "vos_mv = [format %.4f [expr {[dict get $vos [lindex $patterns 0]] * 1e3}]]"
+    if {"a" in $patterns} {
+        lappend lines "vos_mv = [format %.4f [expr {[dict get $vos a] * 1e3}]]"
+    }
     lappend lines "vos_worst_abs_mv = [format %.4f $worst]"
     return $lines
 }
 
-proc offset::main {} {
+proc offset::main {{argv {}}} {
     variable patterns
+    variable known
+    if {[llength $argv] > 0} {
+        foreach p $argv {
+            if {$p ni $known || [llength [lsearch -all -exact $argv $p]] > 1} {
+                error "usage: tclsh benches/offset.tcl \[PATTERN ...\], each of '$known' at most once, not '$argv'"
+            }
+        }
+        set patterns $argv
+    }
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
         set v($name) [require $name]
     }
@@ -347,12 +432,14 @@ proc offset::main {} {
     flush stdout
     set text [spice::run $deck $dir {^@offdone} "the offset search" "ngspice did not finish the search"]
     set trials [parse $text]
+    set long [long_trials $text]
     set vos [dict create]
     foreach p $patterns {
         dict set vos $p [judge $p [dict get $trials $p] $vdd]
         foreach t [dict get $trials $p] {
             lassign $t k q d out
-            puts "# $p trial $k: q = [format %+.4f $q] fC, d = [format %+.3f [expr {$d * 1e3}]] mV, dout [expr {$out > $vdd / 2}]"
+            set note [expr {[list $p [expr {int($k)}]] in $long ? " (undecided after [expr {$offset::t_decided - $offset::t_sae}] ns of sae, run again with [expr {$offset::t_decided + $offset::t_long - $offset::t_sae}])" : ""}]
+            puts "# $p trial $k: q = [format %+.4f $q] fC, d = [format %+.3f [expr {$d * 1e3}]] mV, dout [expr {$out > $vdd / 2}]$note"
         }
     }
     foreach line [figures $vos] {
@@ -361,7 +448,7 @@ proc offset::main {} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    if {[catch offset::main msg]} {
+    if {[catch {offset::main $::argv} msg]} {
         puts stderr "offset.tcl: $msg"
         puts "# offset.tcl failed: $msg"
         exit 1

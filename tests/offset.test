@@ -89,6 +89,14 @@ test offset-b-4 {every line is a comment or a figure "name = number"} -body {
     set bad
 } -result {}
 
+test offset-b-5 {one pattern run alone: its figures only, and vos_mv only where pattern a runs} -body {
+    set saved $offset::patterns
+    set offset::patterns {b}
+    set r [catch {offset::figures [dict create b -0.009]} out]
+    set offset::patterns $saved
+    list $r $out
+} -result {0 {{vos_b_mv = -9.0000} {scaled_vos_b_mv = -12.0000} {scaled_negative_vos_b_mv = 12.0000} {vos_worst_abs_mv = 9.0000}}}
+
 # ---------------------------------------------------------------------------------------------------------
 # (c) missing or garbled input
 
@@ -182,6 +190,12 @@ test offset-c-17 {the bench run outside signoff names what is missing} -body {
     array set ::env $saved
     list $r [string match {*SIGNOFF_HEADER is not set*} $msg]
 } -result {1 1}
+
+test offset-c-18 {a pattern the bench does not know, or one named twice, is refused before anything runs} -body {
+    set saved $offset::patterns
+    set r [list [catch {offset::main {c}} m1] [string match *usage* $m1] [catch {offset::main {a a}} m2] [string match *usage* $m2]]
+    lappend r [expr {$offset::patterns eq $saved}]
+} -result {1 1 1 1 1}
 
 file delete -force $scratch
 cleanupTests
