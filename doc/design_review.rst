@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit existed (R1 to R14), looked at again after the cell was rewired
 (R13, R14), reviewed a second time on the plan and the specification (S1 to S5), and the first whole-macro
-landing was reviewed on its netlists and waveforms (D1 to D8). Each row gives the failing case, its severity,
+landing was reviewed on its netlists and waveforms (D1 to D8); L1 was found in sign-off. Each row gives the failing case, its severity,
 what was done, and the bench or run that covers it. Whether a figure meets its limit is in the README's table
 and in ``signoff/pending``. Severity: *high* breaks a locked row or the function, *medium* erodes a margin or a
 figure's meaning, *low* is a documentation or coverage gap.
@@ -222,3 +222,21 @@ Review of the first landing
      - Ordered by one signal: the write drive's enable is eq's own fall (kd = not eq in nyq_wdrv), and the
        clamp lets go from the node that drives eq (ce = not e4 in nyq_pre).
      - ``pattern`` write hammer and ``margins`` at every corner.
+
+Found in sign-off
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - L1
+     - SA offset sigma 9.25 mV at ff_hot (limit 8): narrow nfet-pair fingers; run at tt only.
+     - high
+     - nfet pair one 2/0.3 finger a side ("Design failures", "SA offset at ff_hot").
+     - ``offset`` at five corners, extracted (sa_offset).

@@ -924,16 +924,15 @@ proc sa {} {
         foreach x {-1.2 1.2} {rect m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $S(h)}
     }]
     set tsae $S(t,1)
-    # cross-coupled nfets on the foot
+    # cross-coupled nfets on the foot: one 2/0.3 finger each, their sources shared at x = 0
     set A(h,n) [strip nyq_sa_latchn 2.0 4 0.42 {
         # T0 b, T1 s2, T2 a, T3 a and b
         track 1 -2.0 2.0
-        # s2 taps on both sides, between the drains of a and of b
-        foreach s {-1 1} {
-            tap3 [expr {0.75 * $s}] $S(t,1)
-            rect m3 [expr {min(0.56 * $s, 1.35 * $s)}] [expr {$S(t,1) - 0.165}] [expr {max(0.56 * $s, 1.35 * $s)}] [expr {$S(t,1) + 0.165}]
+        # s2 taps on both sides, under the s2 lines, so that s2 couples equally into a and b as it enables the foot
+        foreach x {-1.2 1.2} {
+            tap3 $x $S(t,1)
+            rect m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $S(h)
         }
-        foreach x {-1.2 1.2} {rect m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $S(h)}
         # foot, one 2 um finger at each end, drains joined under the pair
         set yf [expr {$S(yn) - 1.3}]
         foreach s {-1 1} {
@@ -944,16 +943,17 @@ proc sa {} {
             mcon [expr {1.78 * $s}] $yf h
         }
         rect m1 -1.925 [expr {$yf - 0.13}] 1.925 [expr {$yf + 0.13}]
-        foreach {xc tg xg xd} {-0.75 0 2.22 -2.22 0.75 2 -2.22 2.22} {
-            nunit $xc 0.5 0.15
-            ubar $xc 0.15 $tg n
-            track $tg [expr {min($xc, $xg)}] [expr {max($xc, $xg)}]
-            via1 $xg $S(t,$tg)
-            mcon $xc [npad 0.5]
-            rect m1 [expr {$xc - 0.115}] $yf [expr {$xc + 0.115}] [npad 0.5]
-            foreach x [list [expr {$xc - 0.44}] [expr {$xc + 0.44}]] {stub $x [npad 0.5] 3 v}
-            track 3 [expr {min($xc - 0.44, $xd)}] [expr {max($xc + 0.44, $xd)}]
-            via1 $xd $S(t,3)
+        mcon 0 $yf h
+        # Xna (drain a, gate b) left, Xnb (drain b, gate a) right
+        foreach {xg tg xl xd} {-0.295 0 2.22 -0.59 0.295 2 -2.22 0.59} {
+            nfet $xg 2.0 0.3
+            gate $xg $tg n
+            track $tg [expr {min($xg, $xl)}] [expr {max($xg, $xl)}]
+            via1 $xl $S(t,$tg)
+            stub $xd [expr {$S(yn) - 0.3}] 3 v
+            set xo [expr {$xd < 0 ? -2.22 : 2.22}]
+            track 3 [expr {min($xd, $xo)}] [expr {max($xd, $xo)}]
+            via1 $xo $S(t,3)
         }
         foreach x {-2.22 2.22} {vline $x 0 $S(h)}
     }]

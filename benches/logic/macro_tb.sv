@@ -4,14 +4,14 @@
 
 module macro_tb;
 
-  // The array's timing at the SPICE corner nearest each Liberty corner: the model bench's five-corner run of
-  // commit be10f0a (doc/model.md), ss_hot for the slow Liberty, tt for the typical, ff_hot for the fast
+  // The array's timing at the SPICE corner nearest each Liberty corner: the model bench's five-corner run
+  // (doc/model.md), ss_hot for the slow Liberty, tt for the typical, ff_hot for the fast
 `ifdef LIB_SLOW
-  parameter real T_DEC = 0.422, T_BL = 1.980, T_SA = 1.123, T_FLIP = 1.078, T_SETTLE = 0.683;
+  parameter real T_DEC = 0.424, T_BL = 1.975, T_SA = 1.131, T_FLIP = 1.085, T_SETTLE = 0.478;
 `elsif LIB_FAST
-  parameter real T_DEC = 0.273, T_BL = 0.420, T_SA = 0.520, T_FLIP = 0.543, T_SETTLE = 0.325;
+  parameter real T_DEC = 0.273, T_BL = 0.420, T_SA = 0.542, T_FLIP = 0.543, T_SETTLE = 0.241;
 `else
-  parameter real T_DEC = 0.325, T_BL = 0.983, T_SA = 0.798, T_FLIP = 0.495, T_SETTLE = 0.278;
+  parameter real T_DEC = 0.325, T_BL = 0.981, T_SA = 0.812, T_FLIP = 0.498, T_SETTLE = 0.249;
 `endif
   parameter real T_CYCLE  = 20.0;
   parameter real T_HIGH   = 10.0;  // clk high in the ordinary cycles

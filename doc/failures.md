@@ -668,3 +668,33 @@ not risen when clk fell at 2.8 ns, against 0.94 ns from clk to wle in a read. In
 parameters a write needs clk high for T_WSEQ + T_FLIP, 3.1 ns at ss_hot (model bench of commit be10f0a).
 Fix: none in the circuit; the datasheet gives a write's minimum clk high (3.1 ns, an estimate from the model, not
 measured on the whole macro) beside the read's 2.8 ns, and the bench reads at 2.8 ns between ordinary writes.
+
+## 30. SA offset at ff_hot: the nfet pair's narrow fingers
+
+Seen: the locked sa_offset row holds at every corner, and the offset bench had run with mismatch at tt alone. At
+all five (`signoff sim signoff/nyaqore.toml offset offset_b`, commit f711f44, extracted column, 40 fixed-seed
+samples a corner) the sigma was 5.27 mV at tt, 5.28 at ss_hot, 9.25 at ff_hot (limit 8), 4.44 at sf_cold and
+4.33 at fs_cold. At 1.62 V, -40 C the bench had stopped with "the SA did not decide": near its threshold the
+balanced latch resolves slowly there (a - b grew about e-fold in 2 ns at sf_cold), both sn and rn dip before one
+wins, and dout could still be moving when read. The bench now runs a trial again with 46 ns of sae where 6 ns
+did not decide, and reads the decision in the next to last ns of sae.
+Cause: the drawn cross-coupled nfet pair, two 0.5/0.15 fingers a side. In the kit's model a narrow, short nfet's
+threshold mismatch is its Pelgrom share times (0.064/L + 0.992)(0.245/W + 0.965)(0.056/(WL) + 0.999), 44 mV for
+one such finger and 31 mV for the pair of them, where the schematic's single 1/0.15 device has 20 mV; the pfets'
+mismatch has no such factors. At ff, 125 C the nfets' threshold is low, so they join the decision while a - b is
+still small. Reruns of that run's ff_hot decks with mismatch left on one group of devices (the others given
+mult = 1e6, which in the kit's subcircuit scales only the mismatch): 9.37 mV sigma from the nfet pair alone, 3.82
+from the pfet pair, 0.38 from the input switches, 0.44 from the rest of the SA.
+Fix: the nfet pair as one 2/0.3 finger a side (6.2 mV a device, the W/L of 1/0.15), sharing its source on the
+axis. Screened first on that run's extracted decks with the pair's devices replaced in the netlist (pattern a, 40
+seeds): 2/0.3 5.24 mV at ff_hot (1.76 from the nfet pair alone, 4.70 from the pfet pair), 2/0.5 5.28, 1.5/0.3
+5.44, 1/0.5 5.50; read access at ss, 1.62 V, -40 C (nominal) 4.650 ns for 2/0.3, 4.685 for 2/0.5, 4.80 for
+4/0.5, against 4.645. Drawn (layout/column.tcl), `signoff run signoff/column.toml`: DRC 0, LVS match, the
+planted fault cell_drain_stub caught, SIGNOFF PASS. On the drawn column: sigma 4.61 mV at tt, 4.65 at ss_hot,
+4.41 at ff_hot, 4.88 at sf_cold, 4.74 at fs_cold (means 9.1 to 11.3 mV, bl above blb, against 7.3 to 9.0
+before); read access 4.637 ns at
+ss, 1.62 V, -40 C and 4.420 at 125 C, sae to dout 1.392 ns at -40 C (1.408 before); the access bench's 20
+mismatch samples 4.69 to 5.0003 ns (sample 16 over the limit by 0.25 ps; six samples over it before, up to
+6.25 ns).
+Cost: the offset bench now runs 200 samples of pattern a and 40 of pattern b where it ran 40 of both, about 60
+CPU-minutes against 18; at sf_cold and fs_cold a quarter to a half of the trials take the long window.
