@@ -2,10 +2,12 @@
 # usage: tclsh benches/offset.tcl [PATTERN ...]   patterns a and b, both when none is named
 
 namespace eval offset {
-    # bisection
-    variable steps 11
-    # q range, fC: about +-200 mV on the bitlines
-    variable range_fc 9.0
+    # bisection: 72 fC in 2^13 steps, 0.009 fC (about 0.1 mV on the bitlines at tt)
+    variable steps 13
+    # q range, fC: at tt about +-400 mV on the bitlines. At 1.62 V, -40 C the kicked bitlines are held near their
+    # level in some mismatch samples, so that little of the charge reaches their difference (9 fC gave 8.9 mV at
+    # sf_cold in one), hence the wide range
+    variable range_fc 36.0
     # a: 15 qb nodes on bl (the slowest read's data); b: its mirror
     variable known {a b}
     variable patterns {a b}

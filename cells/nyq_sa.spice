@@ -17,12 +17,13 @@ Xpt tail s3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.
 * cross-coupled pfets: they take the decision, so their area sets the offset (2.4 um2, 3.8 mV a device)
 Xpa a b tail vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xpb b a tail vdd sky130_fd_pr__pfet_01v8 w=8 l=0.3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* cross-coupled nfets and foot. One 2/0.3 finger each, sources shared. The kit's mismatch of a short, narrow nfet
-* grows past its area's share (44 mV for a 0.5/0.15 finger), and at ff, 125 C the nfets turn on early in the
-* decision: two 0.5/0.15 fingers a side gave 9.3 mV of offset sigma there. 2/0.3 is 6.2 mV a device at the same
-* W/L as 1/0.15, so the latch resolves as fast at ss, 1.62 V, -40 C; 4.4 to 4.9 mV of sigma at the five corners.
-Xna a b foot vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.29 pd=4.58 ps=2.29
-Xnb b a foot vss sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.29 pd=4.58 ps=2.29
+* cross-coupled nfets and foot. One 1/0.3 finger each, sources shared. The kit's mismatch of a short, narrow nfet
+* grows past its area's share (44 mV for a 0.5/0.15 finger, 10.7 mV for 1/0.3), and at ff, 125 C the nfets turn
+* on early in the decision: two 0.5/0.15 fingers a side gave 9.3 mV of offset sigma there. No wider: a and b are
+* bitline load while sae = 0, and a wider nfet, turned on by a lifted bitline, couples it into the kicked one
+* (2/0.3 lost writes at fs, 1.62 V, -40 C under mismatch).
+Xna a b foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.145 pd=2.58 ps=1.29
+Xnb b a foot vss sky130_fd_pr__nfet_01v8 w=1 l=0.3 ad=0.29 as=0.145 pd=2.58 ps=1.29
 Xnf foot s2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * buffers: b high (blb above bl) sets, a high resets. NAND with s2: a and b follow a bitline that a write drives
 * high while sae = 0, and dout must keep the last read. Small, as a and b are bitline load while sae = 0.

@@ -238,5 +238,5 @@ Found in sign-off
    * - L1
      - SA offset sigma 9.25 mV at ff_hot (limit 8): narrow nfet-pair fingers; run at tt only.
      - high
-     - nfet pair one 2/0.3 finger a side ("Design failures", "SA offset at ff_hot").
+     - nfet pair one 1/0.3 finger a side ("Design failures", "SA offset at ff_hot").
      - ``offset`` at five corners, extracted (sa_offset).

@@ -924,7 +924,7 @@ proc sa {} {
         foreach x {-1.2 1.2} {rect m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $S(h)}
     }]
     set tsae $S(t,1)
-    # cross-coupled nfets on the foot: one 2/0.3 finger each, their sources shared at x = 0
+    # cross-coupled nfets on the foot: one 1/0.3 finger each, their sources shared at x = 0
     set A(h,n) [strip nyq_sa_latchn 2.0 4 0.42 {
         # T0 b, T1 s2, T2 a, T3 a and b
         track 1 -2.0 2.0
@@ -943,10 +943,13 @@ proc sa {} {
             mcon [expr {1.78 * $s}] $yf h
         }
         rect m1 -1.925 [expr {$yf - 0.13}] 1.925 [expr {$yf + 0.13}]
-        mcon 0 $yf h
+        # the shared source down to the foot's line
+        set ys [expr {$S(yn) - 0.5}]
+        mcon 0 $ys
+        rect m1 -0.115 $yf 0.115 $ys
         # Xna (drain a, gate b) left, Xnb (drain b, gate a) right
         foreach {xg tg xl xd} {-0.295 0 2.22 -0.59 0.295 2 -2.22 0.59} {
-            nfet $xg 2.0 0.3
+            nfet $xg 1.0 0.3
             gate $xg $tg n
             track $tg [expr {min($xg, $xl)}] [expr {max($xg, $xl)}]
             via1 $xl $S(t,$tg)

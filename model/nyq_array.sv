@@ -11,7 +11,7 @@
 
 module nyq_array #(
   parameter real T_DEC    = 0.48,  // wle to row line
-  parameter real T_BL     = 1.90,  // row line to sae: kick, bitlines and replica
+  parameter real T_BL     = 1.89,  // row line to sae: kick, bitlines and replica
   parameter real T_SA     = 1.39,  // sae to dout: SA, latch and output
   parameter real T_FLIP   = 0.50,  // row line high with wen until the cell has flipped
   parameter real T_SETTLE = 0.20,  // row line fall until the flipped cell is latched

@@ -13,7 +13,7 @@ module nyq_macro #(
   // read access, by part
   parameter real T_SEQ    = 0.86,  // clk rise to wle: sequencer
   parameter real T_DEC    = 0.48,  // wle to row line: decoder and row driver
-  parameter real T_BL     = 1.90,  // row line to sae: kick, bitlines and replica
+  parameter real T_BL     = 1.89,  // row line to sae: kick, bitlines and replica
   parameter real T_SA     = 1.39,  // sae to dout: SA, latch and output
   // the rest of the sequencer
   parameter real T_PREF   = 0.20,  // clk rise to pre fall

@@ -156,10 +156,15 @@ def margin_section(build):
     lines = ["### Sense amplifier offset and cell margins", "",
              "Fixed-seed mismatch samples; mean and standard deviation of the samples' own figures. Extracted "
              "column.", ""]
-    vos = samples(build, "offset", "tt", "vos_mv")
-    m, s = stats(vos)
-    lines += [f"SA input offset at tt, {len(vos)} samples: mean {m:.2f} mV, sigma {s:.2f} mV (limit: sigma at most "
-              "8 mV).", ""]
+    offs = []
+    for c in CORNERS:
+        vos = samples(build, "offset", c, "vos_mv")
+        m, s = stats(vos)
+        offs.append([CORNER_TEXT[c], str(len(vos)), f"{m:.2f}", f"{s:.2f}"])
+    lines += ["SA input offset on the column's own floating bitlines, a 0 read into a bitline that 15 cells storing 1 "
+              "load (offset bench, pattern a); positive where bl must lie above blb. Limit: sigma at most 8 mV.", ""]
+    lines += table(["corner", "samples", "mean (mV)", "sigma (mV)"], offs)
+    lines += [""]
     rows = []
     for c in CORNERS:
         hold = samples(build, "hnm", f"{c}_vdd_1.62", "hnm_mv")

@@ -1,6 +1,7 @@
 """Prints a model bench run's parameters beside the transistor figures (make model).
 
-usage: python3 scripts/model_report.py RUN_DIR
+usage: python3 scripts/model_report.py RUN_DIR           the parameters beside the transistors, corner by corner
+       python3 scripts/model_report.py --table RUN_DIR   the same run as doc/model.md's table of figures (Markdown)
 """
 
 import os
@@ -26,7 +27,43 @@ ROWS = [
 ]
 
 
+def table(out_dir):
+    """doc/model.md's figures table: one column a corner, every corner of the run required"""
+    dirs = model_runs.corner_dirs(out_dir)
+    missing = [c for c in model_runs.CORNERS if c not in dirs]
+    if missing:
+        raise SystemExit(f"{out_dir} holds no model bench run at {', '.join(missing)}")
+    runs = {c: model_runs.read_run(d) for c, d in dirs.items()}
+    bound = {c: model_runs.bound_cases(d) for c, d in dirs.items()}
+    corners = model_runs.CORNERS
+    rows = []
+    for name, _, macro in ROWS[:4]:
+        rows.append([f"{name} (ns), model / macro"] +
+                    [f"{runs[c][0][name]:.3f} / {runs[c][1][macro]:.3f}" for c in corners])
+    rows.append(["read access (ns), model / macro"] +
+                [f"{runs[c][1]['t_access_model_ns']:.3f} / {runs[c][1]['t_access_ns']:.3f}" for c in corners])
+    rows.append(["access_error_pct (at most 15)"] + [f"{runs[c][1]['access_error_pct']:.2f}" for c in corners])
+    for name, _, _ in ROWS[4:]:
+        rows.append([f"{name} (ns)"] + [f"{runs[c][0][name]:.3f}" for c in corners])
+    for node in ("Q", "QB", "Q2", "Q2B"):
+        for v in (1, 0):
+            key = f"QCRIT_{node}_{v}"
+            rows.append([f"{key} (fC)"] + [f"{runs[c][0][key]:.4g}" +
+                                          (" (bound)" if (node.lower(), v) in bound[c] else "") for c in corners])
+    rows.append(["6T lowest Qcrit (fC)"] + [f"{runs[c][1]['qcrit_6t_min_fc']:.2f}" for c in corners])
+    rows.append(["qcrit_ratio_model (at least 1.5, row at tt)"] +
+                [f"{runs[c][1]['qcrit_ratio_model']:.3f}" for c in corners])
+    rows.append(["bl - blb at sae, row deck (mV)"] + [f"{runs[c][1]['dv_sae_mv']:.1f}" for c in corners])
+    print("| figure | " + " | ".join(corners) + " |")
+    print("|---|" + "---|" * len(corners))
+    for r in rows:
+        print("| " + " | ".join(r) + " |")
+
+
 def main(argv):
+    if len(argv) == 3 and argv[1] == "--table":
+        table(argv[2])
+        return
     if len(argv) != 2:
         raise SystemExit(__doc__)
     dirs = model_runs.corner_dirs(argv[1])

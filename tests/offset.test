@@ -158,7 +158,7 @@ test offset-c-11 {dout that disagrees with the line that fell} -body {
 } -returnCodes error -match glob -result {*line fell*}
 
 test offset-c-12 {no change within the range: an offset beyond +-range} -body {
-    offset::judge a [synthetic a 0.5 0.0 0.02] 1.8
+    offset::judge a [synthetic a [expr {2.0 * $offset::range_fc * 0.02}] 0.0 0.02] 1.8
 } -returnCodes error -match glob -result {*no change within the range*}
 
 test offset-c-13 {the cells do not hold the pattern} -body {

@@ -7,11 +7,11 @@ module macro_tb;
   // The array's timing at the SPICE corner nearest each Liberty corner: the model bench's five-corner run
   // (doc/model.md), ss_hot for the slow Liberty, tt for the typical, ff_hot for the fast
 `ifdef LIB_SLOW
-  parameter real T_DEC = 0.424, T_BL = 1.975, T_SA = 1.131, T_FLIP = 1.085, T_SETTLE = 0.478;
+  parameter real T_DEC = 0.424, T_BL = 1.980, T_SA = 1.126, T_FLIP = 1.076, T_SETTLE = 0.477;
 `elsif LIB_FAST
-  parameter real T_DEC = 0.273, T_BL = 0.420, T_SA = 0.542, T_FLIP = 0.543, T_SETTLE = 0.241;
+  parameter real T_DEC = 0.273, T_BL = 0.420, T_SA = 0.530, T_FLIP = 0.547, T_SETTLE = 0.232;
 `else
-  parameter real T_DEC = 0.325, T_BL = 0.981, T_SA = 0.812, T_FLIP = 0.498, T_SETTLE = 0.249;
+  parameter real T_DEC = 0.325, T_BL = 0.983, T_SA = 0.803, T_FLIP = 0.494, T_SETTLE = 0.248;
 `endif
   parameter real T_CYCLE  = 20.0;
   parameter real T_HIGH   = 10.0;  // clk high in the ordinary cycles

@@ -112,11 +112,12 @@ bitline difference at sae on the drawn column: three attempts").
 nyq_sa is a pfet latch whose nodes a and b follow the bitlines through two minimum nfet switches while sae is
 low. sae opens the switches two stages before the latch's tail turns on, so the latch's own swing never reaches
 the floating bitlines: the kickback of a pfet input pair gave about +-50 mV of systematic offset that depended
-on the data (D2). The cross-coupled pfets (8/0.3 um) take the decision; the cross-coupled nfets (2/0.3 um, one
+on the data (D2). The cross-coupled pfets (8/0.3 um) take the decision; the cross-coupled nfets (1/0.3 um, one
 finger each) join it as a and b pass their threshold, early at ff, 125 C. The kit's mismatch of a narrow,
-minimum-length nfet is far above its area's share, so the nfets are no narrower or shorter than that: drawn as
-0.5/0.15 fingers they set most of the offset at ff, 125 C ("Design failures", "SA offset at ff_hot: the nfet
-pair's narrow fingers"). A static SR latch after it holds dout, so only the next sae changes it.
+minimum-length nfet is far above its area's share: drawn as 0.5/0.15 fingers the nfets set most of the offset at
+ff, 125 C. They are no wider either, as a and b are bitline load while sae is low, and a wider nfet lost writes
+at fs, 1.62 V, -40 C ("Design failures", "SA offset at ff_hot: the nfet pair's narrow fingers"). A static SR
+latch after it holds dout, so only the next sae changes it.
 
 ## Margins under mismatch
 

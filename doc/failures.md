@@ -679,22 +679,29 @@ balanced latch resolves slowly there (a - b grew about e-fold in 2 ns at sf_cold
 wins, and dout could still be moving when read. The bench now runs a trial again with 46 ns of sae where 6 ns
 did not decide, and reads the decision in the next to last ns of sae.
 Cause: the drawn cross-coupled nfet pair, two 0.5/0.15 fingers a side. In the kit's model a narrow, short nfet's
-threshold mismatch is its Pelgrom share times (0.064/L + 0.992)(0.245/W + 0.965)(0.056/(WL) + 0.999), 44 mV for
+threshold mismatch is its Pelgrom share times (0.064/L + 0.992)(0.245/W + 0.965)(0.056/(WL) + 0.999): 44 mV for
 one such finger and 31 mV for the pair of them, where the schematic's single 1/0.15 device has 20 mV; the pfets'
 mismatch has no such factors. At ff, 125 C the nfets' threshold is low, so they join the decision while a - b is
 still small. Reruns of that run's ff_hot decks with mismatch left on one group of devices (the others given
 mult = 1e6, which in the kit's subcircuit scales only the mismatch): 9.37 mV sigma from the nfet pair alone, 3.82
 from the pfet pair, 0.38 from the input switches, 0.44 from the rest of the SA.
-Fix: the nfet pair as one 2/0.3 finger a side (6.2 mV a device, the W/L of 1/0.15), sharing its source on the
-axis. Screened first on that run's extracted decks with the pair's devices replaced in the netlist (pattern a, 40
-seeds): 2/0.3 5.24 mV at ff_hot (1.76 from the nfet pair alone, 4.70 from the pfet pair), 2/0.5 5.28, 1.5/0.3
-5.44, 1/0.5 5.50; read access at ss, 1.62 V, -40 C (nominal) 4.650 ns for 2/0.3, 4.685 for 2/0.5, 4.80 for
-4/0.5, against 4.645. Drawn (layout/column.tcl), `signoff run signoff/column.toml`: DRC 0, LVS match, the
-planted fault cell_drain_stub caught, SIGNOFF PASS. On the drawn column: sigma 4.61 mV at tt, 4.65 at ss_hot,
-4.41 at ff_hot, 4.88 at sf_cold, 4.74 at fs_cold (means 9.1 to 11.3 mV, bl above blb, against 7.3 to 9.0
-before); read access 4.637 ns at
-ss, 1.62 V, -40 C and 4.420 at 125 C, sae to dout 1.392 ns at -40 C (1.408 before); the access bench's 20
-mismatch samples 4.69 to 5.0003 ns (sample 16 over the limit by 0.25 ps; six samples over it before, up to
-6.25 ns).
-Cost: the offset bench now runs 200 samples of pattern a and 40 of pattern b where it ran 40 of both, about 60
-CPU-minutes against 18; at sf_cold and fs_cold a quarter to a half of the trials take the long window.
+Screening, on that run's extracted decks with the pair's devices replaced in the netlist (pattern a, 40 seeds,
+ff_hot): one finger a side of 2/0.3 gave 5.24 mV (1.76 from the nfet pair alone, 4.70 from the pfet pair), 2/0.5
+5.28, 1.5/0.3 5.44, 1/0.5 5.50, 1/0.3 5.76; read access at ss, 1.62 V, -40 C (nominal) 4.650 ns for 2/0.3, 4.643
+for 1/0.3, 4.685 for 2/0.5 and 4.80 for 4/0.5, against 4.645.
+Attempt 1, not kept: 2/0.3, drawn, commit 7dd744d. Sigma 4.61 mV at tt, 4.65 ss_hot, 4.41 ff_hot, 4.88 sf_cold,
+4.74 fs_cold; but its CI run lost writes in three of the margins bench's ten samples at fs_cold. The margins deck
+holds sae low, so a and b stay on the bitlines through a write; a wider nfet, turned on by the lifted bitline,
+hangs its channel on the kicked one. That run's fs_cold margins deck over seeds 1 to 20 with only the pair's two
+lines changed (the same draws elsewhere): 1/0.15 (the old pair's area) and 1/0.2, 1/0.25 and 1/0.3 lost a write in
+one sample (seed 2), 1.5/0.3 in two, 2/0.3 in four. The write of 1 at fs_cold is the cell's known weak point
+(design review F4), so the pair must not load it more than the old one did.
+Attempt 2, kept: 1/0.3 (10.7 mV a device), drawn (layout/column.tcl), sources shared on the axis. `signoff run
+signoff/column.toml`: DRC 0, LVS match, cell_drain_stub caught, SIGNOFF PASS. On the drawn column: sigma 6.31 mV
+at tt, 6.36 ss_hot, 6.50 ff_hot, 6.41 sf_cold, 6.20 fs_cold (means 9.6 to 12.1 mV, bl above blb, against 7.3 to
+9.0 before); the margins bench wrote every sample at fs_cold; read access 4.626 ns at ss, 1.62 V, -40 C and 4.42
+at 125 C, sae to dout 1.388 ns at -40 C (1.408 before); the access bench's 20 mismatch samples 4.65 to 4.97 ns.
+In one sf_cold sample 9 fC put only 8.9 mV between the bitlines, held near their kicked level, and the offset
+lay outside the bench's range; the range is now 36 fC, with two more bisection steps.
+Cost: the offset bench runs 200 samples of pattern a and 40 of pattern b where it ran 40 of both, about 75
+CPU-minutes against 18; at sf_cold and fs_cold a third to a half of the trials take the long window.

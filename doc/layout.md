@@ -126,7 +126,7 @@ sa, wdrv_caps, column), so a changed schematic redraws one block.
      tail track or the gate track in each row, so that a and b couple to each other through the crossing gates
      only;
   3. the s3 inverter and the 2.5 um tail pfet;
-  4. the cross-coupled nfets na and nb, one 2/0.3 um finger each on either side of the axis, their sources
+  4. the cross-coupled nfets na and nb, one 1/0.3 um finger each on either side of the axis, their sources
      shared on it, and the 4 um foot as one 2 um finger at each end, its drains joined to the shared source on
      first metal under the pair; s2 is tapped up to its third-metal lines at -1.2 and +1.2 um;
   5. the input switches il and ir at the bitlines (bitline contact outside, latch node inside) and the s1 and s2
