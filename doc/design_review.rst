@@ -205,8 +205,9 @@ Review of the first landing
        each in place of ``.ic``; a step cap of 25 ps in the qcrit and offset searches, the qcrit case judged
        2.5 ns after the strike, the offset deck straight to gmin stepping, the hold margin in 2 mV steps
        (Design failures, "CI compute with the extracted column", three attempts); the CPU-minutes are printed
-       by ``.ci/run`` against the budget of 150. Still missed (332.7 and 385.6 CPU-minutes in the CI runs of
-       commits 85c018f and a70027d, with the model bench and the logic benches; 318.6 and 344.9 in those of e200560 and 765dc0a),
+       by ``.ci/run`` against the budget of 150. Still missed (266.6 CPU-minutes in the CI run of commit 81468b4,
+       with the offset bench at five corners; 332.7 and 385.6 in those of commits 85c018f and a70027d, with the
+       model bench and the logic benches; 318.6 and 344.9 in those of e200560 and 765dc0a),
        listed in ``signoff/pending`` (ci_compute).
      - ``.ci/run``.
    * - D7

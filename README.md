@@ -78,52 +78,52 @@ critical charge of every node and stored value beside the 6T reference, and the 
 
 Written by scripts/readme_results.py from build/signoff; do not edit.
 
-From the CI run of commit 85c018f (`.ci/run` on a clean clone, 8 cores, six simulations side by side; 332.7 CPU-minutes). Netlist is signoff's label of each row's figures: extracted where every listed block was its layout's extracted netlist, schematic where any was a schematic, configured where a command bench chose its own. In signoff/nyaqore.toml the column nyq_col is its extracted netlist in every bench (its [[cell]] layout) and the other blocks are schematics, so those rows read schematic; qcrit takes the lower of the extracted column and the schematic column with its estimated wire; hnm carves row 0's cell from the extracted column. A row not measured had a run that gave no figure; signoff/pending gives its figures and reason.
+From the CI run of commit 81468b4 (`.ci/run` on a clean clone, 8 cores, seven simulations side by side; 266.6 CPU-minutes). Netlist is signoff's label of each row's figures: extracted where every listed block was its layout's extracted netlist, schematic where any was a schematic, configured where a command bench chose its own. In signoff/nyaqore.toml the column nyq_col is its extracted netlist in every bench (its [[cell]] layout) and the other blocks are schematics, so those rows read schematic; qcrit takes the lower of the extracted column and the schematic column with its estimated wire; hnm carves row 0's cell from the extracted column. A row not measured had a run that gave no figure; signoff/pending gives its figures and reason.
 
 | configuration | row | limit | worst | unit | where | status | netlist |
 |---|---|---|---|---|---|---|---|
-| nyaqore.toml | pattern_tt | at least 256 | 256 | bits | tt | met on the schematic | schematic |
 | nyaqore.toml | hammer | at least 128 | 128 | bits | tt | met on the schematic | schematic |
-| nyaqore.toml | device_stress | at most 2 | 2.1979 | V | ff_hot | missed on the schematic | schematic |
-| nyaqore.toml | bitline_floor | at least -0.3 | -0.31056 | V | sf_cold | missed on the schematic | schematic |
-| nyaqore.toml | read_disturb_margin | at least 0 (3sigma) | 869.22 | mV | sf_cold, 3sigma of 10 samples | met on the schematic | schematic |
-| nyaqore.toml | write_margin | at least 0 (3sigma) | 0.42795 | ns | ff_hot, 3sigma of 10 samples | met on the schematic | schematic |
-| nyaqore.toml | read_disturb_margin_4sigma | at most 0.25 (sigma/mean) | 0.078674 |  | sf_cold, sigma/mean of 10 samples | met on the schematic | schematic |
-| nyaqore.toml | write_margin_4sigma | at most 0.25 (sigma/mean) | 0.098508 |  | fs_cold, sigma/mean of 10 samples | met on the schematic | schematic |
-| nyaqore.toml | access_mismatch | at most 5 | 6.2479 | ns | ss_hot temp=-40 sample 9 | missed on the schematic | schematic |
+| nyaqore.toml | device_stress | at most 2 | 2.1948 | V | ff_hot | missed on the schematic | schematic |
+| nyaqore.toml | bitline_floor | at least -0.3 | -0.31106 | V | sf_cold | missed on the schematic | schematic |
+| nyaqore.toml | read_disturb_margin | at least 0 (3sigma) | 732.21 | mV | sf_cold, 3sigma of 10 samples | met on the schematic | schematic |
+| nyaqore.toml | write_margin | at least 0 (3sigma) | 0.34123 | ns | ff_hot, 3sigma of 10 samples | met on the schematic | schematic |
+| nyaqore.toml | read_disturb_margin_4sigma | at most 0.25 (sigma/mean) | 0.11309 |  | sf_cold, sigma/mean of 10 samples | met on the schematic | schematic |
+| nyaqore.toml | write_margin_4sigma | at most 0.25 (sigma/mean) | 0.13399 |  | ff_hot, sigma/mean of 10 samples | met on the schematic | schematic |
+| nyaqore.toml | access_mismatch | at most 5 | 4.9709 | ns | ss_hot temp=-40 sample 19 | met on the schematic | schematic |
 | nyaqore.toml | access_data_mismatch | at least 16 | 16 | bits | ss_hot temp=-40 sample 1 | met on the schematic | schematic |
-| nyaqore.toml | dv_sae_min_mv | at least 65 | 37.794 | mV | sf_cold | missed on the schematic | schematic |
-| nyaqore.toml | dv_sae_min_mv_cold | at least 65 | 43.277 | mV | ss_hot temp=-40 | missed on the schematic | schematic |
-| nyaqore.toml | bias_startup | at most 500 | -6.0401 | ns | sf_cold | met on the schematic | schematic |
+| nyaqore.toml | dv_sae_min_mv | at least 65 | 37.916 | mV | sf_cold | missed on the schematic | schematic |
+| nyaqore.toml | dv_sae_min_mv_cold | at least 65 | 43.4 | mV | ss_hot temp=-40 | missed on the schematic | schematic |
 | nyaqore.toml | kick_on_cold | at least 1 | 1 |  | sf_cold | met on the schematic | schematic |
 | nyaqore.toml | kick_off_high | at most 0 | 0 |  | tt | met on the schematic | schematic |
 | nyaqore.toml | write_kick_on | at least 1 | 1 |  | tt | met on the schematic | schematic |
 | nyaqore.toml | write_kick_off_high | at most 0 | 0 |  | ff_hot | met on the schematic | schematic |
-| nyaqore.toml | sense_margin_a | at most 65 (3sigma) | 32.378 | mV | tt, 3sigma of 40 samples | met on the schematic | schematic |
-| nyaqore.toml | sense_margin_a_negative | at most 65 (3sigma) | 9.765 | mV | tt, 3sigma of 40 samples | met on the schematic | schematic |
-| nyaqore.toml | sense_margin_b | at most 65 (3sigma) | 32.403 | mV | tt, 3sigma of 40 samples | met on the schematic | schematic |
-| nyaqore.toml | sense_margin_b_negative | at most 65 (3sigma) | 9.9202 | mV | tt, 3sigma of 40 samples | met on the schematic | schematic |
+| nyaqore.toml | sense_margin_a | at most 65 (3sigma) | 40.097 | mV | tt, 3sigma of 40 samples | met on the schematic | schematic |
+| nyaqore.toml | sense_margin_a_negative | at most 65 (3sigma) | 10.398 | mV | tt, 3sigma of 40 samples | met on the schematic | schematic |
+| nyaqore.toml | sense_margin_b | at most 65 (3sigma) | 40.034 | mV | tt, 3sigma of 40 samples | met on the schematic | schematic |
+| nyaqore.toml | sense_margin_b_negative | at most 65 (3sigma) | 10.51 | mV | tt, 3sigma of 40 samples | met on the schematic | schematic |
+| nyaqore.toml | model_qcrit_ratio | at least 1.5 | 2.4425 | x | tt | met on the schematic | schematic |
+| nyaqore.toml | pattern | at least 256 | 256 | bits | tt | met on the schematic | schematic |
+| nyaqore.toml | qcrit | at least 1.5 | 1.775 | x | ff_hot | met on the schematic | schematic |
+| nyaqore.toml | read_access | at most 5 | 4.6257 | ns | ss_hot temp=-40 | met on the schematic | schematic |
+| nyaqore.toml | sa_offset | at most 8 (sigma) | 6.5025 | mV | ff_hot, sigma of 40 samples | met on the schematic | schematic |
+| nyaqore.toml | hold_margin | at least 200 (3sigma) | 665.38 | mV | sf_cold vdd=1.62, 3sigma of 30 samples | met | configured |
+| nyaqore.toml | standby | at most 2 | 0.051534 | uA | ff_hot | met on the schematic | schematic |
+| nyaqore.toml | supply | at most 150 | 383.4 | uA | tt | missed on the schematic | schematic |
+| nyaqore.toml | model_access | at most 15 | 0.88749 | % | fs_cold | met on the schematic | schematic |
+| nyaqore.toml | q2_never_flips | at least 10 | 1.775 | x | ff_hot | missed on the schematic (stretch) | schematic |
+| nyaqore.toml | pattern_tt | at least 256 | 256 | bits | tt | met on the schematic | schematic |
+| nyaqore.toml | bias_startup | at most 500 | -6.0395 | ns | sf_cold | met on the schematic | schematic |
 | nyaqore.toml | logic_reset | at most 0 | 0 | failures | tt | met | configured |
 | nyaqore.toml | logic_rtl | at most 0 | 0 | failures | tt | met | configured |
 | nyaqore.toml | flow_violations | at most 0 | 0 | violations | tt | met | configured |
 | nyaqore.toml | flow_slack_slow | at least 0 | 0.244 | ns | tt | met | configured |
 | nyaqore.toml | flow_slack_fast | at least 0 | 0.245 | ns | tt | met | configured |
-| nyaqore.toml | model_qcrit_ratio | at least 1.5 | 2.4425 | x | tt | met on the schematic | schematic |
-| nyaqore.toml | pattern | at least 256 | 256 | bits | tt | met on the schematic | schematic |
-| nyaqore.toml | qcrit | at least 1.5 | 1.775 | x | ff_hot | met on the schematic | schematic |
-| nyaqore.toml | read_access | at most 5 | 4.6448 | ns | ss_hot temp=-40 | met on the schematic | schematic |
-| nyaqore.toml | sa_offset | at most 8 (sigma) | 5.2679 | mV | tt, sigma of 40 samples | met on the schematic | schematic |
-| nyaqore.toml | hold_margin | at least 200 (3sigma) | 665.38 | mV | sf_cold vdd=1.62, 3sigma of 30 samples | met | configured |
-| nyaqore.toml | standby | at most 2 | 0.051534 | uA | ff_hot | met on the schematic | schematic |
-| nyaqore.toml | supply | at most 150 | 382.57 | uA | tt | missed on the schematic | schematic |
-| nyaqore.toml | model_access | at most 15 | 1.2371 | % | fs_cold | met on the schematic | schematic |
-| nyaqore.toml | q2_never_flips | at least 10 | 1.775 | x | ff_hot | missed on the schematic (stretch) | schematic |
 | column.toml | column_rw | at least 4 | 4 | bits | tt | met | extracted |
 
 <!-- end of results -->
 
-Read access by part at ss, 1.62 V, -40 C (access bench, CI run of commit 85c018f): clk to wle 0.86 ns, wle to the
-row line 0.48 ns, row line to sae 1.89 ns, sae to dout 1.41 ns; 4.65 ns in all.
+Read access by part at ss, 1.62 V, -40 C (access bench, CI run of commit 81468b4): clk to wle 0.86 ns, wle to the
+row line 0.48 ns, row line to sae 1.89 ns, sae to dout 1.39 ns; 4.63 ns in all.
 
 ## Commands
 

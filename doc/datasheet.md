@@ -4,8 +4,8 @@ Nyaqore is a 128-bit SRAM macro, 16 words of 8 bits, on SKY130 at 1.8 V (1.62 to
 meant for register files and small caches that must keep their data through particle strikes at ground level.
 Each bit is an 8T-SER cell that holds its value on four nodes (Q, Qb, Q2, Q2b), sized so that no node and no
 stored value flips below 1.5 times the critical charge (Qcrit) of a plain 6T cell drawn at the same rules. A read
-or a write takes one clock cycle, and a read returns its word 4.64 ns after the clock's rising edge at the slow
-corner, 1.62 V and -40 C (CI run of commit 85c018f, extracted column; the limit is 5 ns, and under mismatch
+or a write takes one clock cycle, and a read returns its word 4.63 ns after the clock's rising edge at the slow
+corner, 1.62 V and -40 C (CI run of commit 81468b4, extracted column; the limit is 5 ns, and under mismatch
 some samples are slower, see "Read access").
 
 Every figure below names the run that made it and says whether it comes from the behavioural model, the
@@ -71,7 +71,7 @@ which is why the write's figure is the larger.
 
 ## Figures
 
-From the CI run of commit 85c018f (`.ci/run` on a clean clone, 8 cores, six simulations side by side). Corners: tt (tt, 1.80 V, 27 C); ss_hot (ss, 1.62 V, 125 C); ff_hot (ff, 1.98 V, 125 C); sf_cold (sf, 1.62 V, -40 C); fs_cold (fs, 1.62 V, -40 C).
+From the CI run of commit 81468b4 (`.ci/run` on a clean clone, 8 cores, seven simulations side by side). Corners: tt (tt, 1.80 V, 27 C); ss_hot (ss, 1.62 V, 125 C); ff_hot (ff, 1.98 V, 125 C); sf_cold (sf, 1.62 V, -40 C); fs_cold (fs, 1.62 V, -40 C).
 
 ### Critical charge
 
@@ -99,20 +99,20 @@ Clock rise to the last dout crossing 50 %, in the access bench's slowest read (a
 
 | condition | access (ns, at most 5) | clk to wle | wle to row line | row line to sae | sae to dout | smallest bl - blb at sae (mV) |
 |---|---|---|---|---|---|---|
-| ss, 1.62 V, -40 C | 4.64 | 0.864 | 0.48 | 1.89 | 1.41 | 43.3 |
-| ss, 1.62 V, 125 C | 4.42 | 0.858 | 0.426 | 1.99 | 1.14 | 39.8 |
+| ss, 1.62 V, -40 C | 4.63 | 0.864 | 0.48 | 1.89 | 1.39 | 43.4 |
+| ss, 1.62 V, 125 C | 4.42 | 0.858 | 0.426 | 1.99 | 1.15 | 39.8 |
 
-Under fixed-seed mismatch of the replica, its comparator, the SAs and the cells (20 samples at ss, 1.62 V, -40 C) read access spans 4.62 to 6.25 ns, and 6 of the 20 samples take longer than 5 ns.
+Under fixed-seed mismatch of the replica, its comparator, the SAs and the cells (20 samples at ss, 1.62 V, -40 C) read access spans 4.65 to 4.97 ns, and 0 of the 20 samples take longer than 5 ns.
 
 The behavioural model's read access against the whole macro's at each corner (model bench: the model's parts from block runs, the macro's from the access deck at the same corner, extracted column):
 
 | corner | model (ns) | transistors (ns) | error (%, at most 15) |
 |---|---|---|---|
-| tt | 2.66 | 2.68 | 0.579 |
-| ss_hot | 4.38 | 4.42 | 0.859 |
-| ff_hot | 1.67 | 1.67 | 0.407 |
-| sf_cold | 3.41 | 3.44 | 0.62 |
-| fs_cold | 4.08 | 4.03 | 1.24 |
+| tt | 2.67 | 2.69 | 0.665 |
+| ss_hot | 4.38 | 4.42 | 0.827 |
+| ff_hot | 1.68 | 1.68 | 0.456 |
+| sf_cold | 3.43 | 3.44 | 0.537 |
+| fs_cold | 4.06 | 4.02 | 0.887 |
 
 The read at ss, 1.62 V, -40 C (scripts/read_waveform.py, the same run's deck rerun with its waveforms written out):
 
@@ -122,22 +122,30 @@ The read at ss, 1.62 V, -40 C (scripts/read_waveform.py, the same run's deck rer
 
 | figure | value | limit | condition |
 |---|---|---|---|
-| supply current, reads and writes alternating at 50 MHz, every write flipping 8 bits | 382.6 uA | 150 uA | tt, 1.80 V, 27 C |
+| supply current, reads and writes alternating at 50 MHz, every write flipping 8 bits | 383.4 uA | 150 uA | tt, 1.80 V, 27 C |
 | array standby current (vdda, all cells written) | 51.5 nA | 2 uA | ff, 1.98 V, 125 C |
 
 ### Sense amplifier offset and cell margins
 
 Fixed-seed mismatch samples; mean and standard deviation of the samples' own figures. Extracted column.
 
-SA input offset at tt, 40 samples: mean 8.48 mV, sigma 5.27 mV (limit: sigma at most 8 mV).
+SA input offset on the column's own floating bitlines, a 0 read into a bitline that 15 cells storing 1 load (offset bench, pattern a); positive where bl must lie above blb. Limit: sigma at most 8 mV.
+
+| corner | samples | mean (mV) | sigma (mV) |
+|---|---|---|---|
+| tt, 1.80 V, 27 C | 40 | 11.14 | 6.31 |
+| ss, 1.62 V, 125 C | 40 | 9.63 | 6.36 |
+| ff, 1.98 V, 125 C | 40 | 12.07 | 6.50 |
+| sf, 1.62 V, -40 C | 40 | 9.67 | 6.41 |
+| fs, 1.62 V, -40 C | 40 | 9.93 | 6.20 |
 
 | corner | hold margin at 1.62 V, 30 samples (mV) | read-disturb margin, 10 samples (mV) | write margin, 10 samples (ns) |
 |---|---|---|---|
-| tt | 762 / 17 / 711 | 1472 / 55 / 1308 | 1.15 / 0.03 / 1.04 |
-| ss_hot | 752 / 17 / 700 | 1429 / 31 / 1338 | 1.38 / 0.11 / 1.05 |
-| ff_hot | 732 / 17 / 680 | 1272 / 73 / 1054 | 0.58 / 0.05 / 0.43 |
-| sf_cold | 717 / 17 / 665 | 1138 / 90 / 869 | 2.19 / 0.06 / 2.01 |
-| fs_cold | 820 / 18 / 767 | 1596 / 0 / 1595 | 1.18 / 0.12 / 0.83 |
+| tt | 762 / 17 / 711 | 1452 / 71 / 1238 | 1.15 / 0.05 / 1.00 |
+| ss_hot | 752 / 17 / 700 | 1418 / 42 / 1293 | 1.40 / 0.14 / 0.98 |
+| ff_hot | 732 / 17 / 680 | 1249 / 89 / 982 | 0.57 / 0.08 / 0.34 |
+| sf_cold | 717 / 17 / 665 | 1108 / 125 / 732 | 2.20 / 0.09 / 1.95 |
+| fs_cold | 820 / 18 / 767 | 1596 / 1 / 1592 | 1.18 / 0.14 / 0.75 |
 
 Each entry is mean / sigma / mean - 3 sigma. Limits: hold margin mean - 3 sigma at least 200 mV; read-disturb and write margins mean - 3 sigma above 0, sigma over mean at most 0.25.
 

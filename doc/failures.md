@@ -569,6 +569,10 @@ of 20 samples took longer than 5 ns (5.08 to 5.17 ns in samples 7, 8, 16, 17 and
 mismatch, and these are other draws of the same spread rather than a slower circuit. Sample 9 has 23.8 mV at sae
 and its slowest SA takes 3.11 ns from sae to dout (1.41 ns nominal); sample 18's sae comes 0.2 ns late. This is the
 same cause as above, and no fourth attempt was made on it.
+Met in the CI run of commit 81468b4, after the SA's nfet pair became 1/0.3 ("SA offset at ff_hot: the nfet pair's
+narrow fingers"): 4.65 to 4.97 ns over the 20 samples, every sample 16 of 16 bits. The new pair redrew every
+sample's mismatch as well as speeding the SA (sae to dout 1.388 against 1.408 ns nominal), so part of the gain may
+be the draw: the slowest sample (19, 4.97 ns) reads with 23.0 mV at sae.
 
 ## 24. Offset bench: the SA's output latch left to the operating point
 
@@ -697,11 +701,13 @@ lines changed (the same draws elsewhere): 1/0.15 (the old pair's area) and 1/0.2
 one sample (seed 2), 1.5/0.3 in two, 2/0.3 in four. The write of 1 at fs_cold is the cell's known weak point
 (design review F4), so the pair must not load it more than the old one did.
 Attempt 2, kept: 1/0.3 (10.7 mV a device), drawn (layout/column.tcl), sources shared on the axis. `signoff run
-signoff/column.toml`: DRC 0, LVS match, cell_drain_stub caught, SIGNOFF PASS. On the drawn column: sigma 6.31 mV
+signoff/column.toml`: DRC 0, LVS match, cell_drain_stub caught, SIGNOFF PASS. CI run of commit 81468b4, on the
+drawn column: sigma 6.31 mV
 at tt, 6.36 ss_hot, 6.50 ff_hot, 6.41 sf_cold, 6.20 fs_cold (means 9.6 to 12.1 mV, bl above blb, against 7.3 to
-9.0 before); the margins bench wrote every sample at fs_cold; read access 4.626 ns at ss, 1.62 V, -40 C and 4.42
+9.0 before); the margins bench wrote every sample at every corner; read access 4.626 ns at ss, 1.62 V, -40 C and 4.42
 at 125 C, sae to dout 1.388 ns at -40 C (1.408 before); the access bench's 20 mismatch samples 4.65 to 4.97 ns.
 In one sf_cold sample 9 fC put only 8.9 mV between the bitlines, held near their kicked level, and the offset
 lay outside the bench's range; the range is now 36 fC, with two more bisection steps.
-Cost: the offset bench runs 200 samples of pattern a and 40 of pattern b where it ran 40 of both, about 75
-CPU-minutes against 18; at sf_cold and fs_cold a third to a half of the trials take the long window.
+Cost: the offset bench runs 200 samples of pattern a and 40 of pattern b where it ran 40 of both, 74.7
+CPU-minutes against 18 (`signoff sim signoff/nyaqore.toml offset offset_b -j 8` on commit 81468b4); at sf_cold and
+fs_cold a third to a half of the trials take the long window.

@@ -71,26 +71,27 @@ access is built from the block runs only.
 
 ## Figures
 
-Run: `signoff sim signoff/nyaqore.toml model -j 2 --out build/h/model_all` (all five corners, two at a time),
-commit be10f0a. "Macro" is the access deck's part of the same read in the whole macro (t_clk_wle, t_wle_wl,
-t_wl_sae, t_sae_dout); "(bound)" marks a case that did not flip up to the search's bound.
+Run: the model bench in the CI run of commit 81468b4 (all five corners); the table is printed by
+`python3 scripts/model_report.py --table build/signoff/nyaqore`. "Macro" is the access deck's part of the same
+read in the whole macro (t_clk_wle, t_wle_wl, t_wl_sae, t_sae_dout); "(bound)" marks a case that did not flip up
+to the search's bound.
 
 | figure | tt | ss_hot | ff_hot | sf_cold | fs_cold |
 |---|---|---|---|---|---|
-| T_SEQ (ns), model / macro | 0.557 / 0.559 | 0.857 / 0.858 | 0.454 / 0.455 | 0.731 / 0.733 | 0.659 / 0.661 |
-| T_DEC (ns), model / macro | 0.325 / 0.330 | 0.422 / 0.426 | 0.273 / 0.274 | 0.458 / 0.464 | 0.349 / 0.349 |
-| T_BL (ns), model / macro | 0.983 / 0.998 | 1.980 / 1.993 | 0.420 / 0.423 | 0.910 / 0.935 | 1.937 / 1.927 |
-| T_SA (ns), model / macro | 0.798 / 0.791 | 1.123 / 1.145 | 0.520 / 0.522 | 1.316 / 1.303 | 1.131 / 1.091 |
-| read access (ns), model / macro | 2.663 / 2.677 | 4.382 / 4.422 | 1.667 / 1.674 | 3.415 / 3.435 | 4.077 / 4.027 |
-| access_error_pct (at most 15) | 0.52 | 0.91 | 0.41 | 0.59 | 1.24 |
-| T_PREF (ns) | 0.271 | 0.401 | 0.232 | 0.348 | 0.320 |
-| T_KICK (ns) | 0.110 | 0.152 | 0.098 | 0.221 | 0.122 |
-| T_END (ns) | 0.567 | 0.856 | 0.472 | 0.910 | 0.680 |
-| T_WSEQ (ns) | 1.332 | 2.051 | 1.035 | 1.792 | 1.610 |
-| T_WR (ns) | 1.588 | 2.324 | 1.202 | 2.567 | 1.994 |
-| T_PRE (ns) | 0.924 | 1.386 | 0.703 | 1.513 | 1.050 |
-| T_FLIP (ns) | 0.495 | 1.078 | 0.543 | 0.651 | 1.035 |
-| T_SETTLE (ns) | 0.278 | 0.683 | 0.325 | 0.294 | 1.289 |
+| T_SEQ (ns), model / macro | 0.557 / 0.559 | 0.855 / 0.858 | 0.454 / 0.455 | 0.731 / 0.733 | 0.659 / 0.661 |
+| T_DEC (ns), model / macro | 0.325 / 0.330 | 0.424 / 0.426 | 0.273 / 0.274 | 0.457 / 0.464 | 0.349 / 0.349 |
+| T_BL (ns), model / macro | 0.983 / 0.997 | 1.980 / 1.992 | 0.420 / 0.423 | 0.911 / 0.936 | 1.940 / 1.932 |
+| T_SA (ns), model / macro | 0.803 / 0.800 | 1.126 / 1.145 | 0.530 / 0.532 | 1.327 / 1.312 | 1.108 / 1.079 |
+| read access (ns), model / macro | 2.668 / 2.686 | 4.385 / 4.421 | 1.677 / 1.685 | 3.426 / 3.445 | 4.056 / 4.020 |
+| access_error_pct (at most 15) | 0.66 | 0.83 | 0.46 | 0.54 | 0.89 |
+| T_PREF (ns) | 0.271 | 0.401 | 0.232 | 0.349 | 0.320 |
+| T_KICK (ns) | 0.110 | 0.150 | 0.098 | 0.219 | 0.122 |
+| T_END (ns) | 0.633 | 0.940 | 0.471 | 0.924 | 0.705 |
+| T_WSEQ (ns) | 1.332 | 2.085 | 1.035 | 1.908 | 1.611 |
+| T_WR (ns) | 2.010 | 2.924 | 1.523 | 3.103 | 2.515 |
+| T_PRE (ns) | 0.906 | 1.384 | 0.692 | 1.516 | 1.054 |
+| T_FLIP (ns) | 0.494 | 1.076 | 0.547 | 0.651 | 1.034 |
+| T_SETTLE (ns) | 0.248 | 0.477 | 0.232 | 0.292 | 0.844 |
 | QCRIT_Q_1 (fC) | 61.17 | 47.82 | 83.56 | 40.19 | 48.87 |
 | QCRIT_Q_0 (fC) | 63.59 | 39.38 | 68.82 | 64.05 | 50.81 |
 | QCRIT_QB_1 (fC) | 155.3 | 100 | 174.7 | 144.8 | 129 |
@@ -101,25 +102,25 @@ t_wl_sae, t_sae_dout); "(bound)" marks a case that did not flip up to the search
 | QCRIT_Q2B_0 (fC) | 61.17 | 47.82 | 83.56 | 40.19 | 48.87 |
 | 6T lowest Qcrit (fC) | 25.04 | 18.12 | 35.57 | 15.83 | 22.48 |
 | qcrit_ratio_model (at least 1.5, row at tt) | 2.442 | 2.091 | 1.935 | 2.539 | 2.174 |
-| bl - blb at sae, row deck (mV) | 47.5 | 39.5 | 60.2 | 39.7 | 43.6 |
+| bl - blb at sae, row deck (mV) | 47.6 | 39.6 | 60.3 | 39.8 | 43.7 |
 
-Rows: model_access (locked, at most 15 %) met at every corner, 0.41 to 1.24 %; model_qcrit_ratio (at least 1.5,
-at tt) 2.44. Each corner took 216 (ff_hot) to 292 s (sf_cold) of one core: the three block decks 31 to 52 s, the
-Qcrit search (18 decks) 140 to 188 s, the access deck 45 to 63 s. The model's Qcrit follow the struck model to the
+Rows: model_access (locked, at most 15 %) met at every corner, 0.46 to 0.89 %; model_qcrit_ratio (at least 1.5,
+at tt) 2.44. In the model bench's run of commit be10f0a each corner took 216 (ff_hot) to 292 s (sf_cold) of one
+core: the three block decks 31 to 52 s, the Qcrit search (18 decks) 140 to 188 s, the access deck 45 to 63 s. The model's Qcrit follow the struck model to the
 search's 5 % steps; its lowest flip charge at tt (61.2 fC: Q storing 1, Q2b storing 1 and 0) is the search's
 lowest flipping charge.
 
 Mirror cases (Q storing v and Q2b storing 1 - v, Qb storing v and Q2 storing 1 - v) agree within one search step
-at every corner, as the mirrored cell should. T_SETTLE is 1.29 ns at fs_cold against 0.28 to 0.68 ns elsewhere:
+at every corner, as the mirrored cell should. T_SETTLE is 0.84 ns at fs_cold against 0.23 to 0.48 ns elsewhere:
 in the write of 1 at fs_cold Q, pulled up through MP1 once Q2b falls, passes 50 % last ("Design failures", "Behavioural model: every write lost at fs_cold").
 
-Step cap: the three block decks at 20 ps in place of 50 ps, on the same run's netlists (a scratch script around
+Step cap: the three block decks at 20 ps in place of 50 ps, on the netlists of the run of commit be10f0a (a scratch script around
 benches/model/model_lib.tcl with its step cap set to 20 ps): the four access parts summed to 4.374 against 4.382 ns
 at ss_hot and 4.076 against 4.076 ns at fs_cold (each part within 5 ps); T_WSEQ moved most, 2.032 against 2.051 ns
 at ss_hot and 1.565 against 1.610 ns at fs_cold, T_FLIP and T_SETTLE by at most 24 ps.
 
-Qcrit steps: the qcrit bench's own search (1 % steps, 8T floor at 1 % of the 6T's lowest) on the same run's tt
-netlists (a scratch script around qcrit_lib.tcl) gave the 6T's lowest 24.54 fC against 25.04 and the 8T's lowest
+Qcrit steps: the qcrit bench's own search (1 % steps, 8T floor at 1 % of the 6T's lowest) on the tt netlists of
+the run of commit be10f0a (a scratch script around qcrit_lib.tcl) gave the 6T's lowest 24.54 fC against 25.04 and the 8T's lowest
 flipping charge 60.32 fC (Q2b storing 1) against 61.17 fC, so a ratio of 2.458 against the bench's 2.442; every
 8T case that flipped within one 5 % step of its 1 % figure, and the two that never flipped unflipped at both bounds.
 
