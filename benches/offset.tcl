@@ -15,8 +15,8 @@ namespace eval offset {
     variable cell0 {a 0 b 1}
     # one trial, ns: 6 ns of sae before pre rises. A trial whose SA has not decided by then runs again with
     # 46 ns of sae (t_long later): the bisection puts its last trials within a fraction of a millivolt of the
-    # threshold, where the balanced latch resolves slowly at 1.62 V, -40 C (its a - b grew about e-fold in 2 ns
-    # at sf_cold, and 13 of 520 trials had not decided within 14 ns of sae).
+    # threshold, where the balanced latch resolves slowly at 1.62 V, -40 C (a third to a half of the trials at
+    # sf_cold and fs_cold take the long window).
     variable t_pre_fall 0.5
     variable t_kick 0.7
     variable t_pulse 1.3
@@ -103,7 +103,6 @@ proc offset::pwl {points} {
     return "pwl([join $out { }])"
 }
 
-# deck
 # pre, kick and sae as pwl point lists (ns, V; {vdd} or a number for the supply), their window ending t_end later
 proc offset::window {vdd t_end} {
     foreach v {t_pre_fall t_kick t_sae t_pre_rise t_kick_fall t_sae_fall edge} {
@@ -182,6 +181,8 @@ proc offset::deck_text {header netlist} {
             append loop "alterparam cell0=[dict get $cell0 $pattern]\nreset\n"
         }
         set first 0
+        # "decided" in the loop is offset::decided's rule (one of sn and rn low, the other above half the
+        # supply); a trial that fails it runs again with the long window, and offset::judge checks it after
         append loop [string map [list @PAT@ $pattern @TRIALS@ [expr {$steps + 2}] @RANGE@ $range_fc \
             @RUN@ [trial_run 0] @RUNLONG@ [trial_run $t_long] @LONG@ [alter_window $t_long] @SHORT@ [alter_window 0]] {
 let lo = -@RANGE@
@@ -440,7 +441,7 @@ proc offset::main {{argv {}}} {
         dict set vos $p [judge $p [dict get $trials $p] $vdd]
         foreach t [dict get $trials $p] {
             lassign $t k q d out
-            set note [expr {[list $p [expr {int($k)}]] in $long ? " (undecided after [expr {$offset::t_decided - $offset::t_sae}] ns of sae, run again with [expr {$offset::t_decided + $offset::t_long - $offset::t_sae}])" : ""}]
+            set note [expr {[list $p [expr {int($k)}]] in $long ? " (undecided after [expr {$offset::t_decided - $offset::t_sae}] ns of sae, run again with [expr {$offset::t_decided + $offset::t_long - $offset::t_sae}] ns)" : ""}]
             puts "# $p trial $k: q = [format %+.4f $q] fC, d = [format %+.3f [expr {$d * 1e3}]] mV, dout [expr {$out > $vdd / 2}]$note"
         }
     }

@@ -791,13 +791,6 @@ proc punit {xc w l} {
         dev pfet_01v8 $x [expr {$S(yp) + $w / 2.0}] w $w l $l guard 0 topc 0 botc 0
     }
 }
-proc nunit {xc w l} {
-    global S
-    set p [expr {$l + 0.29}]
-    foreach x [list [expr {$xc - $p / 2}] [expr {$xc + $p / 2}]] {
-        dev nfet_01v8 $x [expr {$S(yn) - $w / 2.0}] w $w l $l guard 0 topc 0 botc 0
-    }
-}
 # unit gates to track
 proc ubar {xc l i which} {
     global S

@@ -64,3 +64,9 @@ fs_cold need ("Design failures", "Cell margins under mismatch on the drawn colum
 tt gave 382.6 uA against 366.3 uA with four (`signoff sim signoff/nyaqore.toml supply --corner tt`, working tree of
 443a341 with N_WR = 5, and commit 443a341), 16.3 uA more: each write holds its driven bitline up one delay cell
 longer under the half-selected cells. Not split by block.
+
+The split on the final design (one run of `python3 scripts/supply_split.py --corner tt`, circuits of commit 81468b4,
+the SA's nfet pair at 1/0.3 and five delay cells in the write row pulse): sequencer 58.7 uA, decoder 8.2 uA,
+replica 62.7 uA, kick enable 2.0 uA, column periphery 178.4 uA, array 73.4 uA; 383.4 uA in all, as the CI run of
+that commit gave (382.6 uA with the pair's old fingers). Against the split of e200560 the array took 19 uA more,
+the fifth delay cell's longer bitline lift under the half-selected cells.
