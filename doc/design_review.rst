@@ -49,7 +49,7 @@ Plan review
    * - R5
      - pre following wle grounds the bitlines while the SA decides.
      - high
-     - The SA's latch holds dout; pre rises at clk fall; sae is ignored in writes.
+     - The SA's latch holds dout; pre rises at clk fall; the sequencer ignores sae in writes.
      - ``access`` and ``pattern`` reads at every corner.
    * - R6
      - No reset; flops start metastable.

@@ -23,12 +23,12 @@ them are still missed are in the README's results table and in `signoff/pending`
 | we | input | 1 | write enable, sampled at clk rise (1 write, 0 read) |
 | a[3:0] | input | 4 | word address |
 | din[7:0] | input | 8 | write data |
-| dout[7:0] | output | 8 | read data, held by the sense amplifiers' latches until the next read |
+| dout[7:0] | output | 8 | read data, held by the sense amplifiers' latches until the next access; a write sets it to the word written |
 | vdd | supply | | periphery and sequencer |
 | vdda | supply | | the 128 cells alone (tied to vdd in use; kept apart so that the cells' current can be measured) |
 | vss | ground | | |
 
-dout is unknown after power-up and after reset until the first read. The cells power up in no defined state.
+dout is unknown after power-up and after reset until the first access. The cells power up in no defined state.
 
 ## Operation
 
@@ -38,14 +38,14 @@ while clk is high. At clk rise the sequencer releases the precharge, kicks both 
 
 In a read the addressed row drives each column's bitline pair, and a replica column fires the sense amplifiers
 (sae) when its own bitline has moved the distance that the slowest real column needs. The row line falls at sae,
-and the sense amplifiers' latches hold dout until the next read. If clk falls before sae comes, the row line falls
+and the sense amplifiers' latches hold dout until the next access. If clk falls before sae comes, the row line falls
 at clk fall, the read ends without sae, and dout keeps the previous word with no flag. This is why a read needs
 the minimum clk high time of the timing table.
 
 In a write the write drivers pull one bitline of each column up and kick the other down, and the row pulse ends a
 fixed delay after it began (or at clk fall, whichever comes first). The precharge returns a measured delay after
 the row line has fallen, never while it is high, so the bitline a write floats is not grounded while the cell
-flips.
+flips. The sense amplifiers fire in a write too, so dout then shows the word written.
 
 ## Timing
 

@@ -22,6 +22,9 @@ A cycle starts at clk rise with cs; t = 0 there.
     strike: a charge Q on node n of a cell storing v flips it when Q > QCRIT_n_v
             LET = Q / (10.4 fC/um x L_UM), L_UM = 1
 
+The model fires no sae in a write, so its dout keeps the word last read; in the macro the sense amplifiers fire
+in a write too, and dout shows the word written.
+
 ## Parameters and the block runs that measure them
 
 Times are between 50 % points; every measure must find its event, or the bench stops.
