@@ -37,14 +37,16 @@ def table(out_dir):
     bound = {c: model_runs.bound_cases(d) for c, d in dirs.items()}
     corners = model_runs.CORNERS
     rows = []
-    for name, _, macro in ROWS[:4]:
-        rows.append([f"{name} (ns), model / macro"] +
-                    [f"{runs[c][0][name]:.3f} / {runs[c][1][macro]:.3f}" for c in corners])
+    for name, _, macro in ROWS:
+        if macro:
+            rows.append([f"{name} (ns), model / macro"] +
+                        [f"{runs[c][0][name]:.3f} / {runs[c][1][macro]:.3f}" for c in corners])
     rows.append(["read access (ns), model / macro"] +
                 [f"{runs[c][1]['t_access_model_ns']:.3f} / {runs[c][1]['t_access_ns']:.3f}" for c in corners])
     rows.append(["access_error_pct (at most 15)"] + [f"{runs[c][1]['access_error_pct']:.2f}" for c in corners])
-    for name, _, _ in ROWS[4:]:
-        rows.append([f"{name} (ns)"] + [f"{runs[c][0][name]:.3f}" for c in corners])
+    for name, _, macro in ROWS:
+        if not macro:
+            rows.append([f"{name} (ns)"] + [f"{runs[c][0][name]:.3f}" for c in corners])
     for node in ("Q", "QB", "Q2", "Q2B"):
         for v in (1, 0):
             key = f"QCRIT_{node}_{v}"

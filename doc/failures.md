@@ -702,10 +702,9 @@ one sample (seed 2), 1.5/0.3 in two, 2/0.3 in four. The write of 1 at fs_cold is
 (design review F4), so the pair must not load it more than the old one did.
 Attempt 2, kept: 1/0.3 (10.7 mV a device), drawn (layout/column.tcl), sources shared on the axis. `signoff run
 signoff/column.toml`: DRC 0, LVS match, cell_drain_stub caught, SIGNOFF PASS. CI run of commit 81468b4, on the
-drawn column: sigma 6.31 mV
-at tt, 6.36 ss_hot, 6.50 ff_hot, 6.41 sf_cold, 6.20 fs_cold (means 9.6 to 12.1 mV, bl above blb, against 7.3 to
-9.0 before); the margins bench wrote every sample at every corner; read access 4.626 ns at ss, 1.62 V, -40 C and 4.42
-at 125 C, sae to dout 1.388 ns at -40 C (1.408 before); the access bench's 20 mismatch samples 4.65 to 4.97 ns.
+drawn column: sigma 6.31 mV at tt, 6.36 ss_hot, 6.50 ff_hot, 6.41 sf_cold, 6.20 fs_cold (means 9.6 to 12.1 mV, bl
+above blb, against 7.3 to 9.0 before); the margins bench wrote every sample at every corner; read access 4.626 ns
+at ss, 1.62 V, -40 C and 4.42 at 125 C, sae to dout 1.388 ns at -40 C (1.408 before); the access bench's 20 mismatch samples 4.65 to 4.97 ns.
 In one sf_cold sample 9 fC put only 8.9 mV between the bitlines, held near their kicked level, and the offset
 lay outside the bench's range; the range is now 36 fC, with two more bisection steps.
 Cost: the offset bench runs 200 samples of pattern a and 40 of pattern b where it ran 40 of both, 74.7

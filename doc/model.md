@@ -107,25 +107,27 @@ to the search's bound.
 | qcrit_ratio_model (at least 1.5, row at tt) | 2.442 | 2.091 | 1.935 | 2.539 | 2.174 |
 | bl - blb at sae, row deck (mV) | 47.6 | 39.6 | 60.3 | 39.8 | 43.7 |
 
-Rows: model_access (locked, at most 15 %) met at every corner, 0.46 to 0.89 %; model_qcrit_ratio (at least 1.5,
-at tt) 2.44. In the model bench's run of commit be10f0a each corner took 216 (ff_hot) to 292 s (sf_cold) of one
-core: the three block decks 31 to 52 s, the Qcrit search (18 decks) 140 to 188 s, the access deck 45 to 63 s. The model's Qcrit follow the struck model to the
-search's 5 % steps; its lowest flip charge at tt (61.2 fC: Q storing 1, Q2b storing 1 and 0) is the search's
-lowest flipping charge.
+Rows: model_access (locked, at most 15 %) met at every corner, 0.46 to 0.89 %; model_qcrit_ratio (at least 1.5, at
+tt) 2.44. In the model bench's run of commit be10f0a each corner took 216 (ff_hot) to 292 s (sf_cold) of one core:
+the three block decks 31 to 52 s, the Qcrit search (18 decks) 140 to 188 s, the access deck 45 to 63 s. The model's
+Qcrit follow the struck model to the search's 5 % steps; its lowest flip charge at tt (61.2 fC: Q storing 1, Q2b
+storing 1 and 0) is the search's lowest flipping charge.
 
-Mirror cases (Q storing v and Q2b storing 1 - v, Qb storing v and Q2 storing 1 - v) agree within one search step
-at every corner, as the mirrored cell should. T_SETTLE is 0.84 ns at fs_cold against 0.23 to 0.48 ns elsewhere:
-in the write of 1 at fs_cold Q, pulled up through MP1 once Q2b falls, passes 50 % last ("Design failures", "Behavioural model: every write lost at fs_cold").
+Mirror cases (Q storing v and Q2b storing 1 - v, Qb storing v and Q2 storing 1 - v) agree within one search step at
+every corner, as the mirrored cell should. T_SETTLE is 0.84 ns at fs_cold against 0.23 to 0.48 ns elsewhere: in the
+write of 1 at fs_cold Q, pulled up through MP1 once Q2b falls, passes 50 % last ("Design failures", "Behavioural
+model: every write lost at fs_cold").
 
-Step cap: the three block decks at 20 ps in place of 50 ps, on the netlists of the run of commit be10f0a (a scratch script around
-benches/model/model_lib.tcl with its step cap set to 20 ps): the four access parts summed to 4.374 against 4.382 ns
-at ss_hot and 4.076 against 4.076 ns at fs_cold (each part within 5 ps); T_WSEQ moved most, 2.032 against 2.051 ns
-at ss_hot and 1.565 against 1.610 ns at fs_cold, T_FLIP and T_SETTLE by at most 24 ps.
+Step cap: the three block decks at 20 ps in place of 50 ps, on the netlists of the run of commit be10f0a (a scratch
+script around benches/model/model_lib.tcl with its step cap set to 20 ps): the four access parts summed to 4.374
+against 4.382 ns at ss_hot and 4.076 against 4.076 ns at fs_cold (each part within 5 ps); T_WSEQ moved most, 2.032
+against 2.051 ns at ss_hot and 1.565 against 1.610 ns at fs_cold, T_FLIP and T_SETTLE by at most 24 ps.
 
-Qcrit steps: the qcrit bench's own search (1 % steps, 8T floor at 1 % of the 6T's lowest) on the tt netlists of
-the run of commit be10f0a (a scratch script around qcrit_lib.tcl) gave the 6T's lowest 24.54 fC against 25.04 and the 8T's lowest
-flipping charge 60.32 fC (Q2b storing 1) against 61.17 fC, so a ratio of 2.458 against the bench's 2.442; every
-8T case that flipped within one 5 % step of its 1 % figure, and the two that never flipped unflipped at both bounds.
+Qcrit steps: the qcrit bench's own search (1 % steps, 8T floor at 1 % of the 6T's lowest) on the tt netlists of the
+run of commit be10f0a (a scratch script around qcrit_lib.tcl) gave the 6T's lowest 24.54 fC against 25.04 and the
+8T's lowest flipping charge 60.32 fC (Q2b storing 1) against 61.17 fC, so a ratio of 2.458 against the bench's
+2.442; every 8T case that flipped within one 5 % step of its 1 % figure, and the two that never flipped unflipped at
+both bounds.
 
 ## Planted fault
 
